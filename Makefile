@@ -1,0 +1,38 @@
+# WEFT library build and checks
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/weft.toml
+BUILD := build
+
+# ngspice reads the kit from PDK, which defaults to sky130A on this machine
+export PDK = ihp-sg13g2
+
+.PHONY: library check clean
+
+library:
+	@mkdir -p $(BUILD)
+	@start=$$(date +%s); \
+	$(PYTHON) -m weft.generate; \
+	echo "time: generate $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); \
+	$(SIGNOFF) extract $(CONFIG); \
+	echo "time: extract $$(( $$(date +%s) - start )) s"
+
+# pytest exits 5 when it collects nothing, and that must fail too
+check:
+	@mkdir -p $(BUILD)
+	@start=$$(date +%s); status=0; \
+	$(PYTHON) -m pytest -q tests || status=$$?; \
+	echo "time: tests $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -eq 5 ]; then echo "check: pytest collected no tests" >&2; fi; \
+	exit $$status
+	@start=$$(date +%s); status=0; \
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.out || status=$$?; \
+	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

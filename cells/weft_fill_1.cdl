@@ -1,0 +1,3 @@
+* weft_fill_1
+.SUBCKT weft_fill_1 VDD VSS VBN
+.ENDS

@@ -1,0 +1,3 @@
+* weft_fill_2
+.SUBCKT weft_fill_2 VDD VSS VBN
+.ENDS

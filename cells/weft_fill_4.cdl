@@ -1,0 +1,3 @@
+* weft_fill_4
+.SUBCKT weft_fill_4 VDD VSS VBN
+.ENDS

@@ -1,0 +1,147 @@
+Design review
+=============
+
+This page lists the findings D1 to D10 against the design of the library.
+For each finding we give the case that fails, its severity, the fix the design
+now takes and the test or pending row that covers it. A pending row names
+something that is not built yet and stays in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 30 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1. One VBN net, one VBN strip per row
+     - A block of several rows has one VBN strip per row, joined only where
+       cells abut. Whether the netlist joins the VBN pins into one net or keeps
+       them apart, LVS of the routed block disagrees with the layout.
+     - serious
+     - A block has one VBN net and one weft_bias. The flow joins the rows' VBN
+       tracks with Metal4 straps at both core edges and every 60 um.
+     - pending row review:D1 (routed block of two rows with one VBN net, not
+       built yet)
+   * - D2. Pair-mode copies miss the complement pin
+     - In a flipped row the complement pin sits below the true pin, and a cell
+       mirrored left to right has it on the left. With the platform's 0.42 um
+       Metal2 pitch, a copy moved 0.48 um sits 0.16 um from the next wire,
+       which is below M2.b (0.21 um).
+     - serious
+     - The complement pin covers the true pin's tracks with one to spare at
+       both ends, macros declare SYMMETRY X only and pair mode skips
+       optimize_mirroring. The blocks use their own track script (Metal2 and
+       Metal4 at 0.48 um, Metal3 and Metal5 at 0.42 um).
+     - tests/test_template.py (copy of a true-pin via lands on the complement
+       in N and FS rows); DRC of the pair-mode block after the copy stays
+       pending as review:D2
+   * - D3. An MCML clock cannot switch the dynamic flop
+     - With its gate at the low level of 0.8 V, an NMOS tail switch still
+       passes 124 uA at tt and 96 uA at ss. A PMOS load switch of 4 um has
+       38 kohm at tt and 62 kohm at ss.
+     - serious
+     - weft_dff_dyn takes one full-swing clock CK and makes CK_N inside, and
+       its PMOS switches have at most 200 ohm on. The study charges it with an
+       eighth of a weft_m2c and the CV2 of its clock pin.
+     - pending row review:D3 (weft_dff_dyn hold bench, not built yet)
+   * - D4. The NWell policy forbids the PMOS in use
+     - NWell was allowed only in the converters, yet weft_bias has a PMOS
+       mirror and weft_dff_dyn has PMOS switches. The template check would
+       reject both cells.
+     - moderate
+     - NWell and pSD over PMOS are allowed in the named cells that contain a
+       PMOS. The NWell is kept 0.62 um inside both side edges and tied to VDD.
+     - pending row review:D4 (template check, not built yet)
+   * - D5. Shared rails overload Metal1
+     - A rail inside a block serves two rows of weft_buf_2 and collects 66 uA
+       per um. With straps 30 um apart it carries 0.99 mA next to a strap,
+       while a 0.60 um rail is rated at 0.6 mA.
+     - serious
+     - Straps are placed 15 um apart, which gives 0.50 mA in the rail and
+       1.0 mA at each junction. Each junction has at least three cuts at
+       every via level.
+     - pending row review:D5 (rail-current estimate, not built yet)
+   * - D6. Mirror-image routing puts both nets of a pair on the axis
+     - When both nets of a pair must cross the axis (A into Y_N in
+       weft_buf_1, the cross-coupled nets of a latch), an exact mirror gives
+       them the same grid node. The routing model then has no solution or
+       runs to its limit.
+     - serious
+     - At a crossing one net takes Metal1 and the other GatPoly or Metal2,
+       with a second crossover of the opposite sense. An infeasible or unknown
+       model stops the build and names the cell and the solver status.
+     - tests/test_solver.py on weft_buf_1 (pair nets mirrored, crossing on
+       different layers, infeasible or unknown model stops the build with the
+       cell and status); the latch case stays pending as review:D6
+   * - D7. The rule test passes when DRC did not run
+     - A structure drawn on a wrong datatype, or a rule table lost in the
+       parallel merge of run_drc.py, leaves the inside file clean. Every past
+       structure then counts as a listed miss and the test still passes.
+     - moderate
+     - Only rules that the table marks as unchecked by the kit's deck may go
+       unflagged. run_drc.py must exit 0 on the inside file, both reports must
+       parse and a control structure on every layer must be flagged.
+     - pending row review:D7 (rule test, not built yet); tests/test_rules.py
+       compares the table with the kit's rule values
+   * - D8. One threshold set for MCML and CMOS pins
+     - Liberty allows one threshold set a library. At 83.3% the CMOS output
+       of weft_m2c is measured about 22 ps from where a 50% rule puts it
+       (the allowance is 2 ps), and at 50% no MCML output crosses at all.
+     - serious
+     - Every pin is timed at 83.33% of VDD with slews from 73.33% to 93.33%.
+       The swing rows ask for at least 85% of VDD / 3 so that every output has
+       a slew.
+     - pending row review:D8 (Liberty not built yet)
+   * - D9. CI cannot finish in 60 minutes
+     - The stage budgets added up to exactly 60 minutes. About 2,500
+       characterisation runs, seven place-and-route runs and the fault replays
+       need at least 67 minutes on two cores.
+     - serious
+     - Setup and hold use 2 by 2 slew points with searches seeded by a hand
+       estimate, and CI routes one library block while the rival blocks run in
+       make study. The stage budgets add up to 50 minutes.
+     - .ci/run prints the time of every stage
+   * - D10. The crossover hand check has nothing to compare
+     - weft_dff_ms draws about 240 uW and sg13g2_dfrbp_1 uses about 45 fJ a
+       cycle, which puts the crossover near 5 GHz. That is above the CMOS
+       flop's highest toggle rate (about 4.1 GHz at tt, 2.6 GHz at ss), so no
+       measured crossover exists to check against.
+     - moderate
+     - At 1 GHz the MCML energy per cycle must lie within 20% of VDD times the
+       per-bit static current over f, bias share included. A crossover above
+       the CMOS flop's rate is reported as extrapolated.
+     - pending row review:D10 (study not built yet)
+
+Cases from a second review
+--------------------------
+
+Pair mode can short a true wire to its complement. Take a true wire that jogs
+one Metal2 pitch to the right. Its copy is moved one pitch right and one track
+up, and on the track they share it overlaps the true wire, which shorts the
+pair. Overlapping metal merges, so DRC sees no spacing error and the length
+mismatch is still zero. The case holds for the design as written. We take the
+rule that every pair-mode block runs LVS after the complement wires are added,
+with shorts and opens counted as violations, and that a true route which
+overlaps its own shifted copy is refused before the copy is made. Pair mode is
+not built yet, and the pending row review2:1 stands for it.
+
+The study would report a crossover for the dynamic flop where none exists.
+weft_dff_dyn spends C VDD^2 on its full-swing clock every cycle, and with about
+80 fF of PMOS switch gates that is about 115 fJ a cycle at 1.2 V. Its energy per
+cycle is then about P0/f + E0 with E0 above the 45 fJ of the CMOS flop, and the
+two curves never cross. The case holds for the design as written. We take the
+rule that each flop's energy is fitted as P0/f + E0 and the crossover is
+extrapolated as P0/(E_CMOS - E0), reported as none when E0 is at least E_CMOS.
+E0 is also part of the hand check at 1 GHz. The study is not built yet, and the
+pending row review2:2 stands for it.
+
+The two-bit flop is charged for its clock driver but the single flop is not.
+Two identical circuits then differ by 25% per bit, and the sharing of the
+driver counts against weft_dff2_ms instead of for it. The case holds for the
+design as written. We take the rule that all rivals share one clock-driver
+boundary, and weft_dff_ms is charged a stated share of a real MCML clock
+buffer sized for its clock load, in both the energy and the current figures.
+The flops and the study are not built yet, and the pending row review2:3 stands
+for it.

@@ -1,0 +1,3 @@
+"""WEFT: MOS current-mode logic cells for IHP SG13G2."""
+
+KIT = "ihp-sg13g2"

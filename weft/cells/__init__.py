@@ -1,0 +1,15 @@
+"""Cell descriptions, one module a cell family."""
+
+from weft.cells import buffer, tapfill
+
+CELLS = {}
+for family in (buffer, tapfill):
+    for cell in family.cells():
+        CELLS[cell.name] = cell
+
+
+def get(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"no cell named {name}; WEFT has {', '.join(sorted(CELLS))}") from None

@@ -1,0 +1,53 @@
+"""The MCML buffer, Y = A, in drives of 100 uA and 200 uA.
+
+Two rppd loads hang from VDD, the input pair steers the tail current to one of them, and
+the tail's gate is VBN. The device gated by A drains into Y_N, so Y is high when A is.
+"""
+
+from weft.circuit import SUPPLY_PINS, Cell, Device, Pin
+
+SWING = 0.40
+
+# drive: (tail current, width of each pair device, tail width), in A and um
+DRIVES = {1: (100e-6, 2.0, 4.0)}
+
+PAIR_LENGTH = 0.13
+TAIL_LENGTH = 0.37
+LOAD_SEGMENTS = 3
+
+
+def buffer(drive):
+    current, pair_width, tail_width = DRIVES[drive]
+    load = SWING / current
+    pins = [
+        Pin("A", "INPUT"),
+        Pin("A_N", "INPUT"),
+        Pin("Y", "OUTPUT"),
+        Pin("Y_N", "OUTPUT"),
+        *SUPPLY_PINS,
+    ]
+    devices = [
+        Device("tail", "nmos", {"d": "S", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
+               width=tail_width, length=TAIL_LENGTH),
+        Device("in", "nmos", {"d": "Y_N", "g": "A", "s": "S", "b": "VSS"}, "switch",
+               width=pair_width, length=PAIR_LENGTH),
+        Device("in_n", "nmos", {"d": "Y", "g": "A_N", "s": "S", "b": "VSS"}, "switch",
+               width=pair_width, length=PAIR_LENGTH),
+        Device("load_n", "rppd", {"plus": "VDD", "minus": "Y_N"}, "load",
+               width=0.5, segments=LOAD_SEGMENTS, resistance=load),
+        Device("load", "rppd", {"plus": "VDD", "minus": "Y"}, "load",
+               width=0.5, segments=LOAD_SEGMENTS, resistance=load),
+    ]
+    return Cell(
+        name=f"weft_buf_{drive}",
+        pins=pins,
+        devices=devices,
+        device_pairs=[("in", "in_n"), ("load_n", "load")],
+        net_pairs=[("A", "A_N"), ("Y", "Y_N")],
+        function={"Y": "A", "Y_N": "!A"},
+        tail_current=current,
+    )
+
+
+def cells():
+    return [buffer(drive) for drive in DRIVES]

@@ -1,0 +1,85 @@
+"""Devices, nets and pairs of a cell, as the layout generator and the views read them.
+
+A cell description names its devices with their kit device, terminals and sizes, the band
+each device sits in, the mirror-symmetric device pairs and the differential net pairs. It
+knows nothing of layout; the schematic in cells/CELL.cdl is written apart from it.
+"""
+
+from dataclasses import dataclass, field
+
+BANDS = ("tail", "switch", "load")
+
+TERMINALS = {
+    "nmos": ("d", "g", "s", "b"),
+    "rppd": ("plus", "minus"),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    nets: dict
+    band: str
+    width: float = 0.0
+    length: float = 0.0
+    fingers: int = 1
+    segments: int = 1
+    resistance: float = 0.0
+
+    def __post_init__(self):
+        if self.kind not in TERMINALS:
+            raise ValueError(f"device {self.name}: unknown kind {self.kind}")
+        if set(self.nets) != set(TERMINALS[self.kind]):
+            raise ValueError(f"device {self.name}: terminals {sorted(self.nets)} "
+                             f"are not {sorted(TERMINALS[self.kind])}")
+        if self.band not in BANDS:
+            raise ValueError(f"device {self.name}: unknown band {self.band}")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    use: str = "SIGNAL"
+
+
+@dataclass
+class Cell:
+    name: str
+    pins: list
+    devices: list = field(default_factory=list)
+    device_pairs: list = field(default_factory=list)
+    net_pairs: list = field(default_factory=list)
+    lef_class: str = "CORE"
+    function: dict = field(default_factory=dict)
+    sites: int = 0
+    tail_current: float = 0.0
+
+    @property
+    def ports(self):
+        return [pin.name for pin in self.pins]
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(f"{self.name} has no pin {name}")
+
+    def nets(self):
+        names = []
+        for device in self.devices:
+            for net in device.nets.values():
+                if net not in names:
+                    names.append(net)
+        return names
+
+    def signal_pins(self):
+        return [pin for pin in self.pins if pin.use == "SIGNAL"]
+
+
+SUPPLY_PINS = [
+    Pin("VDD", "INOUT", "POWER"),
+    Pin("VSS", "INOUT", "GROUND"),
+    Pin("VBN", "INPUT", "ANALOG"),
+]

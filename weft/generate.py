@@ -1,0 +1,56 @@
+"""Builds every cell: GDS under build/gds, and the LEF and Verilog views under build/.
+
+`python3 -m weft.generate [CELL ...]` prints the solver time of each cell. The committed
+views in lef/ and verilog/ are copies of the built ones, made with `make views`.
+"""
+
+import sys
+import time
+from pathlib import Path
+
+from weft.cells import CELLS, get
+from weft.checks.schematic import SchematicError, agree
+from weft.layout.build import build
+from weft.layout.place import SolverError
+from weft.views.lef import write_lef
+from weft.views.verilog import write_verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main(argv=None):
+    names = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
+    build_dir = ROOT / "build"
+    gds_dir = build_dir / "gds"
+
+    for name in names:
+        cell = get(name)
+        try:
+            agree(cell, ROOT / "cells" / f"{name}.cdl")
+        except SchematicError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        start = time.process_time()
+        try:
+            built = build(cell)
+        except SolverError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        built.drawing.write(gds_dir / f"{name}.gds")
+        if cell.devices:
+            print(f"solver: {name}: {built.sites} sites, placement {built.place_status} "
+                  f"in {built.place_seconds:.1f} s, routing {built.route_status} "
+                  f"in {built.route_seconds:.1f} s")
+        else:
+            print(f"solver: {name}: {built.sites} sites, no devices")
+        print(f"built: {name} in {time.process_time() - start:.1f} s")
+
+    write_lef([CELLS[name] for name in CELLS], gds_dir, build_dir / "lef" / "weft.lef")
+    for cell in CELLS.values():
+        if cell.function:
+            write_verilog(cell, build_dir / "verilog" / f"{cell.name}.v")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+"""One cell from description to GDS: place, route and draw."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from weft import template
+from weft.layout import footprint as fp
+from weft.layout.gds import Drawing, draw_template
+from weft.layout.place import SolverError, place
+from weft.layout.route import fixed_shapes, route
+from weft.rules import default as default_rules
+
+# a cell that routes nowhere at its least width is tried this many sites wider
+WIDER_TRIES = 3
+
+
+@dataclass
+class Built:
+    name: str
+    sites: int
+    drawing: Drawing
+    place_seconds: float = 0.0
+    route_seconds: float = 0.0
+    place_status: str = ""
+    route_status: str = ""
+
+
+def _bridges(boxes, space):
+    """Rectangles that close gaps narrower than the spacing between boxes of one net."""
+    bridges = []
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            low_y, high_y = max(a[1], b[1]), min(a[3], b[3])
+            if high_y > low_y:
+                gap_left, gap_right = (a[2], b[0]) if a[2] <= b[0] else (b[2], a[0])
+                if 0 < gap_right - gap_left < space:
+                    bridges.append((gap_left, low_y, gap_right, high_y))
+            low_x, high_x = max(a[0], b[0]), min(a[2], b[2])
+            if high_x > low_x:
+                gap_low, gap_high = (a[3], b[1]) if a[3] <= b[1] else (b[3], a[1])
+                if 0 < gap_high - gap_low < space:
+                    bridges.append((low_x, gap_low, high_x, gap_high))
+    return bridges
+
+
+def draw(cell, placement, routing, rules):
+    drawing = Drawing(cell.name, rules)
+    draw_template(drawing, placement.sites)
+    width = placement.sites * fp.nm(template.SITE_WIDTH)
+
+    for placed in placement.items:
+        shapes, terminals = placed.shapes()
+        for layer, x1, y1, x2, y2, net in shapes:
+            drawing.box(layer, x1 / 1000, y1 / 1000, x2 / 1000, y2 / 1000)
+        for net, kind, box in terminals:
+            if kind == "pin":
+                drawing.pin(net, "Metal1", tuple(v / 1000 for v in box))
+
+    by_net = {}
+    for net, box in fixed_shapes(placement, width, rules):
+        by_net.setdefault((net, "Metal1"), []).append(box)
+    for net, pieces in (routing.wires.items() if routing else ()):
+        for layer, kind, box in pieces:
+            drawing.box(layer, *(v / 1000 for v in box))
+            if layer in ("Metal1", "Metal2"):
+                by_net.setdefault((net, layer), []).append(box)
+    spacing = {"Metal1": fp.nm(rules["M1.b"]), "Metal2": fp.nm(rules["M2.b"])}
+    for (net, layer), boxes in by_net.items():
+        for box in _bridges(boxes, spacing[layer]):
+            drawing.box(layer, *(v / 1000 for v in box))
+    return drawing
+
+
+def build(cell, rules=None, max_sites=None):
+    rules = rules or default_rules()
+    if not cell.devices:
+        drawing = Drawing(cell.name, rules)
+        draw_template(drawing, cell.sites)
+        return Built(cell.name, cell.sites, drawing)
+
+    placement = place(cell, rules, max_sites=max_sites)
+    total_place = placement.seconds
+    last = None
+    for extra in range(WIDER_TRIES + 1):
+        if extra:
+            if max_sites is not None and placement.sites + 1 > max_sites:
+                break
+            placement = place(cell, rules, max_sites=max_sites, min_sites=placement.sites + 1)
+            total_place += placement.seconds
+        try:
+            routing = route(cell, placement, rules)
+        except SolverError as error:
+            last = error
+            continue
+        drawing = draw(cell, placement, routing, rules)
+        return Built(cell.name, placement.sites, drawing, total_place, routing.seconds,
+                     placement.status, routing.status)
+    raise last or SolverError(f"{cell.name}: no width up to {max_sites} sites routes")
+
+
+def region(drawing, layer):
+    return kdb.Region(drawing.top.begin_shapes_rec(drawing.layer(layer)))

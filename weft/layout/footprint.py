@@ -1,0 +1,278 @@
+"""Device footprints: the drawn shapes of one device, with their terminals, in local nm.
+
+Three footprints cover the release: a single-finger sg13_lv_nmos drawn with a horizontal
+gate, a folded rppd of an odd number of vertical segments, and the pin pair. A footprint's
+y positions are fixed by its band, so every terminal lands on a Metal1 track, and the
+placement model only moves footprints along x and mirrors them.
+
+Shapes are (layer, x1, y1, x2, y2, net) in integer nm. A net of None marks a shape that
+carries no routed net (implants, markers, poly).
+"""
+
+from dataclasses import dataclass, field
+
+from weft import template
+from weft.rules import default as default_rules
+
+NM = 1000
+
+
+def nm(value):
+    return int(round(value * NM))
+
+
+def track(index):
+    return nm(template.track_y(index))
+
+
+@dataclass
+class Footprint:
+    name: str
+    kind: str
+    shapes: list = field(default_factory=list)
+    mirrored: bool = False
+    # (net, kind, box) of each terminal on Metal1, kind "strip", "head" or "gate"
+    terminals: list = field(default_factory=list)
+
+    def add(self, layer, x1, y1, x2, y2, net=None):
+        if x2 <= x1 or y2 <= y1:
+            raise ValueError(f"{self.name}: empty {layer} shape")
+        self.shapes.append((layer, x1, y1, x2, y2, net))
+
+    def terminal(self, net, kind, x1, y1, x2, y2):
+        self.add("Metal1", x1, y1, x2, y2, net)
+        self.terminals.append((net, kind, (x1, y1, x2, y2)))
+
+    def extent(self, layers=None):
+        boxes = [s[1:5] for s in self.shapes if layers is None or s[0] in layers]
+        if not boxes:
+            return None
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def layers(self):
+        return sorted({s[0] for s in self.shapes})
+
+    def layer_extent(self, layer):
+        return self.extent((layer,))
+
+    def placed(self, x, mirror):
+        """Shapes and terminals moved to x, mirrored about the footprint's own x extent."""
+        left, _, right, _ = self.extent()
+
+        def move(x1, x2):
+            if mirror:
+                x1, x2 = left + right - x2, left + right - x1
+            return x + x1 - left, x + x2 - left
+
+        shapes = []
+        for layer, x1, y1, x2, y2, net in self.shapes:
+            a, b = move(x1, x2)
+            shapes.append((layer, a, y1, b, y2, net))
+        terminals = []
+        for net, kind, (x1, y1, x2, y2) in self.terminals:
+            a, b = move(x1, x2)
+            terminals.append((net, kind, (a, y1, b, y2)))
+        return shapes, terminals
+
+
+def _band_cover(low, high, track_index):
+    """Stretch a Metal1 span so that it covers the whole band of a track."""
+    half = nm(template.M1_WIRE) // 2
+    centre = track(track_index)
+    return min(low, centre - half), max(high, centre + half)
+
+
+def contact_row(rules, x1, x2, y_centre):
+    """Contacts along a row from x1 to x2, centred; returns their boxes."""
+    size = nm(rules["Cnt.a"])
+    space = nm(rules["Cnt.b"])
+    count = max(1, (x2 - x1 + space) // (size + space))
+    used = count * size + (count - 1) * space
+    start = x1 + ((x2 - x1 - used) // 2 // 5) * 5
+    boxes = []
+    for index in range(count):
+        left = start + index * (size + space)
+        boxes.append((left, y_centre - size // 2, left + size, y_centre + size // 2))
+    return boxes
+
+
+def nmos(device, source_track, gate_at, rules=None):
+    """A single-finger NMOS with a horizontal gate.
+
+    The source contact row is centred on source_track and the drain row lies one gate
+    length and two contact spacings above it. gate_at is "legs" (poly legs at both ends
+    down to a contact under the VBN track) or "end" (a poly pad beyond the right end of
+    the channel with a contact on the next track above the source).
+    """
+    rules = rules or default_rules()
+    footprint = Footprint(device.name, "nmos")
+    width = nm(device.width)
+    length = nm(device.length)
+    contact = nm(rules["Cnt.a"])
+    active_enclosure = nm(rules["Cnt.c"])
+    contact_to_gate = nm(rules["Cnt.f"])
+    endcap = nm(rules["Gat.c"])
+    poly_enclosure = nm(rules["Cnt.d"])
+    m1_endcap = nm(rules["M1.c1"])
+    m1_space = nm(rules["M1.b"])
+    contact_to_active = nm(rules["Cnt.e"])
+
+    source_y = track(source_track)
+    active_bottom = source_y - contact // 2 - active_enclosure
+    gate_bottom = source_y + contact // 2 + contact_to_gate
+    gate_top = gate_bottom + length
+    drain_y = gate_top + contact_to_gate + contact // 2
+    active_top = drain_y + contact // 2 + active_enclosure
+
+    footprint.add("Activ", 0, active_bottom, width, active_top)
+    footprint.add("GatPoly", -endcap, gate_bottom, width + endcap, gate_top)
+
+    # source and drain rows
+    nets = device.nets
+    rows = ((nets["s"], source_y, source_track), (nets["d"], drain_y, None))
+    for net, y_centre, on_track in rows:
+        cuts = contact_row(rules, active_enclosure, width - active_enclosure, y_centre)
+        for box in cuts:
+            footprint.add("Cont", *box)
+        low, high = y_centre - contact // 2, y_centre + contact // 2
+        nearest = round(y_centre / track(1))
+        low, high = _band_cover(low, high, nearest)
+        footprint.terminal(net, "strip", cuts[0][0] - m1_endcap, low,
+                           cuts[-1][2] + m1_endcap, high)
+
+    pad = contact + 2 * poly_enclosure
+    gate = nets["g"]
+    if gate_at == "legs":
+        vbn = nm(template.vbn_y())
+        for side in (-1, 1):
+            if side < 0:
+                x2 = -endcap
+                x1 = x2 - pad
+            else:
+                x1 = width + endcap
+                x2 = x1 + pad
+            footprint.add("GatPoly", x1, vbn - pad // 2, x2, gate_top)
+            centre = (x1 + x2) // 2
+            footprint.add("Cont", centre - contact // 2, vbn - contact // 2,
+                          centre + contact // 2, vbn + contact // 2)
+        if active_bottom - (vbn + contact // 2) < contact_to_active:
+            raise ValueError(f"{device.name}: channel too close to the VBN contacts")
+    elif gate_at == "end":
+        # pad beyond the channel end, its contact on the drain's track so that the
+        # gate terminal clears the drain strip by M1.b
+        drain_m1_right = width - active_enclosure + m1_endcap
+        gate_track = round(drain_y / track(1))
+        gate_y = track(gate_track)
+        x1 = max(width + contact_to_active - poly_enclosure,
+                 drain_m1_right + m1_space + m1_endcap - poly_enclosure)
+        x1 = (x1 + 4) // 5 * 5
+        x2 = x1 + pad
+        footprint.add("GatPoly", width, gate_bottom, x1, gate_top)
+        footprint.add("GatPoly", x1, min(gate_bottom, gate_y - pad // 2), x2,
+                      max(gate_top, gate_y + pad // 2))
+        centre = (x1 + x2) // 2
+        footprint.add("Cont", centre - contact // 2, gate_y - contact // 2,
+                      centre + contact // 2, gate_y + contact // 2)
+        low, high = _band_cover(gate_y - contact // 2, gate_y + contact // 2, gate_track)
+        footprint.terminal(gate, "gate", centre - contact // 2 - m1_endcap, low,
+                           centre + contact // 2 + m1_endcap, high)
+    else:
+        raise ValueError(f"{device.name}: unknown gate access {gate_at}")
+    return footprint
+
+
+def rppd_segment_length(device, rules=None):
+    """Body length of each segment, from the head and sheet resistance of the kit."""
+    sheet = 260.0
+    head = 35.0 / device.width
+    heads = 2 * device.segments * head
+    total = (device.resistance - heads) * device.width / sheet
+    if total <= 0:
+        raise ValueError(f"{device.name}: {device.resistance} ohm is below the heads alone")
+    return total / device.segments
+
+
+def rppd(device, bottom_track, rules=None):
+    """A folded rppd of an odd number of vertical segments joined by Metal1 jumpers.
+
+    Segment 0 starts at the top head (the plus terminal, joined to the VDD rail) and
+    the last segment ends at a bottom head centred on bottom_track (the minus terminal),
+    so the two terminals lie at opposite ends.
+    """
+    rules = rules or default_rules()
+    if device.segments % 2 != 1:
+        raise ValueError(f"{device.name}: an rppd needs an odd number of segments")
+    footprint = Footprint(device.name, "rppd")
+    width = nm(device.width)
+    if width < nm(rules["Rppd.a"]):
+        raise ValueError(f"{device.name}: rppd narrower than Rppd.a")
+    body = nm(rppd_segment_length(device, rules))
+    body = (body + 2) // 5 * 5
+    if body < nm(rules["Rppd.e"]):
+        raise ValueError(f"{device.name}: rppd segment shorter than Rppd.e")
+    contact = nm(rules["Cnt.a"])
+    salblock_to_contact = nm(rules["Rppd.c"])
+    poly_enclosure = nm(rules["Cnt.d"])
+    poly_space = nm(rules["Gat.b"])
+    implant = max(nm(rules["Rppd.b"]), nm(rules["pSD.n"]))
+    extblock = nm(rules["Rppd.d"])
+    salblock_over = nm(rules["Sal.c"])
+    m1_endcap = nm(rules["M1.c1"])
+
+    bottom_y = track(bottom_track)
+    salblock_bottom = bottom_y + contact // 2 + salblock_to_contact
+    salblock_top = salblock_bottom + body
+    top_y = salblock_top + salblock_to_contact + contact // 2
+    poly_bottom = bottom_y - contact // 2 - poly_enclosure
+    poly_top = top_y + contact // 2 + poly_enclosure
+    pitch = width + poly_space
+
+    heads = []
+    for index in range(device.segments):
+        x1 = index * pitch
+        footprint.add("GatPoly", x1, poly_bottom, x1 + width, poly_top)
+        centre = x1 + width // 2
+        for y in (bottom_y, top_y):
+            footprint.add("Cont", centre - contact // 2, y - contact // 2,
+                          centre + contact // 2, y + contact // 2)
+        # marker over each body alone, since Magic reads PolyRes as resistor poly
+        footprint.add("PolyRes", x1, salblock_bottom, x1 + width, salblock_top)
+        heads.append(centre)
+
+    right = (device.segments - 1) * pitch + width
+    footprint.add("SalBlock", -salblock_over, salblock_bottom, right + salblock_over, salblock_top)
+    footprint.add("pSD", -implant, poly_bottom - implant, right + implant, poly_top + implant)
+    footprint.add("EXTBlock", -extblock, poly_bottom - extblock, right + extblock, poly_top + extblock)
+
+    # heads and jumpers; the top jumpers and the plus head share the top row
+    half = nm(template.M1_WIRE) // 2
+    pad = contact // 2 + m1_endcap
+    plus, minus = device.nets["plus"], device.nets["minus"]
+    top_low, top_high = top_y - half, top_y + half
+    bottom_low, bottom_high = _band_cover(bottom_y - half, bottom_y + half, bottom_track)
+
+    rail = nm(template.ROW_HEIGHT - template.RAIL_WIDTH / 2)
+    if device.segments > 1 and top_high + nm(rules["M1.e"]) > rail:
+        raise ValueError(f"{device.name}: the top jumper comes within M1.e of the VDD rail")
+    footprint.add("Metal1", heads[0] - pad, top_low, heads[0] + pad, rail + half, plus)
+    for index in range(device.segments - 1):
+        inner = f"{device.name}.{index + 1}"
+        y_low, y_high = (bottom_low, bottom_high) if index % 2 == 0 else (top_low, top_high)
+        footprint.add("Metal1", heads[index] - pad, y_low, heads[index + 1] + pad, y_high, inner)
+    footprint.terminal(minus, "head", heads[-1] - pad, bottom_low, heads[-1] + pad, bottom_high)
+    return footprint
+
+
+def pin_pair(pair):
+    """The two Metal1 bars of a differential pin pair, with column 0 at x = 0."""
+    footprint = Footprint(f"pins {pair.true}", "pins")
+    half = nm(template.M1_WIRE) // 2
+    pitch = nm(template.M2_PITCH)
+    for net, column, (low, high) in (
+        (pair.true, 0, pair.true_span()),
+        (pair.complement, 1, pair.complement_span()),
+    ):
+        x = column * pitch
+        footprint.terminal(net, "pin", x - half, track(low) - half, x + half, track(high) + half)
+    return footprint

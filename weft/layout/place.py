@@ -1,0 +1,256 @@
+"""Placement of a cell's footprints with an OR-Tools CP-SAT model.
+
+Each device becomes a footprint in its band, whose y position is fixed by the template's
+tracks. The model chooses each footprint's x on the 5 nm grid, the column of the pin
+pairs and the cell width. The halves of every device pair are mirror images about one
+vertical axis, which runs between the two Metal2 tracks of the pin pairs, and devices with
+no partner are centred on it. Footprints may not overlap once they are grown by the
+rule table's spacing between their layers. The objective is the width in sites first,
+then the spread of each net's terminals.
+"""
+
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+from weft import template
+from weft.layout import footprint as fp
+from weft.rules import default as default_rules
+
+GRID = 5
+SEED = 1
+WORKERS = 1
+# deterministic time, in the solver's own units, so a cell comes out the same everywhere
+DETERMINISTIC_LIMIT = 20.0
+
+BAND_TRACK = {"tail": 3, "switch": 6, "load": 9}
+GATE_ACCESS = {"tail": "legs", "switch": "end"}
+PIN_TRACKS = ((7, 8), (12, 13))
+
+
+class SolverError(Exception):
+    pass
+
+
+def spacing_table(rules):
+    """Least distance between shapes of two footprints, by layer pair."""
+    same = {
+        "Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal1": "M1.b",
+        "pSD": "pSD.b", "SalBlock": "Sal.b", "EXTBlock": "EXTB.b",
+    }
+    cross = {
+        ("GatPoly", "Activ"): "Gat.d",
+        ("pSD", "Activ"): "pSD.d",
+        ("pSD", "GatPoly"): "pSD.j",
+        ("EXTBlock", "pSD"): "EXTB.c",
+        ("SalBlock", "Activ"): "Sal.d",
+        ("SalBlock", "GatPoly"): "Sal.d",
+        ("SalBlock", "Cont"): "Sal.e",
+    }
+    table = {}
+    for layer, rule in same.items():
+        table[(layer, layer)] = fp.nm(rules[rule])
+    for (first, second), rule in cross.items():
+        value = fp.nm(rules[rule])
+        table[(first, second)] = max(table.get((first, second), 0), value)
+        table[(second, first)] = max(table.get((second, first), 0), value)
+    return table
+
+
+def edge_margins(table):
+    """Distance each layer keeps from the cell's side edges, so that any two cells abut."""
+    margins = {}
+    for (first, second), value in table.items():
+        if first == second:
+            margins[first] = max(margins.get(first, 0), (value + 1) // 2)
+    for (first, second), value in table.items():
+        need = value - margins.get(first, 0) - margins.get(second, 0)
+        if need > 0:
+            margins[second] = margins.get(second, 0) + need
+    return {layer: (value + GRID - 1) // GRID * GRID for layer, value in margins.items()}
+
+
+@dataclass
+class Placed:
+    footprint: object
+    x: int
+    mirror: bool
+
+    def shapes(self):
+        return self.footprint.placed(self.x, self.mirror)
+
+
+@dataclass
+class Placement:
+    cell: str
+    sites: int
+    axis: int
+    pin_column: int
+    items: list
+    status: str
+    seconds: float
+
+
+def footprints(cell, rules):
+    """Footprints of a cell's devices and pin pairs, with their pairing."""
+    by_name = {}
+    for device in cell.devices:
+        if device.kind == "nmos":
+            by_name[device.name] = fp.nmos(device, BAND_TRACK[device.band],
+                                           GATE_ACCESS[device.band], rules)
+        elif device.kind == "rppd":
+            by_name[device.name] = fp.rppd(device, BAND_TRACK[device.band], rules)
+    pins = []
+    ports = set(cell.ports)
+    tracks = iter(PIN_TRACKS)
+    for true, complement in cell.net_pairs:
+        if true in ports and complement in ports:
+            try:
+                low, high = next(tracks)
+            except StopIteration:
+                raise SolverError(f"{cell.name}: more pin pairs than pin tracks") from None
+            pair = template.PinPair(true, complement, 0, low, high)
+            pins.append(fp.pin_pair(pair))
+    return by_name, pins
+
+
+def required_gap(left, right, table):
+    """Least x distance from the left footprint's origin to the right one's, or None
+    when no two of their shapes can interact."""
+    need = None
+    for layer_a, ax1, ay1, ax2, ay2, net_a in left.shapes:
+        for layer_b, bx1, by1, bx2, by2, net_b in right.shapes:
+            space = table.get((layer_a, layer_b))
+            if space is None:
+                continue
+            if net_a is not None and net_a == net_b:
+                continue
+            if ay2 + space <= by1 or by2 + space <= ay1:
+                continue
+            gap = ax2 - bx1 + space
+            need = gap if need is None else max(need, gap)
+    return need
+
+
+def place(cell, rules=None, max_sites=None, min_sites=None):
+    import time
+
+    rules = rules or default_rules()
+    table = spacing_table(rules)
+    margins = edge_margins(table)
+    devices, pins = footprints(cell, rules)
+    paired = {}
+    for left, right in cell.device_pairs:
+        paired[left] = right
+    partners = set(paired.values())
+
+    model = cp_model.CpModel()
+    site = fp.nm(template.SITE_WIDTH) // GRID
+    limit = max_sites or 64
+    sites = model.NewIntVar(min_sites or 1, limit, "sites")
+    column = model.NewIntVar(1, limit - 2, "pin_column")
+    # twice the axis, in grid units, on the half-site grid so that Metal2 tracks mirror
+    # onto Metal2 tracks; with pin pairs it lies half way between columns k and k + 1
+    half_sites = model.NewIntVar(1, 2 * limit, "axis_half_sites")
+    axis2 = model.NewIntVar(0, 2 * limit * site, "axis2")
+    model.Add(axis2 == site * half_sites)
+    if pins:
+        model.Add(half_sites == 2 * column + 1)
+
+    # footprints as (footprint, mirror, x var) in grid units of their left extent
+    items = []
+    x_of = {}
+    span = limit * site
+
+    def extent(footprint):
+        left, _, right, _ = footprint.extent()
+        return left, right
+
+    for name, footprint in devices.items():
+        if name in partners:
+            continue
+        left, right = extent(footprint)
+        width = (right - left) // GRID
+        x = model.NewIntVar(0, span, f"x_{name}")
+        items.append((footprint, False, x))
+        x_of[name] = x
+        if name in paired:
+            mate = devices[paired[name]]
+            mate_x = model.NewIntVar(0, span, f"x_{paired[name]}")
+            # mirror image about the axis
+            model.Add(mate_x == axis2 - x - width)
+            items.append((mate, True, mate_x))
+            x_of[paired[name]] = mate_x
+        else:
+            # centred on the axis, to the nearest grid step
+            model.Add(2 * x + width - axis2 <= 1)
+            model.Add(axis2 - 2 * x - width <= 1)
+
+    half_bar = fp.nm(template.M1_WIRE) // 2 // GRID
+    for footprint in pins:
+        x = model.NewIntVar(0, span, f"x_{footprint.name}")
+        model.Add(x == column * site - half_bar)
+        items.append((footprint, False, x))
+
+    # cell edges
+    for footprint, mirror, x in items:
+        oriented = _oriented(footprint, mirror)
+        low = max(margins.get(layer, 0) - x1 for layer, x1, _, _, _, _ in oriented.shapes)
+        high = max(x2 + margins.get(layer, 0) for layer, _, _, x2, _, _ in oriented.shapes)
+        model.Add(x * GRID >= low)
+        model.Add(x * GRID + high <= sites * site * GRID)
+
+    # spacing between every two footprints that can interact
+    for i, (first, first_mirror, first_x) in enumerate(items):
+        for second, second_mirror, second_x in items[i + 1:]:
+            a = _oriented(first, first_mirror)
+            b = _oriented(second, second_mirror)
+            ab = required_gap(a, b, table)
+            ba = required_gap(b, a, table)
+            if ab is None and ba is None:
+                continue
+            order = model.NewBoolVar(f"order_{first.name}_{second.name}")
+            model.Add(second_x * GRID >= first_x * GRID + ab).OnlyEnforceIf(order)
+            model.Add(first_x * GRID >= second_x * GRID + ba).OnlyEnforceIf(order.Not())
+
+    # spread of each net's terminals, as a second aim
+    spread = []
+    terminals = {}
+    for footprint, mirror, x in items:
+        oriented = _oriented(footprint, mirror)
+        for net, _, (x1, _, x2, _) in oriented.terminals:
+            terminals.setdefault(net, []).append((x, (x1 + x2) // 2 // GRID))
+    for net, points in terminals.items():
+        if len(points) < 2:
+            continue
+        low = model.NewIntVar(0, span * 2, f"low_{net}")
+        high = model.NewIntVar(0, span * 2, f"high_{net}")
+        for x, offset in points:
+            model.Add(low <= x + offset)
+            model.Add(high >= x + offset)
+        spread.append(high - low)
+    model.Minimize(sites * 100000 + sum(spread))
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = WORKERS
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
+    start = time.process_time()
+    status = solver.Solve(model)
+    seconds = time.process_time() - start
+    name = solver.StatusName(status)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise SolverError(f"{cell.name}: placement model ended {name}")
+
+    placed = [Placed(footprint, solver.Value(x) * GRID, mirror) for footprint, mirror, x in items]
+    return Placement(cell.name, solver.Value(sites), solver.Value(axis2) * GRID // 2,
+                     solver.Value(column), placed, name, seconds)
+
+
+def _oriented(footprint, mirror):
+    """A copy of a footprint with its left extent at x = 0, mirrored if asked."""
+    shapes, terminals = footprint.placed(0, mirror)
+    copy = fp.Footprint(footprint.name, footprint.kind)
+    copy.shapes = shapes
+    copy.terminals = terminals
+    return copy

@@ -1,0 +1,399 @@
+"""Routing of a placed cell with an OR-Tools CP-SAT model.
+
+The grid has Metal1 nodes on the free horizontal tracks at every column, Metal2 nodes on
+the Metal2 tracks, and Via1 between them. Columns are the Metal2 tracks and the centres of
+the small terminals, mirrored about the cell's axis. Every object (node, wire piece, via)
+holds at most one net, and two objects closer than their layer's spacing never hold two
+different nets, so the result keeps M1.b, M2.b and the via rules by construction. Each net
+is a flow from one of its terminals to all the others. The two nets of a differential pair
+are mirror images away from the axis and use the same Metal2 length and via count, so a
+pair that must cross the axis does so on two layers and comes out balanced.
+"""
+
+import time
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from weft import template
+from weft.layout import footprint as fp
+from weft.layout.place import DETERMINISTIC_LIMIT, SEED, WORKERS, SolverError
+from weft.rules import default as default_rules
+
+M1_COST = 1
+M2_COST = 4
+VIA_COST = 60
+AXIS_ZONE = 500
+
+
+@dataclass(frozen=True)
+class Item:
+    layer: str
+    kind: str
+    box: tuple
+    ends: tuple = ()
+
+    @property
+    def centre_x(self):
+        return (self.box[0] + self.box[2]) // 2
+
+
+@dataclass
+class Routing:
+    cell: str
+    wires: dict = field(default_factory=dict)
+    status: str = ""
+    seconds: float = 0.0
+
+
+def _distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+class Grid:
+    """Nodes, wire pieces and vias of one cell, with their rectangles in nm."""
+
+    def __init__(self, width, axis, extra_columns, rules):
+        self.rules = rules
+        self.axis = axis
+        pitch = fp.nm(template.M2_PITCH)
+        self.m2_columns = [k * pitch for k in range(1, width // pitch)]
+        columns = set(self.m2_columns)
+        for x in extra_columns:
+            columns.add(x)
+            columns.add(2 * axis - x)
+        self.columns = sorted(x for x in columns if 0 < x < width)
+        self.rows = [fp.track(t) for t in template.free_tracks()]
+        # rail vias sit far enough inside the edge that the Metal2 pad keeps half of M2.b
+        # from it, so rows that share the rail keep their vias apart; the pad on Metal1
+        # then stands a little above the rail
+        inset = (fp.nm(rules["M2.b"]) + 1) // 2 + fp.nm(rules["V1.a"]) // 2 + fp.nm(rules["M2.c1"])
+        self.rail_rows = {"VSS": inset, "VDD": fp.nm(template.ROW_HEIGHT) - inset}
+        self.m2_rows = [self.rail_rows["VSS"], *self.rows, self.rail_rows["VDD"]]
+
+        half = fp.nm(template.M1_WIRE) // 2
+        half2 = fp.nm(template.M2_WIRE) // 2
+        endcap = fp.nm(rules["V1.a"]) // 2 + fp.nm(rules["V1.c1"])
+        endcap2 = fp.nm(rules["V1.a"]) // 2 + fp.nm(rules["M2.c1"])
+        via = fp.nm(rules["V1.a"]) // 2
+
+        self.items = []
+        self.node1 = {}
+        self.node2 = {}
+        self.vias = {}
+        m2 = set(self.m2_columns)
+
+        def add(item):
+            self.items.append(item)
+            return len(self.items) - 1
+
+        for x in self.columns:
+            wide = endcap if x in m2 else half
+            for y in self.rows:
+                self.node1[(x, y)] = add(Item("Metal1", "node", (x - wide, y - half, x + wide, y + half)))
+        for x in self.m2_columns:
+            for net, y in self.rail_rows.items():
+                self.node1[(x, y)] = add(Item("Metal1", f"rail {net}", (x - endcap, y - half, x + endcap, y + half)))
+            for y in self.m2_rows:
+                self.node2[(x, y)] = add(Item("Metal2", "node", (x - half2, y - endcap2, x + half2, y + endcap2)))
+                self.vias[(x, y)] = add(Item("Via1", "via", (x - via, y - via, x + via, y + via),
+                                             ((x, y),)))
+
+        self.edges = []
+        for y in self.rows:
+            for left, right in zip(self.columns, self.columns[1:]):
+                index = add(Item("Metal1", "wire", (left, y - half, right, y + half),
+                                 (self.node1[(left, y)], self.node1[(right, y)])))
+                self.edges.append(index)
+        for x in self.columns:
+            for low, high in zip(self.rows, self.rows[1:]):
+                index = add(Item("Metal1", "wire", (x - half, low, x + half, high),
+                                 (self.node1[(x, low)], self.node1[(x, high)])))
+                self.edges.append(index)
+        for x in self.m2_columns:
+            for low, high in zip(self.m2_rows, self.m2_rows[1:]):
+                index = add(Item("Metal2", "wire", (x - half2, low, x + half2, high),
+                                 (self.node2[(x, low)], self.node2[(x, high)])))
+                self.edges.append(index)
+
+        # each via joins its Metal1 and Metal2 nodes
+        self.via_ends = {}
+        for key, index in self.vias.items():
+            self.via_ends[index] = (self.node1[key], self.node2[key])
+
+        self.by_box = {(item.layer, item.kind, item.box): index
+                       for index, item in enumerate(self.items)}
+
+    def mirror(self, index):
+        item = self.items[index]
+        x1, y1, x2, y2 = item.box
+        box = (2 * self.axis - x2, y1, 2 * self.axis - x1, y2)
+        return self.by_box.get((item.layer, item.kind, box))
+
+    def conflicts(self):
+        """Pairs of objects on one layer closer than the layer's spacing."""
+        space = {"Metal1": fp.nm(self.rules["M1.b"]), "Metal2": fp.nm(self.rules["M2.b"]),
+                 "Via1": fp.nm(self.rules["V1.b"])}
+        pairs = []
+        cell = 1000
+        buckets = {}
+        for index, item in enumerate(self.items):
+            x1, y1, x2, y2 = item.box
+            for bx in range(x1 // cell, x2 // cell + 1):
+                for by in range(y1 // cell, y2 // cell + 1):
+                    buckets.setdefault((item.layer, bx, by), []).append(index)
+        seen = set()
+        for (layer, bx, by), members in buckets.items():
+            near = []
+            for dx in (-1, 0, 1):
+                for dy in (-1, 0, 1):
+                    near.extend(buckets.get((layer, bx + dx, by + dy), ()))
+            for a in members:
+                for b in near:
+                    if a >= b or (a, b) in seen:
+                        continue
+                    seen.add((a, b))
+                    if _distance(self.items[a].box, self.items[b].box) < space[layer]:
+                        pairs.append((a, b))
+        return pairs
+
+
+def fixed_shapes(placement, width, rules):
+    """Metal1 shapes with their nets: footprints, rails and the VBN track."""
+    shapes = []
+    for placed in placement.items:
+        placed_shapes, _ = placed.shapes()
+        for layer, x1, y1, x2, y2, net in placed_shapes:
+            if layer == "Metal1":
+                shapes.append((net, (x1, y1, x2, y2)))
+    for pin in template.POWER_PINS:
+        shapes.append((pin, tuple(fp.nm(v) for v in template.rail_box(pin, width / 1000))))
+    shapes.append((template.BIAS_PIN, tuple(fp.nm(v) for v in template.vbn_box(width / 1000))))
+    return shapes
+
+
+def components(shapes):
+    """Groups of touching fixed shapes of one net."""
+    groups = []
+    for net, box in shapes:
+        joined = [group for group in groups
+                  if group[0] == net and any(_touches(box, other) for other in group[1])]
+        merged = (net, [box])
+        for group in joined:
+            merged[1].extend(group[1])
+            groups.remove(group)
+        groups.append(merged)
+    return groups
+
+
+def route(cell, placement, rules=None, only=None, pairs=True):
+    rules = rules or default_rules()
+    width = placement.sites * fp.nm(template.SITE_WIDTH)
+    shapes = fixed_shapes(placement, width, rules)
+
+    extra = []
+    for placed in placement.items:
+        _, terminals = placed.shapes()
+        for net, kind, (x1, _, x2, _) in terminals:
+            if kind in ("gate", "head"):
+                extra.append((x1 + x2) // 2)
+    grid = Grid(width, placement.axis, extra, rules)
+
+    groups = components(shapes)
+    counts = {}
+    for net, _ in groups:
+        counts[net] = counts.get(net, 0) + 1
+    nets = [net for net in cell.nets() + [pin.name for pin in cell.pins]
+            if counts.get(net, 0) >= 2]
+    nets = list(dict.fromkeys(nets))
+    if only is not None:
+        nets = [net for net in nets if net in only]
+    wide_space = fp.nm(rules["M1.e"])
+    space = fp.nm(rules["M1.b"])
+
+    # which net may hold each Metal1 object, and which terminal group it belongs to
+    allowed = {}
+    group_of = {}
+    for index, item in enumerate(grid.items):
+        if item.layer != "Metal1":
+            continue
+        owners = set()
+        blocked = False
+        for number, (net, boxes) in enumerate(groups):
+            for box in boxes:
+                rail = min(box[2] - box[0], box[3] - box[1]) > fp.nm(0.3)
+                limit = wide_space if rail else space
+                if _touches(item.box, box):
+                    owners.add(net)
+                    if item.kind != "wire":
+                        group_of[index] = number
+                elif _distance(item.box, box) < limit:
+                    owners.add(net)
+        if item.kind.startswith("rail"):
+            owners = {item.kind.split()[1]}
+        if len(owners) > 1:
+            blocked = True
+        if blocked:
+            allowed[index] = set()
+        elif owners:
+            allowed[index] = owners & set(nets)
+    model = cp_model.CpModel()
+    use = {}
+    for net in nets:
+        for index, item in enumerate(grid.items):
+            if index in allowed and net not in allowed[index]:
+                continue
+            if item.kind.startswith("rail") and item.kind != f"rail {net}":
+                continue
+            use[(net, index)] = model.NewBoolVar(f"u_{net}_{index}")
+
+    def used(net, index):
+        return use.get((net, index), 0)
+
+    # one net an object, and none of two close objects on two nets
+    for index in range(len(grid.items)):
+        holders = [use[(net, index)] for net in nets if (net, index) in use]
+        if len(holders) > 1:
+            model.AddAtMostOne(holders)
+    for a, b in grid.conflicts():
+        for net in nets:
+            if (net, a) not in use:
+                continue
+            others = [use[(other, b)] for other in nets if other != net and (other, b) in use]
+            if others:
+                model.Add(use[(net, a)] + sum(others) <= 1)
+
+    # wires need their end nodes, vias their two pads and some metal beside them
+    incident = {}
+    for index in grid.edges:
+        for end in grid.items[index].ends:
+            incident.setdefault(end, []).append(index)
+    for net in nets:
+        for index in grid.edges:
+            if (net, index) not in use:
+                continue
+            for end in grid.items[index].ends:
+                model.Add(use[(net, index)] <= used(net, end))
+        for via, (low, high) in grid.via_ends.items():
+            if (net, via) not in use:
+                continue
+            model.Add(use[(net, via)] <= used(net, low))
+            model.Add(use[(net, via)] <= used(net, high))
+            m2_wires = [use[(net, e)] for e in incident.get(high, []) if (net, e) in use]
+            model.Add(use[(net, via)] <= sum(m2_wires))
+            if low not in group_of:
+                m1_wires = [use[(net, e)] for e in incident.get(low, []) if (net, e) in use]
+                model.Add(use[(net, via)] <= sum(m1_wires))
+        for index, item in enumerate(grid.items):
+            if item.kind == "wire" or item.layer == "Via1" or (net, index) not in use:
+                continue
+            if index in group_of:
+                continue
+            touching = [use[(net, e)] for e in incident.get(index, []) if (net, e) in use]
+            touching += [use[(net, v)] for v, ends in grid.via_ends.items()
+                         if index in ends and (net, v) in use]
+            model.Add(use[(net, index)] <= sum(touching))
+
+    # each net a flow from its first terminal group to every other
+    arcs = [(index, grid.items[index].ends) for index in grid.edges]
+    arcs += [(via, ends) for via, ends in grid.via_ends.items()]
+    for net in nets:
+        mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
+        supply = len(mine) - 1
+
+        def node_key(index):
+            return ("group", group_of[index]) if index in group_of else ("node", index)
+
+        balance = {}
+        for index, (first, second) in arcs:
+            if (net, index) not in use:
+                continue
+            a, b = node_key(first), node_key(second)
+            if a == b:
+                continue
+            forward = model.NewIntVar(0, supply, f"f_{net}_{index}")
+            backward = model.NewIntVar(0, supply, f"b_{net}_{index}")
+            model.Add(forward + backward <= supply * use[(net, index)])
+            balance.setdefault(a, []).append(-forward + backward)
+            balance.setdefault(b, []).append(forward - backward)
+        for number in mine:
+            key = ("group", number)
+            demand = -supply if number == mine[0] else 1
+            terms = balance.get(key, [])
+            if not terms:
+                raise SolverError(f"{cell.name}: net {net} has a terminal the grid cannot reach")
+            model.Add(sum(terms) == demand)
+        for key, terms in balance.items():
+            if key[0] == "node":
+                model.Add(sum(terms) == 0)
+
+    # differential pairs: mirror images away from the axis, the same layers overall
+    for true, complement in (cell.net_pairs if pairs else ()):
+        if true not in nets or complement not in nets:
+            continue
+        m2_length = {true: [], complement: []}
+        via_count = {true: [], complement: []}
+        for index, item in enumerate(grid.items):
+            for net in (true, complement):
+                if (net, index) in use:
+                    if item.layer == "Metal2" and item.kind == "wire":
+                        m2_length[net].append((item.box[3] - item.box[1]) // 10 * use[(net, index)])
+                    if item.layer == "Via1":
+                        via_count[net].append(use[(net, index)])
+            if abs(item.centre_x - grid.axis) <= AXIS_ZONE or item.box[0] <= grid.axis <= item.box[2]:
+                continue
+            if item.box[0] - AXIS_ZONE < grid.axis < item.box[2] + AXIS_ZONE:
+                continue
+            mirror = grid.mirror(index)
+            if mirror is None:
+                continue
+            model.Add(used(true, index) == used(complement, mirror))
+        model.Add(sum(m2_length[true]) == sum(m2_length[complement]))
+        model.Add(sum(via_count[true]) == sum(via_count[complement]))
+
+    cost = []
+    for (net, index), var in use.items():
+        item = grid.items[index]
+        if item.kind == "wire":
+            length = max(item.box[2] - item.box[0], item.box[3] - item.box[1]) // 10
+            cost.append((M2_COST if item.layer == "Metal2" else M1_COST) * length * var)
+        elif item.layer == "Via1":
+            cost.append(VIA_COST * var)
+    model.Minimize(sum(cost))
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = WORKERS
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT * 5
+    start = time.process_time()
+    status = solver.Solve(model)
+    seconds = time.process_time() - start
+    name = solver.StatusName(status)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise SolverError(f"{cell.name}: routing model ended {name}")
+
+    result = Routing(cell.name, status=name, seconds=seconds)
+    for (net, index), var in use.items():
+        if solver.Value(var):
+            item = grid.items[index]
+            result.wires.setdefault(net, []).append((item.layer, item.kind, item.box))
+    # a Metal1 node at a Metal2 track is drawn narrow unless a via lands on it
+    via_spots = {(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+                 for net, pieces in result.wires.items()
+                 for layer, kind, box in pieces if layer == "Via1"}
+    half = fp.nm(template.M1_WIRE) // 2
+    for net, pieces in result.wires.items():
+        for number, (layer, kind, box) in enumerate(pieces):
+            if layer == "Metal1" and kind.startswith("rail"):
+                pieces[number] = (layer, "node", box)
+            elif layer == "Metal1" and kind == "node":
+                x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+                if (net, x, y) not in via_spots:
+                    pieces[number] = (layer, kind, (x - half, box[1], x + half, box[3]))
+    return result

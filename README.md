@@ -1,0 +1,49 @@
+# WEFT
+
+WEFT is a library of MOS current-mode logic (MCML) cells for the IHP SG13G2 kit. Every cell is generated in Python with `klayout.db`, and the devices and wires inside each cell are placed and routed by OR-Tools CP-SAT models. The library is signed off with `signoff`.
+
+## Set-up
+
+Two commands build and check the library from the repository's root:
+
+```
+make library
+make check
+```
+
+`make library` builds every cell with its LEF and Verilog views, and the extracted netlists that the checks read. `make check` runs the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
+
+The project needs these tools:
+
+- `signoff`, the machine's sign-off command
+- KLayout's Python module and OR-Tools (`python3 -m pip install -e '.[test]'` installs both, with pytest)
+- ngspice, Magic and Netgen, which `signoff` runs
+- the IHP SG13G2 kit under `$PDK_ROOT`
+
+## Sign-off
+
+The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is a row of signoff/pending, the one open list of the project, which CI prints at the end of every run.
+
+signoff/weft.limits.toml is the locked specification. It is copied by command from the project's lock folder and is never edited:
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+signoff/weft.toml includes it and adds the paths and lists that follow the implementation.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| weft/ | the Python package (rules, template, devices, cells, views, checks) |
+| rules/ | the SG13G2 layout rule table |
+| cells/ | the hand-written schematics |
+| lef/ | the committed LEF views |
+| verilog/ | the committed Verilog views |
+| signoff/ | the sign-off configuration, the locked limits and the open list |
+| tests/ | the unit tests, with tests/cases, tests/fixtures and tests/faults |
+| doc/ | documents |
+| build/ | everything that is built (not committed) |
+
+GDS, extraction output and waveforms are never committed.
