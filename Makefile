@@ -10,9 +10,13 @@ BUILD := build
 # ngspice reads the kit from PDK, which defaults to sky130A on this machine
 export PDK = ihp-sg13g2
 
-.PHONY: library check clean
+.PHONY: library check clean deps views pictures
 
-library:
+# the Python packages the library is built with, from the registry
+deps:
+	@$(PYTHON) -m pip install -q -e '.[test]'
+
+library: deps
 	@mkdir -p $(BUILD)
 	@start=$$(date +%s); \
 	$(PYTHON) -m weft.generate; \
@@ -33,6 +37,15 @@ check:
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.out || status=$$?; \
 	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# copies the built LEF and Verilog over the committed ones, after a change that moves them
+views:
+	cp $(BUILD)/lef/weft.lef lef/weft.lef
+	cp $(BUILD)/verilog/*.v verilog/
+
+# the layout pictures of the documents
+pictures:
+	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_buf_1.gds -rd out=doc/weft_buf_1.png
 
 clean:
 	rm -rf $(BUILD)

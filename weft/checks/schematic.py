@@ -43,7 +43,7 @@ def parse(path):
     if not path.is_file():
         raise SchematicError(f"{path}: schematic is missing")
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except UnicodeDecodeError as error:
         raise SchematicError(f"{path}: not a text file ({error})") from None
 

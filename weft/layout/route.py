@@ -293,6 +293,12 @@ def route(cell, placement, rules=None, only=None, pairs=True):
         for index, item in enumerate(grid.items):
             if item.kind == "wire" or item.layer == "Via1" or (net, index) not in use:
                 continue
+            if item.kind.startswith("rail"):
+                # a rail pad stands only under a via
+                vias = [use[(net, v)] for v, ends in grid.via_ends.items()
+                        if index in ends and (net, v) in use]
+                model.Add(use[(net, index)] <= sum(vias))
+                continue
             if index in group_of:
                 continue
             touching = [use[(net, e)] for e in incident.get(index, []) if (net, e) in use]
@@ -391,9 +397,14 @@ def route(cell, placement, rules=None, only=None, pairs=True):
     for net, pieces in result.wires.items():
         for number, (layer, kind, box) in enumerate(pieces):
             if layer == "Metal1" and kind.startswith("rail"):
+                x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+                if (net, x, y) not in via_spots:
+                    pieces[number] = None
+                    continue
                 pieces[number] = (layer, "node", box)
             elif layer == "Metal1" and kind == "node":
                 x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
                 if (net, x, y) not in via_spots:
                     pieces[number] = (layer, kind, (x - half, box[1], x + half, box[3]))
+        pieces[:] = [piece for piece in pieces if piece is not None]
     return result
