@@ -121,7 +121,7 @@ Pair mode can short a true wire to its complement. Take a true wire that jogs
 one Metal2 pitch to the right. Its copy is moved one pitch right and one track
 up, and on the track they share it overlaps the true wire, which shorts the
 pair. Overlapping metal merges, so DRC sees no spacing error and the length
-mismatch is still zero. The case holds for the design as written. We take the
+mismatch is still zero. Nothing is built yet that it could be simulated on, and read against the design the case holds. We take the
 rule that every pair-mode block runs LVS after the complement wires are added,
 with shorts and opens counted as violations, and that a true route which
 overlaps its own shifted copy is refused before the copy is made. Pair mode is
@@ -131,7 +131,7 @@ The study would report a crossover for the dynamic flop where none exists.
 weft_dff_dyn spends C VDD^2 on its full-swing clock every cycle, and with about
 80 fF of PMOS switch gates that is about 115 fJ a cycle at 1.2 V. Its energy per
 cycle is then about P0/f + E0 with E0 above the 45 fJ of the CMOS flop, and the
-two curves never cross. The case holds for the design as written. We take the
+two curves never cross. Nothing is built yet that it could be simulated on, and read against the design the case holds. We take the
 rule that each flop's energy is fitted as P0/f + E0 and the crossover is
 extrapolated as P0/(E_CMOS - E0), reported as none when E0 is at least E_CMOS.
 E0 is also part of the hand check at 1 GHz. The study is not built yet, and the
@@ -139,8 +139,8 @@ pending row review2:2 stands for it.
 
 The two-bit flop is charged for its clock driver but the single flop is not.
 Two identical circuits then differ by 25% per bit, and the sharing of the
-driver counts against weft_dff2_ms instead of for it. The case holds for the
-design as written. We take the rule that all rivals share one clock-driver
+driver counts against weft_dff2_ms instead of for it. Nothing is built yet that
+it could be simulated on, and read against the design the case holds. We take the rule that all rivals share one clock-driver
 boundary, and weft_dff_ms is charged a stated share of a real MCML clock
 buffer sized for its clock load, in both the energy and the current figures.
 The flops and the study are not built yet, and the pending row review2:3 stands
