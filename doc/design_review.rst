@@ -72,9 +72,13 @@ something that is not built yet and stays in signoff/pending until it is.
      - At a crossing one net takes Metal1 and the other GatPoly or Metal2,
        with a second crossover of the opposite sense. An infeasible or unknown
        model stops the build and names the cell and the solver status.
-     - tests/test_solver.py on weft_buf_1 (pair nets mirrored, crossing on
-       different layers, infeasible or unknown model stops the build with the
-       cell and status); the latch case stays pending as review:D6
+     - tests/test_solver.py on weft_buf_1. The pair nets are mirror images
+       outside a zone of 0.5 um around the axis, hold no floating piece and use
+       the same Metal2 length and via count, and an infeasible model stops the
+       build with the cell and its status. Inside the zone the router crosses
+       Y and Y_N on two different Metal1 tracks, not on two layers, because the
+       grid has no GatPoly and no horizontal Metal2; that case is a listed
+       miss in signoff/pending. The latch stays pending as review:D6.
    * - D7. The rule test passes when DRC did not run
      - A structure drawn on a wrong datatype, or a rule table lost in the
        parallel merge of run_drc.py, leaves the inside file clean. Every past

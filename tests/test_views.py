@@ -8,7 +8,6 @@ import pytest
 
 from weft import template
 from weft.cells import CELLS
-from weft.layout.build import build
 from weft.rules import default
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,14 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def boundary(drawing):
     layer = drawing.layer("prBoundary")
-    boxes = [shape.dbox for shape in drawing.top.shapes(layer).each()]
+    boxes = [shape.dbbox() for shape in drawing.top.shapes(layer).each()]
     assert len(boxes) == 1
     return boxes[0]
 
 
 @pytest.fixture(scope="module")
-def built():
-    return {name: build(cell) for name, cell in CELLS.items()}
+def built(library):
+    return library
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

@@ -15,7 +15,7 @@ def tap():
         pins=list(SUPPLY_PINS),
         devices=[
             Device("cap", "nmos", {"d": "VSS", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
-                   width=0.65, length=2.0),
+                   width=0.65, length=1.0, fingers=2),
         ],
         lef_class="CORE WELLTAP",
     )

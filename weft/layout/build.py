@@ -24,6 +24,8 @@ class Built:
     route_seconds: float = 0.0
     place_status: str = ""
     route_status: str = ""
+    placement: object = None
+    routing: object = None
 
 
 def _bridges(boxes, space):
@@ -95,7 +97,7 @@ def build(cell, rules=None, max_sites=None):
             continue
         drawing = draw(cell, placement, routing, rules)
         return Built(cell.name, placement.sites, drawing, total_place, routing.seconds,
-                     placement.status, routing.status)
+                     placement.status, routing.status, placement, routing)
     raise last or SolverError(f"{cell.name}: no width up to {max_sites} sites routes")
 
 

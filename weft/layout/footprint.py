@@ -1,7 +1,7 @@
 """Device footprints: the drawn shapes of one device, with their terminals, in local nm.
 
-Three footprints cover the release: a single-finger sg13_lv_nmos drawn with a horizontal
-gate, a folded rppd of an odd number of vertical segments, and the pin pair. A footprint's
+Three footprints cover the release: an sg13_lv_nmos drawn with horizontal gates, one
+finger above the other, a folded rppd of an odd number of vertical segments, and the pin pair. A footprint's
 y positions are fixed by its band, so every terminal lands on a Metal1 track, and the
 placement model only moves footprints along x and mirrors them.
 
@@ -98,12 +98,13 @@ def contact_row(rules, x1, x2, y_centre):
 
 
 def nmos(device, source_track, gate_at, rules=None):
-    """A single-finger NMOS with a horizontal gate.
+    """An sg13_lv_nmos with horizontal gates, one finger above the other.
 
-    The source contact row is centred on source_track and the drain row lies one gate
-    length and two contact spacings above it. gate_at is "legs" (poly legs at both ends
-    down to a contact under the VBN track) or "end" (a poly pad beyond the right end of
-    the channel with a contact on the next track above the source).
+    The source contact row of the first finger is centred on source_track, and rows of
+    source and drain alternate upwards, one gate length and two contact spacings apart.
+    gate_at is "legs" (poly legs at both ends, which join every finger and run down to a
+    contact under the VBN track) or "end" (one finger, with a poly pad beyond the right
+    end of the channel and its contact on the drain's track).
     """
     rules = rules or default_rules()
     footprint = Footprint(device.name, "nmos")
@@ -117,32 +118,43 @@ def nmos(device, source_track, gate_at, rules=None):
     m1_endcap = nm(rules["M1.c1"])
     m1_space = nm(rules["M1.b"])
     contact_to_active = nm(rules["Cnt.e"])
+    if device.fingers < 1:
+        raise ValueError(f"{device.name}: an NMOS needs at least one finger")
+    if gate_at == "end" and device.fingers != 1:
+        raise ValueError(f"{device.name}: a gate pad at the end serves one finger only")
 
+    pitch = contact + 2 * contact_to_gate + length
     source_y = track(source_track)
-    active_bottom = source_y - contact // 2 - active_enclosure
-    gate_bottom = source_y + contact // 2 + contact_to_gate
-    gate_top = gate_bottom + length
-    drain_y = gate_top + contact_to_gate + contact // 2
-    active_top = drain_y + contact // 2 + active_enclosure
-
+    row_y = [source_y + index * pitch for index in range(device.fingers + 1)]
+    active_bottom = row_y[0] - contact // 2 - active_enclosure
+    active_top = row_y[-1] + contact // 2 + active_enclosure
     footprint.add("Activ", 0, active_bottom, width, active_top)
-    footprint.add("GatPoly", -endcap, gate_bottom, width + endcap, gate_top)
+    gates = []
+    for index in range(device.fingers):
+        bottom = row_y[index] + contact // 2 + contact_to_gate
+        footprint.add("GatPoly", -endcap, bottom, width + endcap, bottom + length)
+        gates.append((bottom, bottom + length))
+    gate_top = gates[-1][1]
 
-    # source and drain rows
+    # source and drain rows, each stretched over its nearest track
     nets = device.nets
-    rows = ((nets["s"], source_y, source_track), (nets["d"], drain_y, None))
-    for net, y_centre, on_track in rows:
+    strips = []
+    for index, y_centre in enumerate(row_y):
+        net = nets["s"] if index % 2 == 0 else nets["d"]
         cuts = contact_row(rules, active_enclosure, width - active_enclosure, y_centre)
         for box in cuts:
             footprint.add("Cont", *box)
         low, high = y_centre - contact // 2, y_centre + contact // 2
-        nearest = round(y_centre / track(1))
-        low, high = _band_cover(low, high, nearest)
+        low, high = _band_cover(low, high, round(y_centre / track(1)))
+        if strips and low - strips[-1] < m1_space:
+            raise ValueError(f"{device.name}: finger rows come within M1.b of each other")
+        strips.append(high)
         footprint.terminal(net, "strip", cuts[0][0] - m1_endcap, low,
                            cuts[-1][2] + m1_endcap, high)
 
     pad = contact + 2 * poly_enclosure
     gate = nets["g"]
+    drain_y = row_y[1]
     if gate_at == "legs":
         vbn = nm(template.vbn_y())
         for side in (-1, 1):
@@ -161,6 +173,7 @@ def nmos(device, source_track, gate_at, rules=None):
     elif gate_at == "end":
         # pad beyond the channel end, its contact on the drain's track so that the
         # gate terminal clears the drain strip by M1.b
+        gate_bottom, gate_top = gates[0]
         drain_m1_right = width - active_enclosure + m1_endcap
         gate_track = round(drain_y / track(1))
         gate_y = track(gate_track)

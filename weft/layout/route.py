@@ -6,8 +6,9 @@ the small terminals, mirrored about the cell's axis. Every object (node, wire pi
 holds at most one net, and two objects closer than their layer's spacing never hold two
 different nets, so the result keeps M1.b, M2.b and the via rules by construction. Each net
 is a flow from one of its terminals to all the others. The two nets of a differential pair
-are mirror images away from the axis and use the same Metal2 length and via count, so a
-pair that must cross the axis does so on two layers and comes out balanced.
+are mirror images outside a zone around the axis, hold no piece that floats, and use the
+same Metal2 length and via count. A pair that must cross the axis therefore crosses inside
+the zone, on two different Metal1 tracks, and comes out with the same layers on both nets.
 """
 
 import time
@@ -306,17 +307,28 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                          if index in ends and (net, v) in use]
             model.Add(use[(net, index)] <= sum(touching))
 
-    # each net a flow from its first terminal group to every other
+    # each net a flow from its first terminal group to every other. The nets of a pair
+    # also carry a second flow that reaches every node they hold, because the mirror and
+    # layer constraints could otherwise be met by pieces that float.
     arcs = [(index, grid.items[index].ends) for index in grid.edges]
     arcs += [(via, ends) for via, ends in grid.via_ends.items()]
+
+    def node_key(index):
+        return ("group", group_of[index]) if index in group_of else ("node", index)
+
+    paired = {net for pair in (cell.net_pairs if pairs else ()) for net in pair}
     for net in nets:
         mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
         supply = len(mine) - 1
-
-        def node_key(index):
-            return ("group", group_of[index]) if index in group_of else ("node", index)
+        held = [index for (owner, index), _ in use.items()
+                if owner == net and grid.items[index].kind != "wire"
+                and grid.items[index].layer != "Via1" and index not in group_of]
+        if net not in paired:
+            held = []
+        reach = len(held)
 
         balance = {}
+        spread = {}
         for index, (first, second) in arcs:
             if (net, index) not in use:
                 continue
@@ -328,6 +340,14 @@ def route(cell, placement, rules=None, only=None, pairs=True):
             model.Add(forward + backward <= supply * use[(net, index)])
             balance.setdefault(a, []).append(-forward + backward)
             balance.setdefault(b, []).append(forward - backward)
+            if held:
+                # a parent arc for every held node, each parent one level lower
+                for child, parent in ((b, a), (a, b)):
+                    if child[0] != "node":
+                        continue
+                    pick = model.NewBoolVar(f"p_{net}_{index}_{child[1]}")
+                    model.Add(pick <= use[(net, index)])
+                    spread.setdefault(child, []).append((pick, parent))
         for number in mine:
             key = ("group", number)
             demand = -supply if number == mine[0] else 1
@@ -335,9 +355,24 @@ def route(cell, placement, rules=None, only=None, pairs=True):
             if not terms:
                 raise SolverError(f"{cell.name}: net {net} has a terminal the grid cannot reach")
             model.Add(sum(terms) == demand)
+
         for key, terms in balance.items():
             if key[0] == "node":
                 model.Add(sum(terms) == 0)
+        if held:
+            level = {}
+            for key in {("node", index) for index in held} | {("group", n) for n in mine}:
+                if key == ("group", mine[0]):
+                    level[key] = 0
+                else:
+                    level[key] = model.NewIntVar(1, reach + 1, f"d_{net}_{key[1]}_{key[0]}")
+            for index in held:
+                key = ("node", index)
+                picks = spread.get(key, [])
+                model.Add(sum(pick for pick, _ in picks) == use[(net, index)])
+                for pick, parent in picks:
+                    if parent in level:
+                        model.Add(level[key] >= level[parent] + 1).OnlyEnforceIf(pick)
 
     # differential pairs: mirror images away from the axis, the same layers overall
     for true, complement in (cell.net_pairs if pairs else ()):
