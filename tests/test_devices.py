@@ -7,7 +7,6 @@ from weft import template
 from weft.cells import CELLS
 from weft.circuit import Device
 from weft.layout import footprint as fp
-from weft.layout.build import build
 from weft.rules import default as default_rules
 
 GRID = 5

@@ -11,8 +11,8 @@ from weft import template
 from weft.cells import CELLS
 from weft.layout import footprint as fp
 from weft.layout.build import build
-from weft.layout.place import SolverError, place
-from weft.layout.route import AXIS_ZONE, components, fixed_shapes, route
+from weft.layout.place import SolverError
+from weft.layout.route import AXIS_ZONE, components, fixed_shapes
 from weft.rules import default as default_rules
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -11,12 +11,12 @@ make library
 make check
 ```
 
-`make library` builds every cell with its LEF and Verilog views, and the extracted netlists that the checks read. `make check` runs the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
+`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF and Verilog views and the extracted netlists that the checks read. It prints the solver time of every cell. `make check` runs the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
 
 The project needs these tools:
 
 - `signoff`, the machine's sign-off command
-- KLayout's Python module and OR-Tools (`python3 -m pip install -e '.[test]'` installs both, with pytest)
+- KLayout's Python module, OR-Tools and pytest, which `make library` installs from the registry
 - ngspice, Magic and Netgen, which `signoff` runs
 - the IHP SG13G2 kit under `$PDK_ROOT`
 
@@ -31,6 +31,8 @@ rsync -rl --exclude pending ../shared/lock/ .
 ```
 
 signoff/weft.toml includes it and adds the paths and lists that follow the implementation.
+
+The committed views in lef/ and verilog/ are copies of the built ones; after a change that moves them, `make views` copies them over and `signoff run` checks that the two agree.
 
 ## Folders
 
