@@ -10,7 +10,7 @@ BUILD := build
 # ngspice reads the kit from PDK, which defaults to sky130A on this machine
 export PDK = ihp-sg13g2
 
-.PHONY: library check clean deps views pictures
+.PHONY: library check clean deps views pictures template-check
 
 # the Python packages the library is built with, from the registry
 deps:
@@ -25,8 +25,12 @@ library: deps
 	$(SIGNOFF) extract $(CONFIG); \
 	echo "time: extract $$(( $$(date +%s) - start )) s"
 
+# every GDS and LEF against the cell template
+template-check:
+	@$(PYTHON) -m weft.checks.template_check
+
 # pytest exits 5 when it collects nothing, and that must fail too
-check:
+check: template-check
 	@mkdir -p $(BUILD)
 	@start=$$(date +%s); status=0; \
 	$(PYTHON) -m pytest -q tests || status=$$?; \

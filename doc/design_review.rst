@@ -53,7 +53,8 @@ something that is not built yet and stays in signoff/pending until it is.
      - moderate
      - NWell and pSD over PMOS are allowed in the named cells that contain a
        PMOS. The NWell is kept 0.62 um inside both side edges and tied to VDD.
-     - pending row review:D4 (template check, not built yet)
+     - tests/test_template_check.py (NWell in weft_buf_1 is a finding, NWell
+       0.62 um inside the edges of weft_bias is not, 0.615 um is)
    * - D5. Shared rails overload Metal1
      - A rail inside a block serves two rows of weft_buf_2 and collects 66 uA
        per um. With straps 30 um apart it carries 0.99 mA next to a strap,

@@ -122,4 +122,19 @@ of 2.295 um, and to the pin pairs, which stand between the two halves of the inp
 Note that signoff takes a cell's height figure at the GDS bounding box, which includes the
 halves of the rails outside the cell, and reports 8.16 um for weft_buf_1 (and 4.39 um
 for sg13g2_buf_1). The specification row on the height stays open for that reason, and
-``tests/test_views.py`` holds the prBoundary and the LEF SIZE of every cell to 7.56 um.
+the template check below holds the prBoundary and the LEF SIZE of every cell to 7.56 um.
+
+Template check
+--------------
+
+``make template-check`` (``python3 -m weft.checks.template_check``, also part of
+``make check``) reads every GDS under build/gds and every macro of lef/weft.lef and holds
+them to the template: one prBoundary at the origin, 7.56 um high and whole sites wide,
+the VSS, VDD and VBN pin shapes exactly where this page puts them, the ptap1 strip from
+edge to edge with a contact in every site, pin pairs on Metal2 tracks k and k + 1 with the
+complement one track longer at each end, NWell only in the cells with a PMOS and 0.62 um
+inside the side edges, pSD only over ptap1, rppd and PMOS diffusion, and on the LEF side
+the site, SYMMETRY X and every pin. Its expected values are written in the check itself,
+apart from ``weft/template.py``, so that a change of the template shows up as a finding.
+The planted fault ``tests/faults/vbn_on_vss.patch`` moves VBN onto the VSS rail, and
+``signoff run`` requires the check to catch it.

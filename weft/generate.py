@@ -1,7 +1,8 @@
 """Builds every cell: GDS under build/gds, and the LEF and Verilog views under build/.
 
-`python3 -m weft.generate [CELL ...]` prints the solver time of each cell. The committed
-views in lef/ and verilog/ are copies of the built ones, made with `make views`.
+`python3 -m weft.generate [--no-views] [CELL ...]` prints the solver time of each cell;
+--no-views writes the GDS alone. The committed views in lef/ and verilog/ are copies of the
+built ones, made with `make views`.
 """
 
 import sys
@@ -12,14 +13,16 @@ from weft.cells import CELLS, get
 from weft.checks.schematic import SchematicError, agree
 from weft.layout.build import build
 from weft.layout.place import SolverError
-from weft.views.lef import write_lef
+from weft.views.lef import LefError, write_lef
 from weft.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def main(argv=None):
-    names = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
+    args = list(argv if argv is not None else sys.argv[1:])
+    views = "--no-views" not in args
+    names = [arg for arg in args if arg != "--no-views"] or list(CELLS)
     build_dir = ROOT / "build"
     gds_dir = build_dir / "gds"
 
@@ -45,7 +48,13 @@ def main(argv=None):
             print(f"solver: {name}: {built.sites} sites, no devices")
         print(f"built: {name} in {time.process_time() - start:.1f} s")
 
-    write_lef([CELLS[name] for name in CELLS], gds_dir, build_dir / "lef" / "weft.lef")
+    if not views:
+        return 0
+    try:
+        write_lef([CELLS[name] for name in CELLS], gds_dir, build_dir / "lef" / "weft.lef")
+    except LefError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     for cell in CELLS.values():
         if cell.function:
             write_verilog(cell, build_dir / "verilog" / f"{cell.name}.v")
