@@ -1,5 +1,6 @@
 """Placement and routing of weft_buf_1: repeatable output, symmetry and solver time."""
 
+import os
 import re
 import subprocess
 import sys
@@ -44,9 +45,22 @@ def routed(built):
     return built.placement, built.routing
 
 
+SECOND_BUILD = """
+import sys
+from weft.cells import CELLS
+from weft.layout.build import build
+build(CELLS["weft_buf_1"]).drawing.write(sys.argv[1])
+"""
+
+
 def test_repeatable(built, tmp_path):
+    # the second build runs in another process with another hash seed, so that no
+    # ordering of a Python set can reach the models
     first = built.drawing.write(tmp_path / "first.gds")
-    second = build(CELL).drawing.write(tmp_path / "second.gds")
+    second = tmp_path / "second.gds"
+    environment = dict(os.environ, PYTHONHASHSEED="7")
+    subprocess.run([sys.executable, "-c", SECOND_BUILD, str(second)], cwd=ROOT,
+                   env=environment, check=True, timeout=600)
     assert first.read_bytes() == second.read_bytes()
 
 

@@ -9,6 +9,7 @@ rule table's spacing between their layers. The objective is the width in sites f
 then the spread of each net's terminals.
 """
 
+import time
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -133,8 +134,6 @@ def required_gap(left, right, table):
 
 
 def place(cell, rules=None, max_sites=None, min_sites=None):
-    import time
-
     rules = rules or default_rules()
     table = spacing_table(rules)
     margins = edge_margins(table)
@@ -231,20 +230,27 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
         spread.append(high - low)
     model.Minimize(sites * 100000 + sum(spread))
 
+    solver, name, seconds = solve(model, DETERMINISTIC_LIMIT, f"{cell.name}: placement")
+
+    placed = [Placed(footprint, solver.Value(x) * GRID, mirror) for footprint, mirror, x in items]
+    return Placement(cell.name, solver.Value(sites), solver.Value(axis2) * GRID // 2,
+                     solver.Value(column), placed, name, seconds)
+
+
+def solve(model, limit, what):
+    """One worker, a fixed seed and a deterministic-time limit, so a cell comes out the
+    same on every machine; a model that ends infeasible or unknown stops the build."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = WORKERS
     solver.parameters.random_seed = SEED
-    solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
+    solver.parameters.max_deterministic_time = limit
     start = time.process_time()
     status = solver.Solve(model)
     seconds = time.process_time() - start
     name = solver.StatusName(status)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise SolverError(f"{cell.name}: placement model ended {name}")
-
-    placed = [Placed(footprint, solver.Value(x) * GRID, mirror) for footprint, mirror, x in items]
-    return Placement(cell.name, solver.Value(sites), solver.Value(axis2) * GRID // 2,
-                     solver.Value(column), placed, name, seconds)
+        raise SolverError(f"{what} model ended {name}")
+    return solver, name, seconds
 
 
 def _oriented(footprint, mirror):

@@ -11,14 +11,13 @@ same Metal2 length and via count. A pair that must cross the axis therefore cros
 the zone, on two different Metal1 tracks, and comes out with the same layers on both nets.
 """
 
-import time
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from weft import template
 from weft.layout import footprint as fp
-from weft.layout.place import DETERMINISTIC_LIMIT, SEED, WORKERS, SolverError
+from weft.layout.place import DETERMINISTIC_LIMIT, SolverError, solve
 from weft.rules import default as default_rules
 
 M1_COST = 1
@@ -361,7 +360,8 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                 model.Add(sum(terms) == 0)
         if held:
             level = {}
-            for key in {("node", index) for index in held} | {("group", n) for n in mine}:
+            keys = {("node", index) for index in held} | {("group", n) for n in mine}
+            for key in sorted(keys):
                 if key == ("group", mine[0]):
                     level[key] = 0
                 else:
@@ -408,16 +408,7 @@ def route(cell, placement, rules=None, only=None, pairs=True):
             cost.append(VIA_COST * var)
     model.Minimize(sum(cost))
 
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = WORKERS
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT * 5
-    start = time.process_time()
-    status = solver.Solve(model)
-    seconds = time.process_time() - start
-    name = solver.StatusName(status)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise SolverError(f"{cell.name}: routing model ended {name}")
+    solver, name, seconds = solve(model, DETERMINISTIC_LIMIT * 5, f"{cell.name}: routing")
 
     result = Routing(cell.name, status=name, seconds=seconds)
     for (net, index), var in use.items():
