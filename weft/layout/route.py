@@ -306,9 +306,9 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                          if index in ends and (net, v) in use]
             model.Add(use[(net, index)] <= sum(touching))
 
-    # each net a flow from its first terminal group to every other. The nets of a pair
-    # also carry a second flow that reaches every node they hold, because the mirror and
-    # layer constraints could otherwise be met by pieces that float.
+    # each net a flow from its first terminal group to every other. Every node that a
+    # net of a pair holds also has a parent one level nearer the first group, because the
+    # mirror and layer constraints could otherwise be met by pieces that float.
     arcs = [(index, grid.items[index].ends) for index in grid.edges]
     arcs += [(via, ends) for via, ends in grid.via_ends.items()]
 
@@ -327,7 +327,7 @@ def route(cell, placement, rules=None, only=None, pairs=True):
         reach = len(held)
 
         balance = {}
-        spread = {}
+        parents = {}
         for index, (first, second) in arcs:
             if (net, index) not in use:
                 continue
@@ -346,7 +346,7 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                         continue
                     pick = model.NewBoolVar(f"p_{net}_{index}_{child[1]}")
                     model.Add(pick <= use[(net, index)])
-                    spread.setdefault(child, []).append((pick, parent))
+                    parents.setdefault(child, []).append((pick, parent))
         for number in mine:
             key = ("group", number)
             demand = -supply if number == mine[0] else 1
@@ -368,11 +368,13 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                     level[key] = model.NewIntVar(1, reach + 1, f"d_{net}_{key[1]}_{key[0]}")
             for index in held:
                 key = ("node", index)
-                picks = spread.get(key, [])
+                picks = parents.get(key, [])
                 model.Add(sum(pick for pick, _ in picks) == use[(net, index)])
                 for pick, parent in picks:
                     if parent in level:
                         model.Add(level[key] >= level[parent] + 1).OnlyEnforceIf(pick)
+                    else:
+                        model.Add(pick == 0)
 
     # differential pairs: mirror images away from the axis, the same layers overall
     for true, complement in (cell.net_pairs if pairs else ()):
