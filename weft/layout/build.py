@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from weft import template
 from weft.layout import footprint as fp
 from weft.layout.gds import Drawing, draw_template
@@ -99,7 +97,3 @@ def build(cell, rules=None, max_sites=None):
         return Built(cell.name, placement.sites, drawing, total_place, routing.seconds,
                      placement.status, routing.status, placement, routing)
     raise last or SolverError(f"{cell.name}: no width up to {max_sites} sites routes")
-
-
-def region(drawing, layer):
-    return kdb.Region(drawing.top.begin_shapes_rec(drawing.layer(layer)))

@@ -1,9 +1,9 @@
 """Device footprints: the drawn shapes of one device, with their terminals, in local nm.
 
 Three footprints cover the release: an sg13_lv_nmos drawn with horizontal gates, one
-finger above the other, a folded rppd of an odd number of vertical segments, and the pin pair. A footprint's
-y positions are fixed by its band, so every terminal lands on a Metal1 track, and the
-placement model only moves footprints along x and mirrors them.
+finger above the other, a folded rppd of an odd number of vertical segments, and the pin
+pair. A footprint's y positions are fixed by its band, so every terminal lands on a
+Metal1 track, and the placement model only moves footprints along x and mirrors them.
 
 Shapes are (layer, x1, y1, x2, y2, net) in integer nm. A net of None marks a shape that
 carries no routed net (implants, markers, poly).

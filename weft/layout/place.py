@@ -161,14 +161,10 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     x_of = {}
     span = limit * site
 
-    def extent(footprint):
-        left, _, right, _ = footprint.extent()
-        return left, right
-
     for name, footprint in devices.items():
         if name in partners:
             continue
-        left, right = extent(footprint)
+        left, _, right, _ = footprint.extent()
         width = (right - left) // GRID
         x = model.NewIntVar(0, span, f"x_{name}")
         items.append((footprint, False, x))

@@ -192,7 +192,7 @@ def components(shapes):
     return groups
 
 
-def route(cell, placement, rules=None, only=None, pairs=True):
+def route(cell, placement, rules=None):
     rules = rules or default_rules()
     width = placement.sites * fp.nm(template.SITE_WIDTH)
     shapes = fixed_shapes(placement, width, rules)
@@ -212,8 +212,6 @@ def route(cell, placement, rules=None, only=None, pairs=True):
     nets = [net for net in cell.nets() + [pin.name for pin in cell.pins]
             if counts.get(net, 0) >= 2]
     nets = list(dict.fromkeys(nets))
-    if only is not None:
-        nets = [net for net in nets if net in only]
     wide_space = fp.nm(rules["M1.e"])
     space = fp.nm(rules["M1.b"])
 
@@ -274,6 +272,10 @@ def route(cell, placement, rules=None, only=None, pairs=True):
     for index in grid.edges:
         for end in grid.items[index].ends:
             incident.setdefault(end, []).append(index)
+    vias_at = {}
+    for via, ends in grid.via_ends.items():
+        for end in ends:
+            vias_at.setdefault(end, []).append(via)
     for net in nets:
         for index in grid.edges:
             if (net, index) not in use:
@@ -295,15 +297,13 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                 continue
             if item.kind.startswith("rail"):
                 # a rail pad stands only under a via
-                vias = [use[(net, v)] for v, ends in grid.via_ends.items()
-                        if index in ends and (net, v) in use]
+                vias = [use[(net, v)] for v in vias_at.get(index, []) if (net, v) in use]
                 model.Add(use[(net, index)] <= sum(vias))
                 continue
             if index in group_of:
                 continue
             touching = [use[(net, e)] for e in incident.get(index, []) if (net, e) in use]
-            touching += [use[(net, v)] for v, ends in grid.via_ends.items()
-                         if index in ends and (net, v) in use]
+            touching += [use[(net, v)] for v in vias_at.get(index, []) if (net, v) in use]
             model.Add(use[(net, index)] <= sum(touching))
 
     # each net a flow from its first terminal group to every other. Every node that a
@@ -315,7 +315,7 @@ def route(cell, placement, rules=None, only=None, pairs=True):
     def node_key(index):
         return ("group", group_of[index]) if index in group_of else ("node", index)
 
-    paired = {net for pair in (cell.net_pairs if pairs else ()) for net in pair}
+    paired = {net for pair in cell.net_pairs for net in pair}
     for net in nets:
         mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
         supply = len(mine) - 1
@@ -377,7 +377,7 @@ def route(cell, placement, rules=None, only=None, pairs=True):
                         model.Add(pick == 0)
 
     # differential pairs: mirror images away from the axis, the same layers overall
-    for true, complement in (cell.net_pairs if pairs else ()):
+    for true, complement in cell.net_pairs:
         if true not in nets or complement not in nets:
             continue
         m2_length = {true: [], complement: []}
