@@ -6,6 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/weft.toml
 BUILD := build
+CORNERS := tt ss
 
 # ngspice reads the kit from PDK, which defaults to sky130A on this machine
 export PDK = ihp-sg13g2
@@ -24,6 +25,12 @@ library: deps
 	@start=$$(date +%s); \
 	$(SIGNOFF) extract $(CONFIG); \
 	echo "time: extract $$(( $$(date +%s) - start )) s"
+	@for corner in $(CORNERS); do \
+		start=$$(date +%s); \
+		$(PYTHON) -m weft.characterise $$corner; \
+		echo "time: characterise $$corner $$(( $$(date +%s) - start )) s"; \
+	done
+	@$(PYTHON) -m weft.views.verilog $(BUILD)/lib/weft_tt.lib $(BUILD)/verilog
 
 # every GDS and LEF against the cell template
 template-check:
@@ -42,10 +49,12 @@ check: template-check
 	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# copies the built LEF and Verilog over the committed ones, after a change that moves them
+# copies the built LEF, Verilog and Liberty over the committed ones, after a change that moves them
 views:
 	cp $(BUILD)/lef/weft.lef lef/weft.lef
 	cp $(BUILD)/verilog/*.v verilog/
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
 
 # the layout pictures of the documents
 pictures:

@@ -54,7 +54,9 @@ something that is not built yet and stays in signoff/pending until it is.
      - NWell and pSD over PMOS are allowed in the named cells that contain a
        PMOS. The NWell is kept 0.62 um inside both side edges and tied to VDD.
      - tests/test_template_check.py (NWell in weft_buf_1 is a finding, NWell
-       0.62 um inside the edges of weft_bias is not, 0.615 um is)
+       0.62 um inside the edges of weft_bias is not, 0.615 um is), and the
+       template check of the drawn weft_bias with its two PMOS in every
+       make check
    * - D5. Shared rails overload Metal1
      - A rail inside a block serves two rows of weft_buf_2 and collects 66 uA
        per um. With straps 30 um apart it carries 0.99 mA next to a strap,
@@ -98,7 +100,10 @@ something that is not built yet and stays in signoff/pending until it is.
      - Every pin is timed at 83.33% of VDD with slews from 73.33% to 93.33%.
        The swing rows ask for at least 85% of VDD / 3 so that every output has
        a slew.
-     - pending row review:D8 (Liberty not built yet)
+     - signoff's liberty and arcs checks pass on weft_buf_1 and weft_buf_2 at
+       tt and ss with these thresholds. The converters are not built, so the
+       row review:D8 stays pending, and the slews of MCML pins are on two
+       scales (listed miss miss:liberty:slew-scale)
    * - D9. CI cannot finish in 60 minutes
      - The stage budgets added up to exactly 60 minutes. About 2,500
        characterisation runs, seven place-and-route runs and the fault replays

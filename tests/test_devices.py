@@ -9,6 +9,8 @@ from weft.circuit import Device
 from weft.layout import footprint as fp
 from weft.rules import default as default_rules
 
+from conftest import written_gds
+
 GRID = 5
 
 
@@ -36,14 +38,13 @@ def boxes(shapes):
 
 
 @pytest.fixture(scope="module")
-def layouts(tmp_path_factory, library):
-    """Every cell read back from its GDS, by name."""
-    folder = tmp_path_factory.mktemp("gds")
+def layouts():
+    """Every cell as make library wrote it, with its width in sites, by name."""
     out = {}
     for name, cell in CELLS.items():
-        built = library[name]
-        path = built.drawing.write(folder / f"{name}.gds")
-        out[name] = (cell, built, read(path))
+        layout = written_gds(name)
+        boundary = region(layout, "prBoundary").bbox()
+        out[name] = (cell, boundary.width() // fp.nm(template.SITE_WIDTH), layout)
     return out
 
 
@@ -104,16 +105,72 @@ def test_segment_arithmetic():
     with pytest.raises(ValueError, match="below the heads"):
         fp.rppd_segment_length(short)
 
-    even = Device("r", "rppd", {"plus": "VDD", "minus": "X"}, "load",
-                  width=0.5, segments=2, resistance=4000.0)
-    with pytest.raises(ValueError, match="odd number of segments"):
-        fp.rppd(even, 9)
+    floating = Device("r", "rppd", {"plus": "X", "minus": "VSS"}, "load",
+                      width=0.5, segments=3, resistance=4000.0)
+    with pytest.raises(ValueError, match="hangs from VDD"):
+        fp.rppd(floating, 9)
+
+
+def test_even_rppd_ends_at_the_bottom():
+    device = Device("r", "rppd", {"plus": "REF", "minus": "VSS"}, "load",
+                    width=0.5, segments=4, resistance=4 * 1333.0)
+    footprint = fp.rppd(device, 9)
+    heads = {net: box for net, kind, box in footprint.terminals if kind == "head"}
+    assert sorted(heads) == ["REF", "VSS"]
+    bottom = fp.track(9)
+    for box in heads.values():
+        assert box[1] < bottom < box[3]
+    assert heads["REF"][0] < heads["VSS"][0]
+
+    # nothing of the resistor reaches the VDD rail
+    rail = fp.nm(template.ROW_HEIGHT - template.RAIL_WIDTH / 2)
+    assert max(y2 for layer, _, _, _, y2, _ in footprint.shapes if layer == "Metal1") < rail
+
+
+def _box(shapes, layer):
+    return [kdb.Box(x1, y1, x2, y2) for name, x1, y1, x2, y2, _ in shapes if name == layer]
+
+
+def test_pmos_wells_and_implant():
+    rules = default_rules()
+    device = Device("p", "pmos", {"d": "MIR", "g": "MIR", "s": "VDD", "b": "VDD"}, "upper",
+                    width=2.0, length=0.5)
+    footprint = fp.pmos(device, 14, rules)
+    shapes = footprint.shapes
+    actives = sorted(_box(shapes, "Activ"), key=lambda box: box.width())
+    tie, channel = actives
+    assert channel.width() == fp.nm(2.0)
+    well = kdb.Region(_box(shapes, "NWell"))
+    implant = kdb.Region(_box(shapes, "pSD"))
+    gate = (kdb.Region(channel) & kdb.Region(_box(shapes, "GatPoly"))).bbox()
+    assert gate.height() == fp.nm(0.5)
+
+    # P+ channel and gate under pSD, the tie outside it
+    assert (kdb.Region(channel.enlarged(fp.nm(rules["pSD.c"]))) - implant).is_empty()
+    assert (kdb.Region(gate.enlarged(fp.nm(rules["pSD.i"]), 0)) - implant).is_empty()
+    assert (kdb.Region(tie.enlarged(fp.nm(rules["pSD.d1"]))) & implant).is_empty()
+
+    # both diffusions inside the well, which reaches the top edge
+    assert (kdb.Region(channel.enlarged(fp.nm(rules["NW.c"]))) - well).is_empty()
+    assert (kdb.Region(tie.enlarged(fp.nm(rules["NW.e"]))) - well).is_empty()
+    assert well.bbox().top == fp.nm(template.ROW_HEIGHT)
+
+    # the source reaches the VDD rail
+    rail = fp.nm(template.ROW_HEIGHT - template.RAIL_WIDTH / 2)
+    assert any(net == "VDD" and y2 > rail for layer, _, _, _, y2, net in shapes if layer == "Metal1")
+
+
+def test_pmos_source_must_be_vdd():
+    device = Device("p", "pmos", {"d": "VDD", "g": "X", "s": "Y", "b": "VDD"}, "upper",
+                    width=2.0, length=0.5)
+    with pytest.raises(ValueError, match="source and bulk on VDD"):
+        fp.pmos(device, 14)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_ptap_strip(layouts, name):
-    _, built, layout = layouts[name]
-    width = built.sites * fp.nm(template.SITE_WIDTH)
+    _, sites, layout = layouts[name]
+    width = sites * fp.nm(template.SITE_WIDTH)
     assert boxes(region(layout, "prBoundary")) == [(0, 0, width, fp.nm(template.ROW_HEIGHT))]
 
     strips = [box for box in boxes(region(layout, "Activ")) if box[1] < 0 < box[3]]
@@ -129,4 +186,4 @@ def test_ptap_strip(layouts, name):
     assert (contacts - strip).is_empty()
     centres = [((a + c) // 2, (b + d) // 2) for a, b, c, d in boxes(contacts)]
     site = fp.nm(template.SITE_WIDTH)
-    assert centres == [(site * index + site // 2, 0) for index in range(built.sites)]
+    assert centres == [(site * index + site // 2, 0) for index in range(sites)]

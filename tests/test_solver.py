@@ -13,6 +13,7 @@ from weft.cells import CELLS
 from weft.layout import footprint as fp
 from weft.layout.build import build
 from weft.layout.place import SolverError
+from weft.layout import route as route_module
 from weft.layout.route import AXIS_ZONE, components, fixed_shapes
 from weft.rules import default as default_rules
 
@@ -222,7 +223,10 @@ def joined(first, second, spacing):
 
 
 def test_pieces_connected(routed):
-    placement, routing = routed
+    loose_pieces(*routed)
+
+
+def loose_pieces(placement, routing):
     rules = default_rules()
     spacing = {"Metal1": fp.nm(rules["M1.b"]), "Metal2": fp.nm(rules["M2.b"])}
     width = placement.sites * fp.nm(template.SITE_WIDTH)
@@ -252,3 +256,36 @@ def test_solver_time(generate):
     assert line, stdout
     assert line.group(2) in ("OPTIMAL", "FEASIBLE")
     assert line.group(4) in ("OPTIMAL", "FEASIBLE")
+
+
+# weft_bias has no differential pair, so the maze search routes it a net at a time
+BIAS_BUILD = """
+import sys
+from weft.cells import CELLS
+from weft.layout.build import build
+build(CELLS["weft_bias"]).drawing.write(sys.argv[1])
+"""
+
+
+def test_bias_routed_net_by_net(library):
+    built = library["weft_bias"]
+    assert built.route_status == "MAZE"
+    loose_pieces(built.placement, built.routing)
+    assert set(built.routing.wires) >= {"VBN", "REP", "REF", "MIR", "AS", "RS"}
+
+
+def test_bias_repeatable(library, tmp_path):
+    first = library["weft_bias"].drawing.write(tmp_path / "first.gds")
+    second = tmp_path / "second.gds"
+    environment = dict(os.environ, PYTHONHASHSEED="11")
+    subprocess.run([sys.executable, "-c", BIAS_BUILD, str(second)], cwd=ROOT,
+                   env=environment, check=True, timeout=600)
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_maze_names_the_net_it_cannot_route(library, monkeypatch):
+    placement = library["weft_bias"].placement
+    monkeypatch.setattr(route_module, "_maze_pass",
+                        lambda grid, groups, nodes_of, incident, order, free, cost: (order[-1], 1))
+    with pytest.raises(SolverError, match=r"weft_bias: routing of \w+ found no path"):
+        route_module.route(CELLS["weft_bias"], placement)

@@ -10,6 +10,8 @@ from weft import template
 from weft.cells import CELLS
 from weft.rules import default
 
+from conftest import written_gds
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -26,11 +28,16 @@ def built(library):
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_boundary_is_one_row_of_whole_sites(built, name):
-    box = boundary(built[name].drawing)
+def test_boundary_is_one_row_of_whole_sites(name):
+    layout = written_gds(name)
+    index = layout.find_layer(*default().layer("prBoundary"))
+    boxes = [shape.dbbox() for shape in layout.top_cell().shapes(index).each()]
+    assert len(boxes) == 1
+    box = boxes[0]
     assert (box.left, box.bottom) == (0, 0)
     assert box.height() == pytest.approx(template.ROW_HEIGHT, abs=1e-6)
-    assert box.width() == pytest.approx(template.cell_width(built[name].sites), abs=1e-6)
+    sites = template.sites_for(box.width())
+    assert box.width() == pytest.approx(template.cell_width(sites), abs=1e-6)
 
 
 def test_rails_reach_past_the_boundary(built):

@@ -7,10 +7,11 @@ knows nothing of layout; the schematic in cells/CELL.cdl is written apart from i
 
 from dataclasses import dataclass, field
 
-BANDS = ("tail", "switch", "load")
+BANDS = ("tail", "switch", "load", "upper")
 
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
+    "pmos": ("d", "g", "s", "b"),
     "rppd": ("plus", "minus"),
 }
 
@@ -55,6 +56,9 @@ class Cell:
     function: dict = field(default_factory=dict)
     sites: int = 0
     tail_current: float = 0.0
+    # devices with no partner sit on the axis; a cell with no differential pins sets
+    # this false and places them anywhere
+    centred: bool = True
 
     @property
     def ports(self):

@@ -1,8 +1,9 @@
-"""Builds every cell: GDS under build/gds, and the LEF and Verilog views under build/.
+"""Builds every cell: GDS under build/gds, and the LEF view under build/lef.
 
 `python3 -m weft.generate [--no-views] [CELL ...]` prints the solver time of each cell;
---no-views writes the GDS alone. The committed views in lef/ and verilog/ are copies of the
-built ones, made with `make views`.
+--no-views writes the GDS alone. The Verilog views are written after characterisation, from the
+Liberty (weft.views.verilog). The committed views in lef/ and verilog/ are copies of the built
+ones, made with `make views`.
 """
 
 import sys
@@ -14,7 +15,6 @@ from weft.checks.schematic import SchematicError, agree
 from weft.layout.build import build
 from weft.layout.place import SolverError
 from weft.views.lef import LefError, write_lef
-from weft.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -55,9 +55,6 @@ def main(argv=None):
     except LefError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for cell in CELLS.values():
-        if cell.function:
-            write_verilog(cell, build_dir / "verilog" / f"{cell.name}.v")
     return 0
 
 

@@ -8,8 +8,10 @@ from weft.circuit import SUPPLY_PINS, Cell, Device, Pin
 
 SWING = 0.40
 
-# drive: (tail current, width of each pair device, tail width), in A and um
-DRIVES = {1: (100e-6, 2.0, 4.0)}
+# drive: (tail current, width of each pair device, tail width), in A and um. The 200 uA
+# tail is two of the 100 uA one side by side, since one 8 um device carried 13% more
+# than two 4 um ones at the same VBN in the kit's models.
+DRIVES = {1: (100e-6, 2.0, 4.0), 2: (200e-6, 4.0, 4.0)}
 
 PAIR_LENGTH = 0.13
 TAIL_LENGTH = 0.37
@@ -19,6 +21,7 @@ LOAD_SEGMENTS = 3
 def buffer(drive):
     current, pair_width, tail_width = DRIVES[drive]
     load = SWING / current
+    tails = round(current / DRIVES[1][0])
     pins = [
         Pin("A", "INPUT"),
         Pin("A_N", "INPUT"),
@@ -26,9 +29,10 @@ def buffer(drive):
         Pin("Y_N", "OUTPUT"),
         *SUPPLY_PINS,
     ]
+    tail_names = ["tail"] if tails == 1 else [f"tail_{index + 1}" for index in range(tails)]
     devices = [
-        Device("tail", "nmos", {"d": "S", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
-               width=tail_width, length=TAIL_LENGTH),
+        *(Device(name, "nmos", {"d": "S", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
+                 width=tail_width, length=TAIL_LENGTH) for name in tail_names),
         Device("in", "nmos", {"d": "Y_N", "g": "A", "s": "S", "b": "VSS"}, "switch",
                width=pair_width, length=PAIR_LENGTH),
         Device("in_n", "nmos", {"d": "Y", "g": "A_N", "s": "S", "b": "VSS"}, "switch",
@@ -42,7 +46,8 @@ def buffer(drive):
         name=f"weft_buf_{drive}",
         pins=pins,
         devices=devices,
-        device_pairs=[("in", "in_n"), ("load_n", "load")],
+        device_pairs=[("in", "in_n"), ("load_n", "load"),
+                      *zip(tail_names[0::2], tail_names[1::2])],
         net_pairs=[("A", "A_N"), ("Y", "Y_N")],
         function={"Y": "A", "Y_N": "!A"},
         tail_current=current,

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from weft import template
 from weft.layout import footprint as fp
 from weft.layout.gds import Drawing, draw_template
@@ -44,6 +46,32 @@ def _bridges(boxes, space):
     return bridges
 
 
+def _corner_fills(boxes, space, least_width):
+    """Rectangles that join two boxes of one net whose corners come closer than the
+    spacing, which would otherwise leave a notch."""
+    fills = []
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            low, high = (a, b) if a[1] <= b[1] else (b, a)
+            dy = high[1] - low[3]
+            if dy <= 0:
+                continue
+            if low[2] < high[0]:
+                dx = high[0] - low[2]
+                x1, x2 = low[2], high[0]
+            elif high[2] < low[0]:
+                dx = low[0] - high[2]
+                x1, x2 = high[2], low[0]
+            else:
+                continue
+            if dx * dx + dy * dy >= space * space:
+                continue
+            grow = max(0, (least_width - dx + 1) // 2)
+            grow = (grow + 4) // 5 * 5
+            fills.append((x1 - grow, low[3], x2 + grow, high[1]))
+    return fills
+
+
 def draw(cell, placement, routing, rules):
     drawing = Drawing(cell.name, rules)
     draw_template(drawing, placement.sites)
@@ -67,9 +95,57 @@ def draw(cell, placement, routing, rules):
                 by_net.setdefault((net, layer), []).append(box)
     spacing = {"Metal1": fp.nm(rules["M1.b"]), "Metal2": fp.nm(rules["M2.b"])}
     for (net, layer), boxes in by_net.items():
-        for box in _bridges(boxes, spacing[layer]):
+        bridges = _bridges(boxes, spacing[layer])
+        for box in bridges:
             drawing.box(layer, *(v / 1000 for v in box))
+    m1_others = [(net, box) for (net, layer), boxes in by_net.items() if layer == "Metal1"
+                 for box in boxes]
+    least_width = {"Metal1": fp.nm(rules["M1.a"]), "Metal2": fp.nm(rules["M2.a"])}
+    for (net, layer), boxes in list(by_net.items()):
+        others = [box for (owner, other_layer), group in by_net.items()
+                  if owner != net and other_layer == layer for box in group]
+        for box in _corner_fills(boxes, spacing[layer], least_width[layer]):
+            if all(_gap(box, other) >= spacing[layer] for other in others):
+                drawing.box(layer, *(v / 1000 for v in box))
+                boxes.append(box)
+    for (net, layer), boxes in by_net.items():
+        if layer == "Metal1":
+            others = [box for owner, box in m1_others if owner != net]
+            for box in _widened(boxes, others, fp.nm(rules["M1.d"]) * 1000, spacing[layer]):
+                drawing.box(layer, *(v / 1000 for v in box))
     return drawing
+
+
+def _widened(boxes, others, least_area, space):
+    """Boxes that stretch each piece of one net smaller than the least area along its
+    track, to whichever side keeps the spacing to other nets' metal. A via dropped on a
+    resistor head leaves such a piece."""
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(kdb.Box(*box))
+    region.merge()
+    out = []
+    for polygon in region.each():
+        if polygon.area() >= least_area:
+            continue
+        bbox = polygon.bbox()
+        wanted = -(-least_area // bbox.height())
+        wanted = (wanted + 9) // 10 * 10
+        centre = (bbox.left + bbox.right) // 2 // 5 * 5
+        choices = [(centre - wanted // 2, centre + wanted // 2),
+                   (bbox.left, bbox.left + wanted), (bbox.right - wanted, bbox.right)]
+        for left, right in choices:
+            box = (left, bbox.bottom, right, bbox.top)
+            if all(_gap(box, other) >= space for other in others):
+                out.append(box)
+                break
+    return out
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def build(cell, rules=None, max_sites=None):

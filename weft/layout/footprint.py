@@ -106,7 +106,67 @@ def nmos(device, source_track, gate_at, rules=None):
     contact under the VBN track) or "end" (one finger, with a poly pad beyond the right
     end of the channel and its contact on the drain's track).
     """
+    return _mos(device, source_track, gate_at, rules or default_rules(), ("s", "d"), 1)
+
+
+def pmos(device, drain_track, rules=None):
+    """An sg13_lv_pmos of one finger whose source hangs from the VDD rail.
+
+    The drain row sits on drain_track and the source row above it. A bar joins the source
+    to the rail over an ntap1 square left of the channel, which ties the NWell. The gate
+    pad lies beyond the right end of the channel, its contact on the drain's track. The
+    NWell runs up to the top edge, so two such cells in flipped rows merge their wells.
+    """
     rules = rules or default_rules()
+    if device.nets["s"] != "VDD" or device.nets["b"] != "VDD":
+        raise ValueError(f"{device.name}: a PMOS footprint needs its source and bulk on VDD")
+    footprint = _mos(device, drain_track, "end", rules, ("d", "s"), 0)
+    footprint.kind = "pmos"
+    width = nm(device.width)
+    _, active_bottom, _, active_top = footprint.layer_extent("Activ")
+    contact = nm(rules["Cnt.a"])
+    active_enclosure = nm(rules["Cnt.c"])
+    gate_enclosure = nm(rules["pSD.i"])
+    implant = max(nm(rules["pSD.c"]), gate_enclosure)
+    m1_endcap = nm(rules["M1.c1"])
+
+    # pSD over the P+ diffusion and the gate, 0.30 um past the channel's ends
+    footprint.add("pSD", -gate_enclosure, active_bottom - implant, width + gate_enclosure,
+                  active_top + implant)
+
+    # ntap1 square on the source row, a pSD.d1 step outside the pSD
+    source = [t for t in footprint.terminals if t[0] == "VDD"][0]
+    source_low, source_high = source[2][1], source[2][3]
+    pitch = contact + 2 * nm(rules["Cnt.f"]) + nm(device.length)
+    source_y = track(drain_track) + pitch
+    tie = contact + 2 * active_enclosure
+    while tie * tie < nm(rules["Act.d"]) * NM:
+        tie += 5
+    tie_right = -gate_enclosure - nm(rules["pSD.d1"])
+    tie_right = -((-tie_right + 4) // 5 * 5)
+    tie_left = tie_right - tie
+    footprint.add("Activ", tie_left, source_y - tie // 2, tie_right, source_y + tie // 2)
+    centre = (tie_left + tie_right) // 2
+    footprint.add("Cont", centre - contact // 2, source_y - contact // 2,
+                  centre + contact // 2, source_y + contact // 2)
+
+    # the source strip reaches over the tie and up to the rail
+    pad = contact // 2 + m1_endcap
+    half = nm(template.M1_WIRE) // 2
+    rail = nm(template.ROW_HEIGHT - template.RAIL_WIDTH / 2)
+    footprint.add("Metal1", centre - pad, source_low, source[2][0], source_high, "VDD")
+    footprint.add("Metal1", centre - pad, source_low, centre + pad, rail + half, "VDD")
+
+    well_enclosure = nm(rules["NW.c"])
+    well_left = min(-well_enclosure, tie_left - nm(rules["NW.e"]))
+    footprint.add("NWell", well_left, active_bottom - well_enclosure, width + well_enclosure,
+                  nm(template.ROW_HEIGHT))
+    return footprint
+
+
+def _mos(device, first_track, gate_at, rules, order, gate_row):
+    """The rows, gates and gate access shared by both transistor footprints; order names
+    the terminal of the even and the odd contact rows, bottom first."""
     footprint = Footprint(device.name, "nmos")
     width = nm(device.width)
     length = nm(device.length)
@@ -124,8 +184,8 @@ def nmos(device, source_track, gate_at, rules=None):
         raise ValueError(f"{device.name}: a gate pad at the end serves one finger only")
 
     pitch = contact + 2 * contact_to_gate + length
-    source_y = track(source_track)
-    row_y = [source_y + index * pitch for index in range(device.fingers + 1)]
+    first_y = track(first_track)
+    row_y = [first_y + index * pitch for index in range(device.fingers + 1)]
     active_bottom = row_y[0] - contact // 2 - active_enclosure
     active_top = row_y[-1] + contact // 2 + active_enclosure
     footprint.add("Activ", 0, active_bottom, width, active_top)
@@ -140,7 +200,7 @@ def nmos(device, source_track, gate_at, rules=None):
     nets = device.nets
     strips = []
     for index, y_centre in enumerate(row_y):
-        net = nets["s"] if index % 2 == 0 else nets["d"]
+        net = nets[order[index % 2]]
         cuts = contact_row(rules, active_enclosure, width - active_enclosure, y_centre)
         for box in cuts:
             footprint.add("Cont", *box)
@@ -154,7 +214,7 @@ def nmos(device, source_track, gate_at, rules=None):
 
     pad = contact + 2 * poly_enclosure
     gate = nets["g"]
-    drain_y = row_y[1]
+    pad_row_y = row_y[gate_row]
     if gate_at == "legs":
         vbn = nm(template.vbn_y())
         for side in (-1, 1):
@@ -171,11 +231,11 @@ def nmos(device, source_track, gate_at, rules=None):
         if active_bottom - (vbn + contact // 2) < contact_to_active:
             raise ValueError(f"{device.name}: channel too close to the VBN contacts")
     elif gate_at == "end":
-        # pad beyond the channel end, its contact on the drain's track so that the
-        # gate terminal clears the drain strip by M1.b
+        # pad beyond the channel end, its contact on a contact row's track so that the
+        # gate terminal clears that row's strip by M1.b
         gate_bottom, gate_top = gates[0]
         drain_m1_right = width - active_enclosure + m1_endcap
-        gate_track = round(drain_y / track(1))
+        gate_track = round(pad_row_y / track(1))
         gate_y = track(gate_track)
         x1 = max(width + contact_to_active - poly_enclosure,
                  drain_m1_right + m1_space + m1_endcap - poly_enclosure)
@@ -207,15 +267,18 @@ def rppd_segment_length(device, rules=None):
 
 
 def rppd(device, bottom_track, rules=None):
-    """A folded rppd of an odd number of vertical segments joined by Metal1 jumpers.
+    """A folded rppd of vertical segments joined by Metal1 jumpers.
 
-    Segment 0 starts at the top head (the plus terminal, joined to the VDD rail) and
-    the last segment ends at a bottom head centred on bottom_track (the minus terminal),
-    so the two terminals lie at opposite ends.
+    With an odd number of segments, segment 0 starts at the top head (the plus terminal,
+    joined to the VDD rail) and the last segment ends at a bottom head centred on
+    bottom_track (the minus terminal). With an even number both terminals are bottom
+    heads, plus at the left and minus at the right, and either may be any net.
     """
     rules = rules or default_rules()
-    if device.segments % 2 != 1:
-        raise ValueError(f"{device.name}: an rppd needs an odd number of segments")
+    hanging = device.segments % 2 == 1
+    if hanging and device.nets["plus"] != "VDD":
+        raise ValueError(f"{device.name}: an odd rppd hangs from VDD; give it an even "
+                         f"number of segments to end on another net")
     footprint = Footprint(device.name, "rppd")
     width = nm(device.width)
     if width < nm(rules["Rppd.a"]):
@@ -268,10 +331,14 @@ def rppd(device, bottom_track, rules=None):
     rail = nm(template.ROW_HEIGHT - template.RAIL_WIDTH / 2)
     if device.segments > 1 and top_high + nm(rules["M1.e"]) > rail:
         raise ValueError(f"{device.name}: the top jumper comes within M1.e of the VDD rail")
-    footprint.add("Metal1", heads[0] - pad, top_low, heads[0] + pad, rail + half, plus)
+    if hanging:
+        footprint.add("Metal1", heads[0] - pad, top_low, heads[0] + pad, rail + half, plus)
+    else:
+        footprint.terminal(plus, "head", heads[0] - pad, bottom_low, heads[0] + pad, bottom_high)
     for index in range(device.segments - 1):
         inner = f"{device.name}.{index + 1}"
-        y_low, y_high = (bottom_low, bottom_high) if index % 2 == 0 else (top_low, top_high)
+        at_bottom = (index % 2 == 0) == hanging
+        y_low, y_high = (bottom_low, bottom_high) if at_bottom else (top_low, top_high)
         footprint.add("Metal1", heads[index] - pad, y_low, heads[index + 1] + pad, y_high, inner)
     footprint.terminal(minus, "head", heads[-1] - pad, bottom_low, heads[-1] + pad, bottom_high)
     return footprint

@@ -24,8 +24,7 @@ WORKERS = 1
 # deterministic time, in the solver's own units, so a cell comes out the same everywhere
 DETERMINISTIC_LIMIT = 20.0
 
-BAND_TRACK = {"tail": 3, "switch": 6, "load": 9}
-GATE_ACCESS = {"tail": "legs", "switch": "end"}
+BAND_TRACK = {"tail": 3, "switch": 6, "load": 9, "upper": 14}
 PIN_TRACKS = ((7, 8), (12, 13))
 
 
@@ -37,7 +36,7 @@ def spacing_table(rules):
     """Least distance between shapes of two footprints, by layer pair."""
     same = {
         "Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal1": "M1.b",
-        "pSD": "pSD.b", "SalBlock": "Sal.b", "EXTBlock": "EXTB.b",
+        "pSD": "pSD.b", "SalBlock": "Sal.b", "EXTBlock": "EXTB.b", "NWell": "NW.b",
     }
     cross = {
         ("GatPoly", "Activ"): "Gat.d",
@@ -47,6 +46,9 @@ def spacing_table(rules):
         ("SalBlock", "Activ"): "Sal.d",
         ("SalBlock", "GatPoly"): "Sal.d",
         ("SalBlock", "Cont"): "Sal.e",
+        ("NWell", "Activ"): "NW.d",
+        # no kit rule; keeps every rppd body over the substrate that its bn terminal names
+        ("NWell", "PolyRes"): "NW.d",
     }
     table = {}
     for layer, rule in same.items():
@@ -68,6 +70,7 @@ def edge_margins(table):
         need = value - margins.get(first, 0) - margins.get(second, 0)
         if need > 0:
             margins[second] = margins.get(second, 0) + need
+    margins["NWell"] = max(margins.get("NWell", 0), fp.nm(template.NWELL_INSET))
     return {layer: (value + GRID - 1) // GRID * GRID for layer, value in margins.items()}
 
 
@@ -97,8 +100,11 @@ def footprints(cell, rules):
     by_name = {}
     for device in cell.devices:
         if device.kind == "nmos":
-            by_name[device.name] = fp.nmos(device, BAND_TRACK[device.band],
-                                           GATE_ACCESS[device.band], rules)
+            # a gate on VBN reaches down to the bias track; any other gate has a pad
+            access = "legs" if device.nets["g"] == template.BIAS_PIN else "end"
+            by_name[device.name] = fp.nmos(device, BAND_TRACK[device.band], access, rules)
+        elif device.kind == "pmos":
+            by_name[device.name] = fp.pmos(device, BAND_TRACK[device.band], rules)
         elif device.kind == "rppd":
             by_name[device.name] = fp.rppd(device, BAND_TRACK[device.band], rules)
     pins = []
@@ -145,7 +151,9 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
 
     model = cp_model.CpModel()
     site = fp.nm(template.SITE_WIDTH) // GRID
-    limit = max_sites or 64
+    # room for every footprint side by side, which no placement needs more than
+    total = sum(f.extent()[2] - f.extent()[0] for f in [*devices.values(), *pins])
+    limit = max_sites or max(64, 2 * total // fp.nm(template.SITE_WIDTH) + 8)
     sites = model.NewIntVar(min_sites or 1, limit, "sites")
     column = model.NewIntVar(1, limit - 2, "pin_column")
     # twice the axis, in grid units, on the half-site grid so that Metal2 tracks mirror
@@ -176,7 +184,7 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
             model.Add(mate_x == axis2 - x - width)
             items.append((mate, True, mate_x))
             x_of[paired[name]] = mate_x
-        else:
+        elif cell.centred:
             # centred on the axis, to the nearest grid step
             model.Add(2 * x + width - axis2 <= 1)
             model.Add(axis2 - 2 * x - width <= 1)

@@ -9,8 +9,15 @@ is a flow from one of its terminals to all the others. The two nets of a differe
 are mirror images outside a zone around the axis, hold no piece that floats, and use the
 same Metal2 length and via count. A pair that must cross the axis therefore crosses inside
 the zone, on two different Metal1 tracks, and comes out with the same layers on both nets.
+Vias land on the free tracks, on the rails and on the VBN track, and each net keeps to the
+columns round its terminals.
+
+A cell with no differential pair and many nets (weft_bias) is too large for one model
+within the limit, so a cheapest-path search routes it a net at a time on the same grid and
+under the same spacing rules, with the nets reordered when one finds no path.
 """
 
+import heapq
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -24,6 +31,11 @@ M1_COST = 1
 M2_COST = 4
 VIA_COST = 60
 AXIS_ZONE = 500
+# a net may use the grid this far beyond its terminals, left and right
+WINDOW_MARGIN = 2000
+# a cell with no differential pair and at least this many nets is routed a net at a time
+# by a maze search instead of the model
+SEQUENTIAL_NETS = 6
 
 
 @dataclass(frozen=True)
@@ -75,7 +87,9 @@ class Grid:
         # then stands a little above the rail
         inset = (fp.nm(rules["M2.b"]) + 1) // 2 + fp.nm(rules["V1.a"]) // 2 + fp.nm(rules["M2.c1"])
         self.rail_rows = {"VSS": inset, "VDD": fp.nm(template.ROW_HEIGHT) - inset}
-        self.m2_rows = [self.rail_rows["VSS"], *self.rows, self.rail_rows["VDD"]]
+        # a via may also land on the VBN track, on a pad as wide as a rail's
+        self.rail_rows[template.BIAS_PIN] = fp.nm(template.vbn_y())
+        self.m2_rows = sorted([*self.rail_rows.values(), *self.rows])
 
         half = fp.nm(template.M1_WIRE) // 2
         half2 = fp.nm(template.M2_WIRE) // 2
@@ -93,10 +107,14 @@ class Grid:
             self.items.append(item)
             return len(self.items) - 1
 
+        # a Metal1 node is one wire wide; the wider pad that Via1 needs is an item of its
+        # own, so that a wire may pass a Metal2 track closer to other metal than a via may
+        self.pad1 = {}
         for x in self.columns:
-            wide = endcap if x in m2 else half
             for y in self.rows:
-                self.node1[(x, y)] = add(Item("Metal1", "node", (x - wide, y - half, x + wide, y + half)))
+                self.node1[(x, y)] = add(Item("Metal1", "node", (x - half, y - half, x + half, y + half)))
+                if x in m2:
+                    self.pad1[(x, y)] = add(Item("Metal1", "pad", (x - endcap, y - half, x + endcap, y + half)))
         for x in self.m2_columns:
             for net, y in self.rail_rows.items():
                 self.node1[(x, y)] = add(Item("Metal1", f"rail {net}", (x - endcap, y - half, x + endcap, y + half)))
@@ -124,8 +142,11 @@ class Grid:
 
         # each via joins its Metal1 and Metal2 nodes
         self.via_ends = {}
+        self.via_pad = {}
         for key, index in self.vias.items():
             self.via_ends[index] = (self.node1[key], self.node2[key])
+            if key in self.pad1:
+                self.via_pad[index] = self.pad1[key]
 
         self.by_box = {(item.layer, item.kind, item.box): index
                        for index, item in enumerate(self.items)}
@@ -241,187 +262,239 @@ def route(cell, placement, rules=None):
             allowed[index] = set()
         elif owners:
             allowed[index] = owners & set(nets)
-    model = cp_model.CpModel()
-    use = {}
+    # each net keeps to the columns round its terminals; rails and the VBN track, which
+    # run from edge to edge, set no bounds
+    window = {}
     for net in nets:
-        for index, item in enumerate(grid.items):
-            if index in allowed and net not in allowed[index]:
-                continue
-            if item.kind.startswith("rail") and item.kind != f"rail {net}":
-                continue
-            use[(net, index)] = model.NewBoolVar(f"u_{net}_{index}")
+        spans = [(box[0], box[2]) for owner, boxes in groups if owner == net
+                 for box in boxes if box[2] - box[0] < width - 2 * fp.nm(template.SITE_WIDTH)]
+        if spans:
+            window[net] = (min(a for a, _ in spans) - WINDOW_MARGIN,
+                           max(b for _, b in spans) + WINDOW_MARGIN)
+        else:
+            window[net] = (0, width)
 
-    def used(net, index):
-        return use.get((net, index), 0)
+    conflicts = grid.conflicts()
+    near = {}
+    for a, b in conflicts:
+        near.setdefault(a, []).append(b)
+        near.setdefault(b, []).append(a)
 
-    # one net an object, and none of two close objects on two nets
-    for index in range(len(grid.items)):
-        holders = [use[(net, index)] for net in nets if (net, index) in use]
-        if len(holders) > 1:
-            model.AddAtMostOne(holders)
-    for a, b in grid.conflicts():
-        for net in nets:
-            if (net, a) not in use:
-                continue
-            others = [use[(other, b)] for other in nets if other != net and (other, b) in use]
-            if others:
-                model.Add(use[(net, a)] + sum(others) <= 1)
-
-    # wires need their end nodes, vias their two pads and some metal beside them
-    incident = {}
-    for index in grid.edges:
-        for end in grid.items[index].ends:
-            incident.setdefault(end, []).append(index)
-    vias_at = {}
-    for via, ends in grid.via_ends.items():
-        for end in ends:
-            vias_at.setdefault(end, []).append(via)
-    for net in nets:
-        for index in grid.edges:
-            if (net, index) not in use:
-                continue
-            for end in grid.items[index].ends:
-                model.Add(use[(net, index)] <= used(net, end))
-        for via, (low, high) in grid.via_ends.items():
-            if (net, via) not in use:
-                continue
-            model.Add(use[(net, via)] <= used(net, low))
-            model.Add(use[(net, via)] <= used(net, high))
-            m2_wires = [use[(net, e)] for e in incident.get(high, []) if (net, e) in use]
-            model.Add(use[(net, via)] <= sum(m2_wires))
-            if low not in group_of:
-                m1_wires = [use[(net, e)] for e in incident.get(low, []) if (net, e) in use]
-                model.Add(use[(net, via)] <= sum(m1_wires))
-        for index, item in enumerate(grid.items):
-            if item.kind == "wire" or item.layer == "Via1" or (net, index) not in use:
-                continue
-            if item.kind.startswith("rail"):
-                # a rail pad stands only under a via
-                vias = [use[(net, v)] for v in vias_at.get(index, []) if (net, v) in use]
-                model.Add(use[(net, index)] <= sum(vias))
-                continue
-            if index in group_of:
-                continue
-            touching = [use[(net, e)] for e in incident.get(index, []) if (net, e) in use]
-            touching += [use[(net, v)] for v in vias_at.get(index, []) if (net, v) in use]
-            model.Add(use[(net, index)] <= sum(touching))
-
-    # each net a flow from its first terminal group to every other. Every node that a
-    # net of a pair holds also has a parent one level nearer the first group, because the
-    # mirror and layer constraints could otherwise be met by pieces that float.
-    arcs = [(index, grid.items[index].ends) for index in grid.edges]
-    arcs += [(via, ends) for via, ends in grid.via_ends.items()]
-
-    def node_key(index):
-        return ("group", group_of[index]) if index in group_of else ("node", index)
-
-    paired = {net for pair in cell.net_pairs for net in pair}
-    for net in nets:
-        mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
-        supply = len(mine) - 1
-        held = [index for (owner, index), _ in use.items()
-                if owner == net and grid.items[index].kind != "wire"
-                and grid.items[index].layer != "Via1" and index not in group_of]
-        if net not in paired:
-            held = []
-        reach = len(held)
-
-        balance = {}
-        parents = {}
-        for index, (first, second) in arcs:
-            if (net, index) not in use:
-                continue
-            a, b = node_key(first), node_key(second)
-            if a == b:
-                continue
-            forward = model.NewIntVar(0, supply, f"f_{net}_{index}")
-            backward = model.NewIntVar(0, supply, f"b_{net}_{index}")
-            model.Add(forward + backward <= supply * use[(net, index)])
-            balance.setdefault(a, []).append(-forward + backward)
-            balance.setdefault(b, []).append(forward - backward)
-            if held:
-                # a parent arc for every held node, each parent one level lower
-                for child, parent in ((b, a), (a, b)):
-                    if child[0] != "node":
-                        continue
-                    pick = model.NewBoolVar(f"p_{net}_{index}_{child[1]}")
-                    model.Add(pick <= use[(net, index)])
-                    parents.setdefault(child, []).append((pick, parent))
-        for number in mine:
-            key = ("group", number)
-            demand = -supply if number == mine[0] else 1
-            terms = balance.get(key, [])
-            if not terms:
-                raise SolverError(f"{cell.name}: net {net} has a terminal the grid cannot reach")
-            model.Add(sum(terms) == demand)
-
-        for key, terms in balance.items():
-            if key[0] == "node":
-                model.Add(sum(terms) == 0)
-        if held:
-            level = {}
-            keys = {("node", index) for index in held} | {("group", n) for n in mine}
-            for key in sorted(keys):
-                if key == ("group", mine[0]):
-                    level[key] = 0
-                else:
-                    level[key] = model.NewIntVar(1, reach + 1, f"d_{net}_{key[1]}_{key[0]}")
-            for index in held:
-                key = ("node", index)
-                picks = parents.get(key, [])
-                model.Add(sum(pick for pick, _ in picks) == use[(net, index)])
-                for pick, parent in picks:
-                    if parent in level:
-                        model.Add(level[key] >= level[parent] + 1).OnlyEnforceIf(pick)
-                    else:
-                        model.Add(pick == 0)
-
-    # differential pairs: mirror images away from the axis, the same layers overall
-    for true, complement in cell.net_pairs:
-        if true not in nets or complement not in nets:
-            continue
-        m2_length = {true: [], complement: []}
-        via_count = {true: [], complement: []}
-        for index, item in enumerate(grid.items):
-            for net in (true, complement):
-                if (net, index) in use:
-                    if item.layer == "Metal2" and item.kind == "wire":
-                        m2_length[net].append((item.box[3] - item.box[1]) // 10 * use[(net, index)])
-                    if item.layer == "Via1":
-                        via_count[net].append(use[(net, index)])
-            if abs(item.centre_x - grid.axis) <= AXIS_ZONE or item.box[0] <= grid.axis <= item.box[2]:
-                continue
-            if item.box[0] - AXIS_ZONE < grid.axis < item.box[2] + AXIS_ZONE:
-                continue
-            mirror = grid.mirror(index)
-            if mirror is None:
-                continue
-            model.Add(used(true, index) == used(complement, mirror))
-        model.Add(sum(m2_length[true]) == sum(m2_length[complement]))
-        model.Add(sum(via_count[true]) == sum(via_count[complement]))
-
-    cost = []
-    for (net, index), var in use.items():
+    def free_for(net, index, taken):
+        """Whether a net may hold an object, given what other nets have taken."""
+        if index in allowed and net not in allowed[index]:
+            return False
         item = grid.items[index]
-        if item.kind == "wire":
-            length = max(item.box[2] - item.box[0], item.box[3] - item.box[1]) // 10
-            cost.append((M2_COST if item.layer == "Metal2" else M1_COST) * length * var)
-        elif item.layer == "Via1":
-            cost.append(VIA_COST * var)
-    model.Minimize(sum(cost))
+        low, high = window[net]
+        if item.box[2] < low or item.box[0] > high:
+            return False
+        if item.kind.startswith("rail") and item.kind != f"rail {net}":
+            return False
+        if taken.get(index, net) != net:
+            return False
+        return all(taken.get(other, net) == net for other in near.get(index, ()))
 
-    solver, name, seconds = solve(model, DETERMINISTIC_LIMIT * 5, f"{cell.name}: routing")
+    def build_model(route_nets):
+        """The routing model of the given nets, all at once."""
+        model = cp_model.CpModel()
+        use = {}
+        for net in route_nets:
+            low, high = window[net]
+            for index, item in enumerate(grid.items):
+                if index in allowed and net not in allowed[index]:
+                    continue
+                if item.box[2] < low or item.box[0] > high:
+                    continue
+                if item.kind.startswith("rail") and item.kind != f"rail {net}":
+                    continue
+                use[(net, index)] = model.NewBoolVar(f"u_{net}_{index}")
+
+        def used(net, index):
+            return use.get((net, index), 0)
+
+        # one net an object, and none of two close objects on two nets
+        for index in range(len(grid.items)):
+            holders = [use[(net, index)] for net in route_nets if (net, index) in use]
+            if len(holders) > 1:
+                model.AddAtMostOne(holders)
+        for a, b in conflicts:
+            for net in route_nets:
+                if (net, a) not in use:
+                    continue
+                others = [use[(other, b)] for other in route_nets if other != net and (other, b) in use]
+                if others:
+                    model.Add(use[(net, a)] + sum(others) <= 1)
+
+        # wires need their end nodes, vias their two pads and some metal beside them
+        incident = {}
+        for index in grid.edges:
+            for end in grid.items[index].ends:
+                incident.setdefault(end, []).append(index)
+        vias_at = {}
+        for via, ends in grid.via_ends.items():
+            for end in ends:
+                vias_at.setdefault(end, []).append(via)
+        for net in route_nets:
+            for index in grid.edges:
+                if (net, index) not in use:
+                    continue
+                for end in grid.items[index].ends:
+                    model.Add(use[(net, index)] <= used(net, end))
+            for via, (low, high) in grid.via_ends.items():
+                if (net, via) not in use:
+                    continue
+                model.Add(use[(net, via)] <= used(net, low))
+                model.Add(use[(net, via)] <= used(net, high))
+                if via in grid.via_pad:
+                    pad = grid.via_pad[via]
+                    model.Add(use[(net, via)] <= used(net, pad))
+                    if (net, pad) in use:
+                        model.Add(use[(net, pad)] <= use[(net, via)])
+                m2_wires = [use[(net, e)] for e in incident.get(high, []) if (net, e) in use]
+                model.Add(use[(net, via)] <= sum(m2_wires))
+                if low not in group_of:
+                    m1_wires = [use[(net, e)] for e in incident.get(low, []) if (net, e) in use]
+                    model.Add(use[(net, via)] <= sum(m1_wires))
+            for index, item in enumerate(grid.items):
+                if item.kind == "wire" or item.layer == "Via1" or (net, index) not in use:
+                    continue
+                if item.kind == "pad":
+                    continue
+                if item.kind.startswith("rail"):
+                    # a rail pad stands only under a via
+                    vias = [use[(net, v)] for v in vias_at.get(index, []) if (net, v) in use]
+                    model.Add(use[(net, index)] <= sum(vias))
+                    continue
+                if index in group_of:
+                    continue
+                touching = [use[(net, e)] for e in incident.get(index, []) if (net, e) in use]
+                touching += [use[(net, v)] for v in vias_at.get(index, []) if (net, v) in use]
+                model.Add(use[(net, index)] <= sum(touching))
+
+        # each net a flow from its first terminal group to every other. Every node that a
+        # net of a pair holds also has a parent one level nearer the first group, because the
+        # mirror and layer constraints could otherwise be met by pieces that float.
+        arcs = [(index, grid.items[index].ends) for index in grid.edges]
+        arcs += [(via, ends) for via, ends in grid.via_ends.items()]
+
+        def node_key(index):
+            return ("group", group_of[index]) if index in group_of else ("node", index)
+
+        paired = {net for pair in cell.net_pairs for net in pair}
+        for net in route_nets:
+            mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
+            supply = len(mine) - 1
+            held = [index for (owner, index), _ in use.items()
+                    if owner == net and grid.items[index].kind not in ("wire", "pad")
+                    and grid.items[index].layer != "Via1" and index not in group_of]
+            if net not in paired:
+                held = []
+            reach = len(held)
+
+            balance = {}
+            parents = {}
+            for index, (first, second) in arcs:
+                if (net, index) not in use:
+                    continue
+                a, b = node_key(first), node_key(second)
+                if a == b:
+                    continue
+                forward = model.NewIntVar(0, supply, f"f_{net}_{index}")
+                backward = model.NewIntVar(0, supply, f"b_{net}_{index}")
+                model.Add(forward + backward <= supply * use[(net, index)])
+                balance.setdefault(a, []).append(-forward + backward)
+                balance.setdefault(b, []).append(forward - backward)
+                if held:
+                    # a parent arc for every held node, each parent one level lower
+                    for child, parent in ((b, a), (a, b)):
+                        if child[0] != "node":
+                            continue
+                        pick = model.NewBoolVar(f"p_{net}_{index}_{child[1]}")
+                        model.Add(pick <= use[(net, index)])
+                        parents.setdefault(child, []).append((pick, parent))
+            for number in mine:
+                key = ("group", number)
+                demand = -supply if number == mine[0] else 1
+                terms = balance.get(key, [])
+                if not terms:
+                    raise SolverError(f"{cell.name}: net {net} has a terminal the grid cannot reach")
+                model.Add(sum(terms) == demand)
+
+            for key, terms in balance.items():
+                if key[0] == "node":
+                    model.Add(sum(terms) == 0)
+            if held:
+                level = {}
+                keys = {("node", index) for index in held} | {("group", n) for n in mine}
+                for key in sorted(keys):
+                    if key == ("group", mine[0]):
+                        level[key] = 0
+                    else:
+                        level[key] = model.NewIntVar(1, reach + 1, f"d_{net}_{key[1]}_{key[0]}")
+                for index in held:
+                    key = ("node", index)
+                    picks = parents.get(key, [])
+                    model.Add(sum(pick for pick, _ in picks) == use[(net, index)])
+                    for pick, parent in picks:
+                        if parent in level:
+                            model.Add(level[key] >= level[parent] + 1).OnlyEnforceIf(pick)
+                        else:
+                            model.Add(pick == 0)
+
+        # differential pairs: mirror images away from the axis, the same layers overall
+        for true, complement in cell.net_pairs:
+            if true not in nets or complement not in nets:
+                continue
+            m2_length = {true: [], complement: []}
+            via_count = {true: [], complement: []}
+            for index, item in enumerate(grid.items):
+                for net in (true, complement):
+                    if (net, index) in use:
+                        if item.layer == "Metal2" and item.kind == "wire":
+                            m2_length[net].append((item.box[3] - item.box[1]) // 10 * use[(net, index)])
+                        if item.layer == "Via1":
+                            via_count[net].append(use[(net, index)])
+                if abs(item.centre_x - grid.axis) <= AXIS_ZONE or item.box[0] <= grid.axis <= item.box[2]:
+                    continue
+                if item.box[0] - AXIS_ZONE < grid.axis < item.box[2] + AXIS_ZONE:
+                    continue
+                mirror = grid.mirror(index)
+                if mirror is None:
+                    continue
+                model.Add(used(true, index) == used(complement, mirror))
+            model.Add(sum(m2_length[true]) == sum(m2_length[complement]))
+            model.Add(sum(via_count[true]) == sum(via_count[complement]))
+
+        cost = []
+        for (net, index), var in use.items():
+            item = grid.items[index]
+            if item.kind == "wire":
+                length = max(item.box[2] - item.box[0], item.box[3] - item.box[1]) // 10
+                cost.append((M2_COST if item.layer == "Metal2" else M1_COST) * length * var)
+            elif item.layer == "Via1":
+                cost.append(VIA_COST * var)
+        model.Minimize(sum(cost))
+
+        return model, use
+
+    paired_nets = [net for pair in cell.net_pairs for net in pair if set(pair) <= set(nets)]
+    if paired_nets or len(nets) < SEQUENTIAL_NETS:
+        model, use = build_model(nets)
+        solver, name, seconds = solve(model, DETERMINISTIC_LIMIT * 5, f"{cell.name}: routing")
+        chosen = {key for key, var in use.items() if solver.Value(var)}
+    else:
+        chosen = _maze(grid, groups, group_of, nets, window, free_for, cell.name)
+        name, seconds = "MAZE", 0.0
+
 
     result = Routing(cell.name, status=name, seconds=seconds)
-    for (net, index), var in use.items():
-        if solver.Value(var):
-            item = grid.items[index]
-            result.wires.setdefault(net, []).append((item.layer, item.kind, item.box))
-    # a Metal1 node at a Metal2 track is drawn narrow unless a via lands on it
+    for net, index in sorted(chosen):
+        item = grid.items[index]
+        result.wires.setdefault(net, []).append((item.layer, item.kind, item.box))
+    # a rail pad is drawn only under a via
     via_spots = {(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
                  for net, pieces in result.wires.items()
                  for layer, kind, box in pieces if layer == "Via1"}
-    half = fp.nm(template.M1_WIRE) // 2
     for net, pieces in result.wires.items():
         for number, (layer, kind, box) in enumerate(pieces):
             if layer == "Metal1" and kind.startswith("rail"):
@@ -430,9 +503,98 @@ def route(cell, placement, rules=None):
                     pieces[number] = None
                     continue
                 pieces[number] = (layer, "node", box)
-            elif layer == "Metal1" and kind == "node":
-                x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
-                if (net, x, y) not in via_spots:
-                    pieces[number] = (layer, kind, (x - half, box[1], x + half, box[3]))
         pieces[:] = [piece for piece in pieces if piece is not None]
     return result
+
+
+def _maze(grid, groups, group_of, nets, window, free_for, cell):
+    """Routes one net at a time by a cheapest-path search on the grid, nets with the most
+    terminal groups first. Each net grows a tree from its first group and joins the
+    nearest other group until all are joined, on objects that earlier nets left free and
+    away from their metal by the layer's spacing."""
+    incident = {}
+    for index in grid.edges:
+        for end in grid.items[index].ends:
+            incident.setdefault(end, []).append((index, grid.items[index].ends))
+    for via, ends in grid.via_ends.items():
+        for end in ends:
+            incident.setdefault(end, []).append((via, ends))
+
+    def cost(index):
+        item = grid.items[index]
+        if item.layer == "Via1":
+            return VIA_COST
+        length = max(item.box[2] - item.box[0], item.box[3] - item.box[1]) // 10
+        return (M2_COST if item.layer == "Metal2" else M1_COST) * length
+
+    nodes_of = {}
+    for index, number in group_of.items():
+        if grid.items[index].kind != "pad":
+            nodes_of.setdefault(number, []).append(index)
+
+    # short nets first, since a long one can go round; a net that finds no path moves to
+    # the front and the whole cell starts again
+    order = sorted(nets, key=lambda net: window[net][1] - window[net][0])
+    for _ in range(2 * len(nets)):
+        failed = _maze_pass(grid, groups, nodes_of, incident, order, free_for, cost)
+        if isinstance(failed, dict):
+            return {(owner, index) for index, owner in failed.items()}
+        net, missing = failed
+        order.remove(net)
+        order.insert(0, net)
+    raise SolverError(f"{cell}: routing of {net} found no path to {missing} of its "
+                      f"terminal groups in any order tried")
+
+
+def _maze_pass(grid, groups, nodes_of, incident, order, free_for, cost):
+    """One pass of the maze router in a given net order: the objects taken, by index,
+    or the first net that found no path and how many of its groups it left apart."""
+    taken = {}
+    for net in order:
+        mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
+        starts = [index for index in nodes_of.get(mine[0], ()) if free_for(net, index, taken)]
+        tree = set(starts)
+        left = set(mine[1:])
+        while left:
+            goals = {index: number for number in left for index in nodes_of.get(number, ())
+                     if free_for(net, index, taken)}
+            best = {index: 0 for index in tree}
+            back = {}
+            queue = [(0, index) for index in sorted(tree)]
+            heapq.heapify(queue)
+            reached = None
+            while queue:
+                distance, node = heapq.heappop(queue)
+                if distance > best.get(node, distance):
+                    continue
+                if node in goals and node not in tree:
+                    reached = node
+                    break
+                for link, ends in incident.get(node, ()):
+                    other = ends[1] if ends[0] == node else ends[0]
+                    pad = grid.via_pad.get(link)
+                    if not free_for(net, link, taken) or not free_for(net, other, taken):
+                        continue
+                    if pad is not None and not free_for(net, pad, taken):
+                        continue
+                    step = distance + cost(link)
+                    if step < best.get(other, step + 1):
+                        best[other] = step
+                        back[other] = (node, link)
+                        heapq.heappush(queue, (step, other))
+            if reached is None:
+                return net, len(left)
+            number = goals[reached]
+            node = reached
+            while node not in tree:
+                taken[node] = net
+                previous, link = back[node]
+                taken[link] = net
+                if link in grid.via_pad:
+                    taken[grid.via_pad[link]] = net
+                tree.add(node)
+                node = previous
+            taken[node] = net
+            left.discard(number)
+            tree.update(index for index in nodes_of.get(number, ()) if free_for(net, index, taken))
+    return taken

@@ -1,0 +1,44 @@
+weft_buf_1 and weft_buf_2 swing and tail current, VBN from weft_bias
+
+* the bias cell has a supply of its own, so each buffer's source carries its tail alone
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias vdd_bias 0 {vdd}
+xbias vdd_bias vss vbn weft_bias
+
+* MCML input levels, A high in the first copy of each drive and low in the second
+vhigh high 0 {vdd}
+vlow low 0 {vdd - vdd/3}
+
+v1a vdd_1a 0 {vdd}
+x1a high low y_1a yn_1a vdd_1a vss vbn weft_buf_1
+v1b vdd_1b 0 {vdd}
+x1b low high y_1b yn_1b vdd_1b vss vbn weft_buf_1
+v2a vdd_2a 0 {vdd}
+x2a high low y_2a yn_2a vdd_2a vss vbn weft_buf_2
+v2b vdd_2b 0 {vdd}
+x2b low high y_2b yn_2b vdd_2b vss vbn weft_buf_2
+
+.control
+op
+* swing of each output between the two input states, as a share of VDD / 3
+let third = v(vdd) / 3
+let buf_1_swing_pct = 100 * (v(y_1a) - v(y_1b)) / third
+print buf_1_swing_pct
+let buf_1_swing_pct = 100 * (v(yn_1b) - v(yn_1a)) / third
+print buf_1_swing_pct
+let buf_2_swing_pct = 100 * (v(y_2a) - v(y_2b)) / third
+print buf_2_swing_pct
+let buf_2_swing_pct = 100 * (v(yn_2b) - v(yn_2a)) / third
+print buf_2_swing_pct
+* supply current of each copy, which is its tail current
+let buf_1_tail_ua = -1e6 * i(v1a)
+print buf_1_tail_ua
+let buf_1_tail_ua = -1e6 * i(v1b)
+print buf_1_tail_ua
+let buf_2_tail_ua = -1e6 * i(v2a)
+print buf_2_tail_ua
+let buf_2_tail_ua = -1e6 * i(v2b)
+print buf_2_tail_ua
+.endc
+.end

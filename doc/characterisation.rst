@@ -1,0 +1,162 @@
+Characterisation
+================
+
+The Liberty files lib/weft_tt.lib and lib/weft_ss.lib are written by
+``python3 -m weft.characterise CORNER``, which ``make library`` runs after
+``signoff extract``. Every figure in them comes from ngspice on the netlists that
+``signoff extract`` writes to build/extracted, with the kit's models, so the tables are
+measured on the same circuits that signoff simulates again in its liberty and arcs checks.
+
+Corners
+-------
+
+The corners are those of the locked specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - mos_tt
+     - 1.2 V
+     - 25 C
+     - res_typ, cap_typ
+   * - ss
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - res_wcs, cap_wcs
+
+How the tables are made
+-----------------------
+
+Each run is one ngspice process with one thread in a folder of its own under
+build/characterise/CORNER, and the runs go two at a time. A deck holds the extracted cell,
+sources on VDD and VSS, and weft_bias on VBN. The bias cell has a supply source of its own,
+so the cell's supply current is its tail alone and the bias is still the one that every
+block uses. signoff's logic and arcs checks place the same bias cell on VBN through the
+``fixture`` of signoff/weft.toml, and a test holds the two to the same lines.
+
+The inputs of a pair are driven together between V0 = VDD - VDD/3 and V1 = VDD, A rising
+while A_N falls, on straight ramps placed the way signoff's arcs decks place them. Both
+outputs carry the same load. The tables are 5 by 5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - values
+   * - input transition (ns)
+     - 0.02, 0.05, 0.12, 0.3, 0.75
+   * - output load (fF)
+     - 1, 3, 8, 20, 50
+
+At the fastest input the cells' own output slews run from 54 ps (1 fF at tt) to 370 ps
+(50 fF at ss), so they lie inside the transition index, and the characteriser stops if a
+measured slew leaves it. A run whose measure fails stops the build and names the cell,
+corner and point.
+
+Static power is the DC supply current times VDD in each input state. The pin capacitance
+of A and A_N is the charge drawn from the input source over the input swing. The area comes
+from the LEF SIZE. weft_tap and the fill cells get their area and supply pins only, and
+weft_bias its area, static power and VBN output.
+
+Thresholds
+----------
+
+Liberty allows one set of thresholds a library. Every WEFT pin is timed at 83.33% of VDD,
+which is the middle of the VDD/3 swing, with slews between 73.33% and 93.33%, its 20% and
+80% points (design review, D8). The swing rows ask for at least 85% of VDD/3, so every
+output crosses both slew thresholds.
+
+signoff takes the thresholds of an input that has drive levels as shares of that input's
+own swing, and those of an output as shares of VDD. The characteriser does the same, since
+that is what arcs compares, but it leaves the input and output slews of one table on
+scales a factor of three apart. Read through a chain of weft_buf_1 at 8 fF, the slew grows
+at every stage and leaves the table after about three stages, while the delay stays near
+45 ps. This is the listed miss miss:liberty:slew-scale, held by the strict xfail in
+tests/test_liberty_chain.py.
+
+Swing and tail current
+----------------------
+
+benches/dc.sp places two copies of each drive on one weft_bias, one with A high and one
+with A low, and prints the swing of each output between the two states and the supply
+current of each copy. The figures below are from ``signoff run signoff/weft.toml`` on
+2026-12-22, on the tree committed with this document (build/signoff/weft/spec/dc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - limit
+   * - weft_buf_1 swing (% of VDD/3)
+     - 98.1
+     - 93.9
+     - 85 to 115
+   * - weft_buf_2 swing (% of VDD/3)
+     - 99.1
+     - 93.3
+     - 85 to 115
+   * - weft_buf_1 tail current (uA)
+     - 100.8
+     - 80.5
+     - 90 to 110 at tt
+   * - weft_buf_2 tail current (uA)
+     - 202.7
+     - 162.4
+     - 180 to 220 at tt
+
+The swing falls by about 6% at ss. The replica tail in weft_bias was sized to match the
+buffers' tails at tt, and a narrower device does not track them exactly over the corner
+(doc/bias.rst). The tail
+current falls by 20% at ss, which is the bias doing its work: the rppd loads are higher at
+res_wcs, and the swing is held near VDD/3 instead of the current.
+
+Hand checks
+-----------
+
+Each figure that signoff does not simulate again is compared once with a hand figure, each
+in a test that fails at a factor of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - measured
+     - test
+   * - weft_buf_1 delay A to Y at 0.02 ns and 20 fF, tt
+     - 0.69 x 4 kohm x (20 + 1.86 fF on Y) = 60.3 ps
+     - 73.3 ps rise, 69.4 ps fall
+     - tests/test_characterise.py
+   * - tail current of both drives, tt
+     - (VDD/3) / R = 100 uA and 200 uA
+     - 100.8 uA and 202.7 uA
+     - tests/test_benches.py
+   * - static power of weft_buf_1, tt
+     - 100.77 uA x 1.2 V = 120.92 uW
+     - 120.92 uW
+     - tests/test_characterise.py
+   * - settle time of benches/bias.sp on a single pole of 100 ns
+     - 10 ns + 100 ns x ln(100) - 5 ns = 465.5 ns
+     - 465.6 ns
+     - tests/test_benches.py
+
+The delay is about 20% above 0.69 R C. The hand figure leaves out the drain capacitance of
+the pair and the loads' own capacitance, which the extracted wiring figure does not hold. The static power in Liberty is the
+measured supply current times VDD by construction, so that check holds the arithmetic and
+the unit (uW) rather than the model.
+
+Run time
+--------
+
+In the ``make library`` run of 2026-12-22 on this machine, characterisation took 13 s at tt
+and 13 s at ss, 57 ngspice runs at each corner. ``make library`` prints both times on every
+run.

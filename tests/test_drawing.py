@@ -1,0 +1,63 @@
+"""Metal that the drawing adds after routing: bridges, corner fills and widened pieces."""
+
+import pytest
+
+from weft.layout.build import _bridges, _corner_fills, _gap, _widened
+
+SPACE = 180
+WIDTH = 160
+AREA = 90000
+
+
+def test_corner_fill_joins_a_diagonal_near_miss_in_both_orders():
+    strip = (0, 0, 1000, 275)
+    pad = (1055, 420, 1345, 630)
+    for boxes in ([strip, pad], [pad, strip]):
+        fills = _corner_fills(boxes, SPACE, WIDTH)
+        assert len(fills) == 1
+        x1, y1, x2, y2 = fills[0]
+        assert (y1, y2) == (275, 420)
+        assert x2 - x1 >= WIDTH
+        assert x1 < 1000 and x2 > 1055
+
+
+def test_corner_fill_leaves_boxes_a_spacing_apart():
+    # corners exactly one spacing apart, and one step closer
+    assert _corner_fills([(0, 0, 100, 100), (208, 244, 300, 400)], SPACE, WIDTH) == []
+    assert _corner_fills([(0, 0, 100, 100), (207, 244, 300, 400)], SPACE, WIDTH) != []
+
+
+def test_corner_fill_ignores_boxes_that_bridges_join():
+    # side by side on one track: a bridge, not a corner fill
+    boxes = [(0, 0, 100, 210), (200, 0, 300, 210)]
+    assert _corner_fills(boxes, SPACE, WIDTH) == []
+    assert _bridges(boxes, SPACE) == [(100, 0, 200, 210)]
+
+
+def test_small_piece_is_widened_to_the_least_area():
+    piece = (1000, 0, 1290, 210)
+    boxes = _widened([piece], [], AREA, SPACE)
+    assert len(boxes) == 1
+    x1, y1, x2, y2 = boxes[0]
+    assert (x2 - x1) * (y2 - y1) >= AREA
+    assert (y1, y2) == (0, 210)
+
+
+def test_widening_takes_the_side_away_from_other_metal_in_both_orders():
+    piece = (1000, 0, 1290, 210)
+    left_neighbour = (500, 0, 800, 210)
+    right_neighbour = (1490, 0, 1800, 210)
+    (grown,) = _widened([piece], [left_neighbour], AREA, SPACE)
+    assert grown[0] == piece[0] and _gap(grown, left_neighbour) >= SPACE
+    (grown,) = _widened([piece], [right_neighbour], AREA, SPACE)
+    assert grown[2] == piece[2] and _gap(grown, right_neighbour) >= SPACE
+
+
+def test_a_piece_hemmed_in_on_both_sides_is_left_for_drc():
+    piece = (1000, 0, 1290, 210)
+    assert _widened([piece], [(500, 0, 800, 210), (1490, 0, 1800, 210)], AREA, SPACE) == []
+
+
+def test_a_piece_just_at_the_least_area_is_kept():
+    assert _widened([(0, 0, 430, 210)], [], AREA, SPACE) == []
+    assert _widened([(0, 0, 425, 210)], [], AREA, SPACE) != []

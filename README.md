@@ -11,7 +11,7 @@ make library
 make check
 ```
 
-`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF and Verilog views and the extracted netlists that the checks read. It prints the solver time of every cell. `make check` runs the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
+`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF view and the extracted netlists that the checks read, characterises the logic cells at tt and ss in ngspice into Liberty, and writes the Verilog models from the typical Liberty. It prints the solver time of every cell and the characterisation time of each corner. `make check` runs the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
 
 The project needs these tools:
 
@@ -32,17 +32,19 @@ rsync -rl --exclude pending ../shared/lock/ .
 
 signoff/weft.toml includes it and adds the paths and lists that follow the implementation.
 
-The committed views in lef/ and verilog/ are copies of the built ones; after a change that moves them, `make views` copies them over and `signoff run` checks that the two agree.
+The committed views in lef/, lib/ and verilog/ are copies of the built ones; after a change that moves them, `make views` copies them over and `signoff run` checks that the two agree.
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| weft/ | the Python package (rules, template, devices, cells, views, checks) |
+| weft/ | the Python package (rules, template, devices, cells, views, characterisation, checks) |
 | rules/ | the SG13G2 layout rule table |
 | cells/ | the hand-written schematics |
 | lef/ | the committed LEF views |
+| lib/ | the committed Liberty, one file a corner |
 | verilog/ | the committed Verilog views |
+| benches/ | the ngspice benches of the specification rows |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | the unit tests, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | documents |
