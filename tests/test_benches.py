@@ -14,7 +14,6 @@ from weft.cells.buffer import SWING
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)\s*$", re.M)
 
 
@@ -33,7 +32,10 @@ def run_bench(tmp_path, bench, cells, params, corner=("tt", "typ", 25)):
              ".option num_threads=1",
              deck[1]]
     (tmp_path / "deck.sp").write_text("\n".join(lines))
-    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set, so the kit's ngspice set-up cannot be found")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=600,
                             env=dict(os.environ, PDK="ihp-sg13g2"))

@@ -46,8 +46,8 @@ def sample_library(entry=None):
     return liberty.library_text(corner, entries, 0.54)
 
 
-def opensta(path):
-    script = path.with_suffix(".tcl")
+def opensta(path, folder):
+    script = folder / "read.tcl"
     script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
                          text=True)
@@ -291,7 +291,7 @@ def test_failed_run_in_a_batch_fails(tmp_path):
 def test_liberty_reads_in_opensta_without_warning(tmp_path):
     path = tmp_path / "weft_tt.lib"
     path.write_text(sample_library())
-    code, complaints, output = opensta(path)
+    code, complaints, output = opensta(path, tmp_path)
     assert code == 0 and not complaints, complaints
     assert "CELLS 3" in output
 
@@ -300,15 +300,15 @@ def test_opensta_warns_of_a_missing_table(tmp_path):
     path = tmp_path / "weft_tt.lib"
     path.write_text(re.sub(r"\n {8}rise_transition \(delay_5x5\) \{.*?\n {8}\}", "",
                            sample_library(), count=1, flags=re.S))
-    code, complaints, _ = opensta(path)
+    code, complaints, _ = opensta(path, tmp_path)
     assert complaints and "rise_transition" in complaints[0]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_committed_liberty_reads_in_opensta_without_warning(corner):
+def test_committed_liberty_reads_in_opensta_without_warning(corner, tmp_path):
     path = ROOT / "lib" / f"weft_{corner}.lib"
     assert path.is_file(), f"{path} is missing; make library, then make views"
-    code, complaints, output = opensta(path)
+    code, complaints, output = opensta(path, tmp_path)
     assert code == 0 and not complaints, complaints
     assert "CELLS 0" not in output
 
