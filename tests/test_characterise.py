@@ -261,20 +261,20 @@ def test_unmet_measure_fails(tmp_path):
 
 
 def test_missing_figure_fails():
-    text = (CASES / "garbled.log").read_text()
+    text = (CASES / "garbled.out").read_text()
     with pytest.raises(ngspice.SimulationError, match="printed no rise_y_high"):
         ngspice.read_figures(text, ("rise_y_mid", "rise_y_high"), "point")
 
 
 def test_garbled_figure_fails():
-    text = (CASES / "garbled.log").read_text()
+    text = (CASES / "garbled.out").read_text()
     assert ngspice.read_figures(text, ("rise_y_mid",), "point") == {"rise_y_mid": 1.09023e-09}
     with pytest.raises(ngspice.SimulationError, match="is no number"):
         ngspice.read_figures(text, ("rise_y_low",), "point")
 
 
 def test_error_line_fails():
-    text = (CASES / "error.log").read_text()
+    text = (CASES / "error.out").read_text()
     with pytest.raises(ngspice.SimulationError, match="Error on line 14"):
         ngspice.read_figures(text, ("supply_current",), "static")
 
