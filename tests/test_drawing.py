@@ -2,7 +2,8 @@
 
 import pytest
 
-from weft.layout.build import _bridges, _corner_fills, _gap, _widened
+from weft.layout.build import _bridges, _corner_fills, _widened
+from weft.layout.route import distance
 
 SPACE = 180
 WIDTH = 160
@@ -48,9 +49,9 @@ def test_widening_takes_the_side_away_from_other_metal_in_both_orders():
     left_neighbour = (500, 0, 800, 210)
     right_neighbour = (1490, 0, 1800, 210)
     (grown,) = _widened([piece], [left_neighbour], AREA, SPACE)
-    assert grown[0] == piece[0] and _gap(grown, left_neighbour) >= SPACE
+    assert grown[0] == piece[0] and distance(grown, left_neighbour) >= SPACE
     (grown,) = _widened([piece], [right_neighbour], AREA, SPACE)
-    assert grown[2] == piece[2] and _gap(grown, right_neighbour) >= SPACE
+    assert grown[2] == piece[2] and distance(grown, right_neighbour) >= SPACE
 
 
 def test_a_piece_hemmed_in_on_both_sides_is_left_for_drc():

@@ -8,7 +8,7 @@ from weft import template
 from weft.layout import footprint as fp
 from weft.layout.gds import Drawing, draw_template
 from weft.layout.place import SolverError, place
-from weft.layout.route import fixed_shapes, route
+from weft.layout.route import distance, fixed_shapes, route
 from weft.rules import default as default_rules
 
 # a cell that routes nowhere at its least width is tried this many sites wider
@@ -93,26 +93,31 @@ def draw(cell, placement, routing, rules):
             drawing.box(layer, *(v / 1000 for v in box))
             if layer in ("Metal1", "Metal2"):
                 by_net.setdefault((net, layer), []).append(box)
+    # metal the routing leaves for the rules of one net: gaps, corners and least area. Each
+    # step adds its boxes to the net's list, so the next step keeps clear of them.
     spacing = {"Metal1": fp.nm(rules["M1.b"]), "Metal2": fp.nm(rules["M2.b"])}
-    for (net, layer), boxes in by_net.items():
-        bridges = _bridges(boxes, spacing[layer])
-        for box in bridges:
-            drawing.box(layer, *(v / 1000 for v in box))
-    m1_others = [(net, box) for (net, layer), boxes in by_net.items() if layer == "Metal1"
-                 for box in boxes]
     least_width = {"Metal1": fp.nm(rules["M1.a"]), "Metal2": fp.nm(rules["M2.a"])}
-    for (net, layer), boxes in list(by_net.items()):
-        others = [box for (owner, other_layer), group in by_net.items()
-                  if owner != net and other_layer == layer for box in group]
+
+    def others(net, layer):
+        return [box for (owner, other_layer), group in by_net.items()
+                if owner != net and other_layer == layer for box in group]
+
+    def add(net, layer, box):
+        drawing.box(layer, *(v / 1000 for v in box))
+        by_net[(net, layer)].append(box)
+
+    for (net, layer), boxes in by_net.items():
+        for box in _bridges(boxes, spacing[layer]):
+            add(net, layer, box)
+    for (net, layer), boxes in by_net.items():
         for box in _corner_fills(boxes, spacing[layer], least_width[layer]):
-            if all(_gap(box, other) >= spacing[layer] for other in others):
-                drawing.box(layer, *(v / 1000 for v in box))
-                boxes.append(box)
+            if all(distance(box, other) >= spacing[layer] for other in others(net, layer)):
+                add(net, layer, box)
     for (net, layer), boxes in by_net.items():
         if layer == "Metal1":
-            others = [box for owner, box in m1_others if owner != net]
-            for box in _widened(boxes, others, fp.nm(rules["M1.d"]) * 1000, spacing[layer]):
-                drawing.box(layer, *(v / 1000 for v in box))
+            for box in _widened(boxes, others(net, layer), fp.nm(rules["M1.d"]) * 1000,
+                                spacing[layer]):
+                add(net, layer, box)
     return drawing
 
 
@@ -136,16 +141,10 @@ def _widened(boxes, others, least_area, space):
                    (bbox.left, bbox.left + wanted), (bbox.right - wanted, bbox.right)]
         for left, right in choices:
             box = (left, bbox.bottom, right, bbox.top)
-            if all(_gap(box, other) >= space for other in others):
+            if all(distance(box, other) >= space for other in others):
                 out.append(box)
                 break
     return out
-
-
-def _gap(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
 
 
 def build(cell, rules=None, max_sites=None):

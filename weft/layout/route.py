@@ -58,7 +58,8 @@ class Routing:
     seconds: float = 0.0
 
 
-def _distance(a, b):
+def distance(a, b):
+    """Least distance between two boxes, 0 where they touch or overlap."""
     dx = max(a[0] - b[2], b[0] - a[2], 0)
     dy = max(a[1] - b[3], b[1] - a[3], 0)
     return (dx * dx + dy * dy) ** 0.5
@@ -180,7 +181,7 @@ class Grid:
                     if a >= b or (a, b) in seen:
                         continue
                     seen.add((a, b))
-                    if _distance(self.items[a].box, self.items[b].box) < space[layer]:
+                    if distance(self.items[a].box, self.items[b].box) < space[layer]:
                         pairs.append((a, b))
         return pairs
 
@@ -252,7 +253,7 @@ def route(cell, placement, rules=None):
                     owners.add(net)
                     if item.kind != "wire":
                         group_of[index] = number
-                elif _distance(item.box, box) < limit:
+                elif distance(item.box, box) < limit:
                     owners.add(net)
         if item.kind.startswith("rail"):
             owners = {item.kind.split()[1]}
