@@ -11,7 +11,12 @@ CORNERS := tt ss
 # ngspice reads the kit from PDK, which defaults to sky130A on this machine
 export PDK = ihp-sg13g2
 
-.PHONY: library check clean deps views pictures template-check
+# the routed block, made by OpenROAD-flow-scripts
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := $(BUILD)/orfs
+BLOCK_RUN := ihp-sg13g2/weft_block/base
+
+.PHONY: library block check clean deps views pictures template-check
 
 # the Python packages the library is built with, from the registry
 deps:
@@ -31,6 +36,21 @@ library: deps
 		echo "time: characterise $$corner $$(( $$(date +%s) - start )) s"; \
 	done
 	@$(PYTHON) -m weft.views.verilog $(BUILD)/lib/weft_tt.lib $(BUILD)/verilog
+	@$(MAKE) --no-print-directory block
+
+# The block is placed and routed from the committed LEF and Liberty, which the rebuilt
+# check holds equal to the ones just built; the flow runs from scratch every time
+block:
+	@rm -rf $(BLOCK_WORK) $(BUILD)/block
+	@mkdir -p $(BUILD)/block
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=2 > $(BUILD)/block/flow.out 2>&1 || status=$$?; \
+	echo "time: block $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -ne 0 ]; then tail -40 $(BUILD)/block/flow.out; exit $$status; fi
+	@cp $(BLOCK_WORK)/results/$(BLOCK_RUN)/6_final.odb $(BUILD)/block/weft_block.odb
+	@cp $(BLOCK_WORK)/results/$(BLOCK_RUN)/6_final.gds $(BUILD)/block/weft_block.gds
+	@$(PYTHON) -m weft.checks.block_figures $(BLOCK_WORK)/logs/$(BLOCK_RUN)
 
 # every GDS and LEF against the cell template
 template-check:
@@ -38,6 +58,8 @@ template-check:
 
 # pytest exits 5 when it collects nothing, and that must fail too
 check: template-check
+	@$(PYTHON) -m weft.checks.rail_current $(BUILD)/block/weft_block.odb lib/weft_tt.lib lib/weft_ss.lib \
+		--report $(BUILD)/block/rail_current.txt
 	@mkdir -p $(BUILD)
 	@start=$$(date +%s); status=0; \
 	$(PYTHON) -m pytest -q tests || status=$$?; \
@@ -59,6 +81,8 @@ views:
 # the layout pictures of the documents
 pictures:
 	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_buf_1.gds -rd out=doc/weft_buf_1.png
+	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/block/weft_block.gds -rd out=doc/weft_block.png \
+		-rd width=1600 -rd height=480
 
 clean:
 	rm -rf $(BUILD)

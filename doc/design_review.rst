@@ -22,8 +22,8 @@ something that is not built yet and stays in signoff/pending until it is.
      - serious
      - A block has one VBN net and one weft_bias. The flow joins the rows' VBN
        tracks with Metal4 straps at both core edges and every 60 um.
-     - pending row review:D1 (routed block of two rows with one VBN net, not
-       built yet)
+     - signoff's routed check on the block of doc/block.rst (three rows, two of
+       them with logic, one VBN net in LVS), and tests/test_block.py
    * - D2. Pair-mode copies miss the complement pin
      - In a flipped row the complement pin sits below the true pin, and a cell
        mirrored left to right has it on the left. With the platform's 0.42 um
@@ -62,10 +62,10 @@ something that is not built yet and stays in signoff/pending until it is.
        per um. With straps 30 um apart it carries 0.99 mA next to a strap,
        while a 0.60 um rail is rated at 0.6 mA.
      - serious
-     - Straps are placed 15 um apart, which gives 0.50 mA in the rail and
-       1.0 mA at each junction. Each junction has at least three cuts at
-       every via level.
-     - pending row review:D5 (rail-current estimate, not built yet)
+     - Straps of each net are placed 14.4 um apart, which keeps a rail under
+       0.50 mA, and each junction has three cuts at every via level.
+     - weft.checks.rail_current in make check, with its tests in
+       tests/test_rail_current.py and the hand calculation in doc/block.rst
    * - D6. Mirror-image routing puts both nets of a pair on the axis
      - When both nets of a pair must cross the axis (A into Y_N in
        weft_buf_1, the cross-coupled nets of a latch), an exact mirror gives

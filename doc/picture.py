@@ -1,4 +1,4 @@
-# Draws a cell's GDS to a PNG, for the documents.
+# Draws a cell's or the block's GDS to a PNG, for the documents.
 # klayout -zz -r doc/picture.py -rd gds=build/gds/weft_buf_1.gds -rd out=doc/weft_buf_1.png
 import pya
 
@@ -12,6 +12,8 @@ LAYERS = [
     ((8, 0), 0x2255DD, 2),
     ((19, 0), 0x000000, 0),
     ((10, 0), 0xBB44BB, 3),
+    ((30, 0), 0x22AAAA, 4),
+    ((50, 0), 0xEE8800, 6),
     ((189, 0), 0x000000, 1),
 ]
 HOLLOW = [(189, 0)]
@@ -34,4 +36,4 @@ for (number, datatype), colour, pattern in LAYERS:
 view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(out, 900, 1000)
+view.save_image(out, int(globals().get("width", 900)), int(globals().get("height", 1000)))

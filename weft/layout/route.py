@@ -69,6 +69,10 @@ def _touches(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
+def _overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
 class Grid:
     """Nodes, wire pieces and vias of one cell, with their rectangles in nm."""
 
@@ -83,13 +87,14 @@ class Grid:
             columns.add(2 * axis - x)
         self.columns = sorted(x for x in columns if 0 < x < width)
         self.rows = [fp.track(t) for t in template.free_tracks()]
-        # rail vias sit far enough inside the edge that the Metal2 pad keeps half of M2.b
-        # from it, so rows that share the rail keep their vias apart; the pad on Metal1
-        # then stands a little above the rail
-        inset = (fp.nm(rules["M2.b"]) + 1) // 2 + fp.nm(rules["V1.a"]) // 2 + fp.nm(rules["M2.c1"])
-        self.rail_rows = {"VSS": inset, "VDD": fp.nm(template.ROW_HEIGHT) - inset}
-        # a via may also land on the VBN track, on a pad as wide as a rail's
-        self.rail_rows[template.BIAS_PIN] = fp.nm(template.vbn_y())
+        # Rail vias sit on the rail's centre line, on a Metal2 track. A via of the row
+        # across the rail, or of a block's supply strap, on the same track is then the
+        # same cut, and one on another track is a whole pitch away.
+        self.rail_rows = {"VSS": 0, "VDD": fp.nm(template.ROW_HEIGHT)}
+        # a via may also land on the VBN track, on a pad as wide as a rail's, unless the
+        # track lies on a rail's row, where the rail keeps the row
+        if fp.nm(template.vbn_y()) not in self.rail_rows.values():
+            self.rail_rows[template.BIAS_PIN] = fp.nm(template.vbn_y())
         self.m2_rows = sorted([*self.rail_rows.values(), *self.rows])
 
         half = fp.nm(template.M1_WIRE) // 2
@@ -220,11 +225,14 @@ def route(cell, placement, rules=None):
     shapes = fixed_shapes(placement, width, rules)
 
     extra = []
+    bars = []
     for placed in placement.items:
         _, terminals = placed.shapes()
-        for net, kind, (x1, _, x2, _) in terminals:
+        for net, kind, box in terminals:
             if kind in ("gate", "head"):
-                extra.append((x1 + x2) // 2)
+                extra.append((box[0] + box[2]) // 2)
+            elif kind == "pin":
+                bars.append((net, box))
     grid = Grid(width, placement.axis, extra, rules)
 
     groups = components(shapes)
@@ -251,7 +259,8 @@ def route(cell, placement, rules=None):
                 limit = wide_space if rail else space
                 if _touches(item.box, box):
                     owners.add(net)
-                    if item.kind != "wire":
+                    # a rail pad belongs to its rail, whatever else it touches
+                    if item.kind != "wire" and item.kind in ("node", "pad", f"rail {net}"):
                         group_of[index] = number
                 elif distance(item.box, box) < limit:
                     owners.add(net)
@@ -263,6 +272,28 @@ def route(cell, placement, rules=None):
             allowed[index] = set()
         elif owners:
             allowed[index] = owners & set(nets)
+    # Metal2 on a rail's row reaches past the cell's edge, where the row across the rail
+    # and a block's supply straps put their own rail vias, so only the rail's net may
+    # hold it
+    for net in template.POWER_PINS:
+        row = grid.rail_rows[net]
+        for (x, y), index in grid.node2.items():
+            if y == row:
+                allowed[index] = allowed.get(index, {net}) & {net}
+
+    # A block router lands on a pin bar with a via on its own Metal2 track, and the
+    # pin-access report counts those points. No Metal2 or Via1 of the cell may stand on a
+    # bar's track within one Metal1 track of the bar's ends, or beside it closer than M2.b.
+    keep_x = fp.nm(rules["M2.b"])
+    keep_y = fp.nm(template.TRACK_PITCH)
+    for index, item in enumerate(grid.items):
+        if item.layer not in ("Metal2", "Via1"):
+            continue
+        for _, (x1, y1, x2, y2) in bars:
+            if _overlaps(item.box, (x1 - keep_x, y1 - keep_y, x2 + keep_x, y2 + keep_y)):
+                allowed[index] = set()
+                break
+
     # each net keeps to the columns round its terminals; rails and the VBN track, which
     # run from edge to edge, set no bounds
     window = {}

@@ -11,13 +11,14 @@ make library
 make check
 ```
 
-`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF view and the extracted netlists that the checks read, characterises the logic cells at tt and ss in ngspice into Liberty, and writes the Verilog models from the typical Liberty. It prints the solver time of every cell and the characterisation time of each corner. `make check` runs the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
+`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF view and the extracted netlists that the checks read, characterises the logic cells at tt and ss in ngspice into Liberty, writes the Verilog models from the typical Liberty, and places and routes the library's block (doc/block.rst) with OpenROAD-flow-scripts. It prints the solver time of every cell, the characterisation time of each corner, and the block's run time, routing violations, wire length and utilisation. `make check` runs the rail-current estimate of the block, the tests and then `signoff run signoff/weft.toml`. Each command prints the time of every step.
 
 The project needs these tools:
 
 - `signoff`, the machine's sign-off command
 - KLayout's Python module, OR-Tools and pytest, which `make library` installs from the registry
 - ngspice, Magic and Netgen, which `signoff` runs
+- OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`, which place and route the block
 - the IHP SG13G2 kit under `$PDK_ROOT`
 
 ## Sign-off
@@ -45,6 +46,8 @@ The committed views in lef/, lib/ and verilog/ are copies of the built ones; aft
 | lib/ | the committed Liberty, one file a corner |
 | verilog/ | the committed Verilog views |
 | benches/ | the ngspice benches of the specification rows |
+| flow/ | the block's netlist and its OpenROAD-flow-scripts configuration |
+| reports/ | short generated reports, such as the pin-access report |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | the unit tests, with tests/cases, tests/fixtures and tests/faults |
 | doc/ | documents |
