@@ -11,8 +11,7 @@ CORNERS := tt ss
 # ngspice reads the kit from PDK, which defaults to sky130A on this machine
 export PDK = ihp-sg13g2
 
-# the routed block, made by OpenROAD-flow-scripts
-FLOW_HOME ?= /opt/orfs/flow
+# the routed block, made by OpenROAD-flow-scripts from $(FLOW_HOME)
 BLOCK_WORK := $(BUILD)/orfs
 BLOCK_RUN := ihp-sg13g2/weft_block/base
 
@@ -41,6 +40,7 @@ library: deps
 # The block is placed and routed from the committed LEF and Liberty, which the rebuilt
 # check holds equal to the ones just built; the flow runs from scratch every time
 block:
+	@if [ -z "$(FLOW_HOME)" ]; then echo "block: FLOW_HOME is not set" >&2; exit 1; fi
 	@rm -rf $(BLOCK_WORK) $(BUILD)/block
 	@mkdir -p $(BUILD)/block
 	@start=$$(date +%s); status=0; \
