@@ -3,7 +3,6 @@
 # track, so that the rows' VBN tracks make one net. The straps keep clear of the
 # supply straps that pdn.tcl made.
 set vbn_width 0.40
-set supply_width 1.26
 
 set block [ord::get_db_block]
 set tech [[ord::get_db] getTech]
@@ -71,18 +70,19 @@ foreach xc [lsort -real [dict keys $columns]] {
   }
 }
 
-# the VBN straps keep clear of the supply straps on Metal4
-set clearance [expr {0.21 + ($supply_width + $vbn_width) / 2}]
+# the VBN straps keep M4.b from the supply straps
 foreach net {VDD VSS} {
   foreach swire [[$block findNet $net] getSWires] {
     foreach box [$swire getWires] {
       if {[$box isVia] || [$box getTechLayer] ne $metal4} {
         continue
       }
-      set sx [expr {([$box xMin] + [$box xMax]) / 2.0 / $dbu}]
+      set left [expr {[$box xMin] / double($dbu)}]
+      set right [expr {[$box xMax] / double($dbu)}]
       foreach xc [dict keys $columns] {
-        if {abs($sx - $xc) < $clearance} {
-          error "vbn_straps: the $net strap at x = $sx um is within $clearance um of the VBN strap at x = $xc um"
+        set gap [expr {max($left - $xc, $xc - $right) - $vbn_width / 2}]
+        if {$gap < 0.21} {
+          error "vbn_straps: the $net strap from x = $left to $right um is $gap um from the VBN strap at x = $xc um"
         }
       }
     }

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from weft.layout.gds import read_cell
 from weft.rules import RuleError
 from weft.rules import default as default_rules
 
@@ -181,19 +182,7 @@ def _boxes(polygons, name, layer):
 
 
 def read_gds(path, name, rules):
-    path = Path(path)
-    if not path.is_file():
-        raise PinAccessError(f"{name}: {path} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PinAccessError(f"{name}: {path} cannot be read ({error})") from None
-    top = layout.cell(name)
-    if top is None:
-        raise PinAccessError(f"{name}: {path} has no cell {name}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise PinAccessError(f"{name}: {path} has database unit {layout.dbu}, not 1 nm")
+    layout, top = read_cell(path, name, PinAccessError)
 
     regions = {}
     for layer in ("Metal1", "Metal2", "Via1"):

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from weft.layout.gds import read_cell
 from weft.rules import default as default_rules
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -35,20 +36,7 @@ class TemplateError(Exception):
 
 
 def _read(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"{name}: {path} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TemplateError(f"{name}: {path} cannot be read ({error})") from None
-    top = layout.cell(name)
-    if top is None:
-        raise TemplateError(f"{name}: {path} has no cell {name}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise TemplateError(f"{name}: database unit {layout.dbu}, not 1 nm")
-    return layout, top
+    return read_cell(path, name, TemplateError)
 
 
 def _region(layout, top, rules, layer):

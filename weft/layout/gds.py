@@ -84,3 +84,21 @@ def draw_template(drawing, sites):
         x = (site + 0.5) * template.SITE_WIDTH
         drawing.box("Cont", x - contact / 2, -contact / 2, x + contact / 2, contact / 2)
     return width
+
+
+def read_cell(path, name, error):
+    """A cell's layout and top cell from its GDS, in 1 nm units; anything else raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{name}: {path} is missing")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as reason:
+        raise error(f"{name}: {path} cannot be read ({reason})") from None
+    top = layout.cell(name)
+    if top is None:
+        raise error(f"{name}: {path} has no cell {name}")
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise error(f"{name}: {path} has database unit {layout.dbu}, not 1 nm")
+    return layout, top
