@@ -15,7 +15,7 @@ export PDK = ihp-sg13g2
 BLOCK_WORK := $(BUILD)/orfs
 BLOCK_RUN := ihp-sg13g2/weft_block/base
 
-.PHONY: library block check clean deps views pictures template-check
+.PHONY: library block check clean deps views pictures template-check rule-test
 
 # the Python packages the library is built with, from the registry
 deps:
@@ -56,8 +56,15 @@ block:
 template-check:
 	@$(PYTHON) -m weft.checks.template_check
 
+# the rule table against the kit's DRC deck
+rule-test:
+	@start=$$(date +%s); status=0; \
+	$(PYTHON) -m weft.checks.rule_test --report reports/rule_test.txt --work $(BUILD)/rule_test || status=$$?; \
+	echo "time: rule test $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
 # pytest exits 5 when it collects nothing, and that must fail too
-check: template-check
+check: template-check rule-test
 	@$(PYTHON) -m weft.checks.rail_current $(BUILD)/block/weft_block.odb lib/weft_tt.lib lib/weft_ss.lib \
 		--report $(BUILD)/block/rail_current.txt
 	@mkdir -p $(BUILD)

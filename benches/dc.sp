@@ -1,4 +1,4 @@
-weft_buf_1 and weft_buf_2 swing and tail current, VBN from weft_bias
+weft_buf_1, weft_buf_2 and weft_c2m swing, buffers' tail current, VBN from weft_bias
 
 * the bias cell has a supply of its own, so each buffer's source carries its tail alone
 vdd vdd 0 {vdd}
@@ -19,6 +19,10 @@ x2a high low y_2a yn_2a vdd_2a vss vbn weft_buf_2
 v2b vdd_2b 0 {vdd}
 x2b low high y_2b yn_2b vdd_2b vss vbn weft_buf_2
 
+* CMOS input of weft_c2m at the rails, A high in the first copy and low in the second
+xc2m_a vdd y_c2m_a yn_c2m_a vdd vss vbn weft_c2m
+xc2m_b vss y_c2m_b yn_c2m_b vdd vss vbn weft_c2m
+
 .control
 op
 * swing of each output between the two input states, as a share of VDD / 3
@@ -31,6 +35,10 @@ let buf_2_swing_pct = 100 * (v(y_2a) - v(y_2b)) / third
 print buf_2_swing_pct
 let buf_2_swing_pct = 100 * (v(yn_2b) - v(yn_2a)) / third
 print buf_2_swing_pct
+let c2m_swing_pct = 100 * (v(y_c2m_a) - v(y_c2m_b)) / third
+print c2m_swing_pct
+let c2m_swing_pct = 100 * (v(yn_c2m_b) - v(yn_c2m_a)) / third
+print c2m_swing_pct
 * supply current of each copy, which is its tail current
 let buf_1_tail_ua = -1e6 * i(v1a)
 print buf_1_tail_ua

@@ -1,19 +1,21 @@
 The library's routed block
 ==========================
 
-weft_block is a chain of eight buffers (weft_buf_1 and weft_buf_2 in turn) on one
-weft_bias, placed and routed by OpenROAD-flow-scripts from our LEF, Liberty and GDS. It
-is the block that ``signoff run`` judges in its routed check, so it holds every row cell
-of the library: the buffers and the bias cell from the netlist, weft_tap from the tap
-script and the three fill cells from the filler step. A new row cell goes into
+weft_block takes a CMOS input through weft_c2m into an MCML pair, passes it down a chain
+of eight buffers (weft_buf_1 and weft_buf_2 in turn) and turns it back into a CMOS output
+with weft_m2c, all on one weft_bias. It is placed and routed by OpenROAD-flow-scripts from
+our LEF, Liberty and GDS. It is the block that ``signoff run`` judges in its routed check,
+so it holds every row cell of the library: the converters, the buffers and the bias cell
+from the netlist, weft_tap from the tap script and the three fill cells from the filler
+step. A new row cell goes into
 flow/weft_block.v when it lands.
 
 .. image:: weft_block.png
 
 The picture is the block's GDS (``make pictures``). The orange columns are the Metal4
 supply straps, the narrow ones beside the tap columns are the VBN straps, and the rows'
-Metal1 rails run across. The bias cell sits in the middle row on the left and the chain
-on the right. The top row holds only taps and fill.
+Metal1 rails run across. The bias cell sits in the top row, and the converters and the
+buffer chain fill the two rows below it.
 
 Flow
 ----
@@ -77,7 +79,7 @@ Figures
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
 (weft.checks.rail_current). These are from ``make block`` on the cells of the commit
-that added this page, on two cores.
+that added the converters, on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -85,21 +87,22 @@ that added this page, on two cores.
    * - figure
      - value
    * - run time
-     - 26 s
+     - 28 s
    * - routing violations
      - 0
    * - wire length
-     - 264 um
+     - 282 um
    * - utilisation
-     - 39.6%
+     - 46.3%
    * - instances
-     - 9 logic and bias cells, 9 taps, and 119 fill cells (9 of them VBN strap sites)
+     - 11 logic, converter and bias cells, 9 taps, and 108 fill cells (9 of them VBN
+       strap sites)
    * - worst rail current
-     - 0.509 mA per um, VDD at y = 15.12 um beside the strap at x = 80.64 um
+     - 0.374 mA per um, VDD at y = 15.12 um beside the strap at x = 95.04 um
    * - via cuts at every junction
      - 3 on each level
 
-signoff's routed check passes on this block, with 162 devices matched in LVS.
+signoff's routed check passes on this block, with 180 devices matched in LVS.
 
 Rail current
 ------------
@@ -112,8 +115,8 @@ the lever rule. The largest current sits right beside a strap, and it is divided
 rail width and held to the kit's 1 mA per um of Metal1.
 
 By hand, for the worst point of the run above: the VDD rail at y = 15.12 um serves rows 0
-and 1, and its straps stand at x = 80.64 um and 95.04 um (14.4 um apart). Three cells have
-their centres between them.
+and 1, and its straps stand at x = 95.04 um and 109.44 um (14.4 um apart). Two cells with
+a current have their centres between them, and the rest is fill.
 
 .. list-table::
    :header-rows: 1
@@ -121,23 +124,18 @@ their centres between them.
    * - cell
      - centre (um)
      - current (uA)
-     - share to x = 80.64 um
+     - share to x = 95.04 um
      - current (uA)
-   * - stage5, weft_buf_2
-     - 82.32
+   * - stage1, weft_buf_2
+     - 98.64
      - 202.7
-     - 12.72 / 14.4
-     - 179.1
-   * - stage3, weft_buf_2
-     - 88.08
-     - 202.7
-     - 6.96 / 14.4
-     - 98.0
-   * - stage4, weft_buf_1
-     - 90.96
+     - 10.80 / 14.4
+     - 152.0
+   * - stage0, weft_buf_1
+     - 99.12
      - 100.8
-     - 4.08 / 14.4
-     - 28.6
+     - 10.32 / 14.4
+     - 72.2
 
-The sum is 305.6 uA, or 0.509 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 224.2 uA, or 0.374 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

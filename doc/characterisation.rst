@@ -42,8 +42,10 @@ block uses. signoff's logic and arcs checks place the same bias cell on VBN thro
 ``fixture`` of signoff/weft.toml, and a test holds the two to the same lines.
 
 The inputs of a pair are driven together between V0 = VDD - VDD/3 and V1 = VDD, A rising
-while A_N falls, on straight ramps placed the way signoff's arcs decks place them. Both
-outputs carry the same load. The tables are 5 by 5:
+while A_N falls, on straight ramps placed the way signoff's arcs decks place them. A
+full-swing input (weft_c2m's A, a pin whose description gives it the swing "cmos") is
+driven alone from rail to rail on the same kind of ramp, its slew taken between the same
+shares of its own swing. Every output carries the same load. The tables are 6 by 5:
 
 .. list-table::
    :header-rows: 1
@@ -51,17 +53,23 @@ outputs carry the same load. The tables are 5 by 5:
    * - index
      - values
    * - input transition (ns)
-     - 0.02, 0.05, 0.12, 0.3, 0.75
+     - 0.005, 0.02, 0.05, 0.12, 0.3, 0.75
    * - output load (fF)
      - 1, 3, 8, 20, 50
 
-At the fastest input the cells' own output slews run from 54 ps (1 fF at tt) to 370 ps
-(50 fF at ss), so they lie inside the transition index, and the characteriser stops if a
-measured slew leaves it. A run whose measure fails stops the build and names the cell,
+The 5 ps point was added with the converters. weft_c2m's pair is switched by full-swing
+gates, so its falling outputs reach a slew of 10 ps at 1 fF (tt, extracted), under the
+20 ps that the index began with. The characteriser stops if an output slew at the fastest
+input leaves the index. A full-swing input is timed at 83.33% of its swing like every
+other pin, while the inverter behind it trips near VDD/2, so weft_c2m's delays from A turn
+negative from about 50 ps of input slew up (down to -1.09 ns at 0.75 ns, tt). Liberty and
+OpenSTA accept them, and the Verilog views take their specify delays at 20 ps, where every
+delay is positive. A run whose measure fails stops the build and names the cell,
 corner and point.
 
 Static power is the DC supply current times VDD in each input state. The pin capacitance
-of A and A_N is the charge drawn from the input source over the input swing. The area comes
+of an input is the charge drawn from its source over its own swing (VDD/3 for an MCML pin,
+VDD for a full-swing one). The area comes
 from the LEF SIZE. weft_tap and the fill cells get their area and supply pins only, and
 weft_bias its area, static power and VBN output.
 
@@ -134,7 +142,7 @@ in a test that fails at a factor of 2.
      - test
    * - weft_buf_1 delay A to Y at 0.02 ns and 20 fF, tt
      - 0.69 x 4 kohm x (20 + 1.86 fF on Y) = 60.3 ps
-     - 73.3 ps rise, 69.4 ps fall
+     - 73.0 ps rise, 69.9 ps fall
      - tests/test_characterise.py
    * - tail current of both drives, tt
      - (VDD/3) / R = 100 uA and 200 uA
@@ -157,6 +165,6 @@ the unit (uW) rather than the model.
 Run time
 --------
 
-In the ``make library`` run of 2026-12-22 on this machine, characterisation took 13 s at tt
-and 13 s at ss, 57 ngspice runs at each corner. ``make library`` prints both times on every
+In the ``make library`` run that added the converters, on this machine, characterisation
+took 27 s at tt and 26 s at ss, 133 ngspice runs at each corner. ``make library`` prints both times on every
 run.

@@ -90,8 +90,10 @@ something that is not built yet and stays in signoff/pending until it is.
      - Only rules that the table marks as unchecked by the kit's deck may go
        unflagged. run_drc.py must exit 0 on the inside file, both reports must
        parse and a control structure on every layer must be flagged.
-     - pending row review:D7 (rule test, not built yet); tests/test_rules.py
-       compares the table with the kit's rule values
+     - the rule test (make rule-test, doc/rule_test.rst) and its own tests in
+       tests/test_rule_test.py, where a wrong datatype, a missing or garbled
+       report, a flagged inside file and a flagged unchecked rule each fail;
+       tests/test_rules.py compares the table with the kit's rule values
    * - D8. One threshold set for MCML and CMOS pins
      - Liberty allows one threshold set a library. At 83.3% the CMOS output
        of weft_m2c is measured about 22 ps from where a 50% rule puts it
@@ -100,10 +102,13 @@ something that is not built yet and stays in signoff/pending until it is.
      - Every pin is timed at 83.33% of VDD with slews from 73.33% to 93.33%.
        The swing rows ask for at least 85% of VDD / 3 so that every output has
        a slew.
-     - signoff's liberty and arcs checks pass on weft_buf_1 and weft_buf_2 at
-       tt and ss with these thresholds. The converters are not built, so the
-       row review:D8 stays pending, and the slews of MCML pins are on two
-       scales (listed miss miss:liberty:slew-scale)
+     - signoff's liberty and arcs checks pass on the buffers and on weft_m2c
+       and weft_c2m at tt and ss with these thresholds. A full-swing input timed
+       at 83.33% of VDD gives weft_c2m negative delays from about 50 ps of
+       input slew up. The bound on the error where kit cells meet the
+       converters is not stated yet, so the row review:D8 stays pending, and
+       the slews of MCML pins are on two scales (listed miss
+       miss:liberty:slew-scale)
    * - D9. CI cannot finish in 60 minutes
      - The stage budgets added up to exactly 60 minutes. About 2,500
        characterisation runs, seven place-and-route runs and the fault replays

@@ -68,7 +68,8 @@ same pair of wires crosses the cell upside down, so the complement lies one trac
 the true wire in cell coordinates. We therefore count a point (x, y) of a true pin P only
 when both (x + 0.48, y + 0.42) and (x + 0.48, y − 0.42) are legal points of its
 complement P_N. A pin is a true pin when the cell also has a pin of the same name ending
-in _N. The complement and any pin without a partner count their legal points plainly.
+in _N. The complement and any pin without a partner count their legal points plainly
+(kind single in the report, such as the CMOS pins of the converters).
 
 For example, a true pin with points on tracks 7 and 8 of Metal2 track 6 needs its
 complement on Metal2 track 7 at tracks 6, 7, 8 and 9. The template draws the complement
@@ -77,7 +78,7 @@ bar one track longer than the true bar at both ends for this reason.
 Results
 -------
 
-The table below copies the committed report reports/pin_access.txt, which was made from
+The table below copies the report reports/pin_access.txt, which was made from
 the current build/gds and lef/weft.lef by
 ``python3 -m weft.checks.pin_access --report reports/pin_access.txt``.
 
@@ -120,14 +121,51 @@ the current build/gds and lef/weft.lef by
      - Y_N
      - complement
      - 4
+   * - weft_m2c
+     - A
+     - true
+     - 1
+   * - weft_m2c
+     - A_N
+     - complement
+     - 3
+   * - weft_m2c
+     - Y
+     - single
+     - 2
+   * - weft_c2m
+     - A
+     - single
+     - 2
+   * - weft_c2m
+     - Y
+     - true
+     - 0
+   * - weft_c2m
+     - Y_N
+     - complement
+     - 2
 
-The true pins A and Y of weft_buf_1 have no point, so the library as drawn fails the
-limit, and the report names weft_buf_1 A as the worst pin. The complement bars end 0.105
+The true pins A and Y of weft_buf_1 have no point, weft_m2c A has one and weft_c2m Y has
+none, so the library as drawn fails the limit. The report names weft_buf_1 A as the worst
+pin, because it is the first of the pins with no point. The complement bars end 0.105
 past the centre of their end tracks, and a Y pad on an end track sticks out 0.04 beyond
 the bar. Metal1 of another net is drawn 0.21 beyond both ends of the A_N bar and beyond
 the lower end of the Y_N bar, so the pad comes within 0.17 of it, which is under M1.b.
 The complement then loses an end track that the pair rule needs, as the hand count below
 shows. weft_buf_2 passes with two points on each true pin.
+
+The true pins of the two converters fall below the limit of two for the same reason as
+those of weft_buf_1, a copy that lands on an end track of the complement bar. We read their
+shapes from build/gds/weft_m2c.gds and build/gds/weft_c2m.gds with klayout.db as in the
+hand count below, and the counts agree with the report. In weft_m2c the point (6.72, 2.94)
+of A needs A_N at (7.20, 2.52) in an FS row, where the X pads come 0.165 from the tail wire
+at x 7.51 and the Y pads 0.17 above the tail wire at y 2.205. The upper end track of A_N
+(7.20, 3.78) is legal with the X pads, so A keeps its point at (6.72, 3.36). In weft_c2m
+the lower end track of Y_N (3.36, 2.52) meets the tail net in the same way (0.14 from the
+X pads, 0.17 from the Y pads). The upper one (3.36, 3.78) comes 0.145 from a link of the
+Y_N load at x 3.65 with the X pads and 0.17 from the internal A_N wire at y 4.095 with the
+Y pads, so Y counts no point.
 
 Hand count of weft_buf_1 pin A
 ------------------------------
@@ -143,10 +181,11 @@ ones whose 0.19 cut fits inside it, with 0.01 to spare at each end. The drawn po
 adds a stub 0.025 wide on each side of the rect (x 2.75 to 2.775 and x 2.985 to 3.01, from
 y 2.835 to 3.045). The stubs are too narrow for a cut and add no point.
 
-The only Metal2 in the cell is a strap on track 6 from y -0.145 to 1.405, which ties the
-tail source to the VSS rail through two Via1 cuts centred at y 0 and 1.26. The lowest
-Metal2 pad of A starts 1.39 above the strap, and the nearest cut of A is 1.49 from the
-upper strap cut. Neither Metal2 nor Via1 limits any point of A, A_N, Y or Y_N.
+The only Metal2 in the cell is a strap on track 4 (x 1.92) from y -0.145 to 1.405, which
+ties the tail source to the VSS rail through two Via1 cuts centred at y 0 and 1.26. The
+lowest Metal2 pad of A starts 1.39 above the top of the strap and 0.755 to the right of
+it, which is 1.58 on the diagonal, and the nearest cut of A is 1.68 from the upper strap
+cut. Neither Metal2 nor Via1 limits any point of A, A_N, Y or Y_N.
 
 At (2.88, 2.94) the X pads of Metal1 (x 2.735 to 3.025, y 2.835 to 3.045) come 0.165 from
 the Y_N wire that ends at x 2.57 (y 2.835 to 3.11), so Via1_XX and Via1_XY are out. The Y
@@ -157,7 +196,66 @@ At (2.88, 3.36) all four shapes fit. The X pad (y 3.255 to 3.465) is nearest to 
 corner of the same Y_N wire at (2.57, 3.11), 0.220 away on the diagonal, and keeps 0.23
 from the Y_N stem at x 2.505 and from A_N at x 3.255. The Y pad (y 3.215 to 3.505) keeps
 0.230 from that corner and 0.251 from the corner of the Y_N piece at (2.59, 3.675). A
-therefore has two legal points of its own, as the check finds before the pair rule.
+therefore has two legal points of its own, as the check finds before the pair rule. The
+table lists each shape at the two candidates with the nearest shape of each layer.
+
+.. list-table:: Candidates of A, distances in um
+   :header-rows: 1
+
+   * - point
+     - shape
+     - nearest other Metal1
+     - nearest Metal2
+     - nearest Via1 cut
+     - verdict
+   * - (2.88, 2.94)
+     - Via1_XX
+     - 0.165, Y_N
+     - 1.60
+     - 1.68
+     - fails M1.b
+   * - (2.88, 2.94)
+     - Via1_XY
+     - 0.165, Y_N
+     - 1.58
+     - 1.68
+     - fails M1.b
+   * - (2.88, 2.94)
+     - Via1_YX
+     - 0.205, Y_N
+     - 1.60
+     - 1.68
+     - fits
+   * - (2.88, 2.94)
+     - Via1_YY
+     - 0.205, Y_N
+     - 1.58
+     - 1.68
+     - fits
+   * - (2.88, 3.36)
+     - Via1_XX
+     - 0.220, Y_N
+     - 1.99
+     - 2.06
+     - fits
+   * - (2.88, 3.36)
+     - Via1_XY
+     - 0.220, Y_N
+     - 1.96
+     - 2.06
+     - fits
+   * - (2.88, 3.36)
+     - Via1_YX
+     - 0.230, Y_N
+     - 1.99
+     - 2.06
+     - fits
+   * - (2.88, 3.36)
+     - Via1_YY
+     - 0.230, Y_N
+     - 1.96
+     - 2.06
+     - fits
 
 The pair rule moves these points to Metal2 track 7 (x 3.36) of A_N. The point at y 2.94
 needs A_N at y 3.36 and 2.52, and the point at y 3.36 needs A_N at y 3.78 and 2.94. The

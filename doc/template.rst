@@ -80,9 +80,12 @@ Wells and implants
 ------------------
 
 NWell is drawn only in the cells with a PMOS (weft_bias, weft_m2c, weft_c2m and
-weft_dff_dyn), kept 0.62 um inside both side edges and tied to VDD by ntap1. pSD is drawn
-over the ptap1 strip, over each rppd and over PMOS diffusion, and nowhere else. None of
-the cells built so far has a PMOS.
+weft_dff_dyn), kept 0.62 um inside both side edges and tied to VDD by ntap1. It also
+stops 0.31 um (half of NW.b) below the top edge, so that the wells of two cells in rows
+that share a VDD rail stay 0.62 um apart at any offset. A well drawn up to the edge met
+the wells of the flipped row in part and left slivers and notches (NW.a and NW.b in
+signoff's abutment check). pSD is drawn over the ptap1 strip, over each rppd and over PMOS
+diffusion, and nowhere else.
 
 Devices inside a cell
 ---------------------

@@ -1,3 +1,3 @@
 # The block is a combinational chain with no clock
 set_load 0.005 [all_outputs]
-set_driving_cell -lib_cell weft_buf_1 -pin Y [get_ports {A A_N}]
+set_driving_cell -lib_cell weft_m2c -pin Y [get_ports A]

@@ -1,23 +1,23 @@
-// The library's routed block: a buffer chain on one bias, using every row cell.
-// VDD, VSS and VBN are joined by the flow's global connections, as the Liberty
-// gives them as supply pins.
-module weft_block (A, A_N, Y, Y_N);
+// The library's routed block: a CMOS input turned into an MCML pair, a buffer chain on one
+// bias, and the pair turned back into a CMOS output, using every row cell. VDD, VSS and VBN
+// are joined by the flow's global connections, as the Liberty gives them as supply pins.
+module weft_block (A, Y);
   input A;
-  input A_N;
   output Y;
-  output Y_N;
 
-  wire [6:0] p;
-  wire [6:0] n;
+  wire [8:0] p;
+  wire [8:0] n;
 
   weft_bias bias ();
 
-  weft_buf_1 stage0 (.A(A),    .A_N(A_N),  .Y(p[0]), .Y_N(n[0]));
-  weft_buf_2 stage1 (.A(p[0]), .A_N(n[0]), .Y(p[1]), .Y_N(n[1]));
-  weft_buf_1 stage2 (.A(p[1]), .A_N(n[1]), .Y(p[2]), .Y_N(n[2]));
-  weft_buf_2 stage3 (.A(p[2]), .A_N(n[2]), .Y(p[3]), .Y_N(n[3]));
-  weft_buf_1 stage4 (.A(p[3]), .A_N(n[3]), .Y(p[4]), .Y_N(n[4]));
-  weft_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(p[5]), .Y_N(n[5]));
-  weft_buf_1 stage6 (.A(p[5]), .A_N(n[5]), .Y(p[6]), .Y_N(n[6]));
-  weft_buf_2 stage7 (.A(p[6]), .A_N(n[6]), .Y(Y),    .Y_N(Y_N));
+  weft_c2m   enter  (.A(A),               .Y(p[0]), .Y_N(n[0]));
+  weft_buf_1 stage0 (.A(p[0]), .A_N(n[0]), .Y(p[1]), .Y_N(n[1]));
+  weft_buf_2 stage1 (.A(p[1]), .A_N(n[1]), .Y(p[2]), .Y_N(n[2]));
+  weft_buf_1 stage2 (.A(p[2]), .A_N(n[2]), .Y(p[3]), .Y_N(n[3]));
+  weft_buf_2 stage3 (.A(p[3]), .A_N(n[3]), .Y(p[4]), .Y_N(n[4]));
+  weft_buf_1 stage4 (.A(p[4]), .A_N(n[4]), .Y(p[5]), .Y_N(n[5]));
+  weft_buf_2 stage5 (.A(p[5]), .A_N(n[5]), .Y(p[6]), .Y_N(n[6]));
+  weft_buf_1 stage6 (.A(p[6]), .A_N(n[6]), .Y(p[7]), .Y_N(n[7]));
+  weft_buf_2 stage7 (.A(p[7]), .A_N(n[7]), .Y(p[8]), .Y_N(n[8]));
+  weft_m2c   leave  (.A(p[8]), .A_N(n[8]), .Y(Y));
 endmodule

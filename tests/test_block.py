@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block" / "weft_block.odb"
 LIBRARIES = [ROOT / "lib" / "weft_tt.lib", ROOT / "lib" / "weft_ss.lib"]
 
-# the cells between the VDD straps at 80.64 and 95.04 um on the rail at y = 15.12 um,
+# the cells between the VDD straps at 95.04 and 109.44 um on the rail at y = 15.12 um,
 # with their centres as doc/block.rst gives them
-HAND_CELLS = {"stage5": 82.32, "stage3": 88.08, "stage4": 90.96}
+HAND_CELLS = {"stage1": 98.64, "stage0": 99.12}
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +28,13 @@ def test_worst_rail_matches_the_hand_sum(block):
         assert centres[name] == pytest.approx(centre, abs=1e-3), \
             f"{name} has moved; redo the hand calculation in doc/block.rst"
 
-    # 202.7 uA * 12.72 / 14.4 + 202.7 uA * 6.96 / 14.4 + 100.8 uA * 4.08 / 14.4
-    hand = (0.2027 * 12.72 + 0.2027 * 6.96 + 0.1008 * 4.08) / 14.4
+    # 202.7 uA * 10.80 / 14.4 + 100.8 uA * 10.32 / 14.4
+    hand = (0.2027 * 10.80 + 0.1008 * 10.32) / 14.4
 
     currents = rail_current.cell_currents(LIBRARIES)
     results = rail_current.evaluate(block, currents, str(BLOCK))
     worst = max(results, key=lambda result: result.density)
-    assert (worst.net, worst.y, worst.x, worst.side) == ("VDD", pytest.approx(15.12), pytest.approx(80.64), "right")
+    assert (worst.net, worst.y, worst.x, worst.side) == ("VDD", pytest.approx(15.12), pytest.approx(95.04), "right")
     assert worst.current == pytest.approx(hand, rel=0.002)
     assert worst.density == pytest.approx(hand / 0.6, rel=0.002)
 

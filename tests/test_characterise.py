@@ -46,6 +46,27 @@ def sample_library(entry=None):
     return liberty.library_text(corner, entries, 0.54)
 
 
+def volts_at(points, time):
+    """The value of PWL points at a time."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def time_at(points, volts):
+    """When a ramp of PWL points passes a value."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1 and min(v0, v1) <= volts <= max(v0, v1):
+            return t0 + (t1 - t0) * (volts - v0) / (v1 - v0)
+    raise AssertionError(f"the ramp never passes {volts} V")
+
+
+def pwl_points(text):
+    numbers = [float(word) for word in text.removeprefix("pwl(").removesuffix(")").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
 def opensta(path, folder):
     script = folder / "read.tcl"
     script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
@@ -141,7 +162,7 @@ def test_missing_table_point_fails():
     results = side_results((0.03, 0.1), (0.05, 0.1))
     for side in ((0,), (1,)):
         results[("A", "A_N"), side, 1, 2] = {}
-    with pytest.raises(tables.TableError, match="transition 0.05 ns, load 8 fF"):
+    with pytest.raises(tables.TableError, match="transition 0.02 ns, load 8 fF"):
         tables.build_arcs(two_pair_cell(), results)
 
 
@@ -178,16 +199,9 @@ def test_pair_crosses_at_the_reference():
     low = decks.low_level(vdd)
     rising = decks.edge_points(low, vdd, reference, transition)
     falling = decks.edge_points(vdd, low, reference, transition)
-
-    def volts(points, time):
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return points[-1][1]
-
     crossing = low + (vdd - low) * decks.DELAY_PCT / 100
-    assert volts(rising, reference) == pytest.approx(crossing)
-    assert volts(falling, reference) == pytest.approx(crossing)
+    assert volts_at(rising, reference) == pytest.approx(crossing)
+    assert volts_at(falling, reference) == pytest.approx(crossing)
     length = rising[-1][0] - rising[1][0]
     assert length == pytest.approx(transition / 0.2)
 
@@ -238,6 +252,183 @@ def test_lef_without_size_fails():
         lef_areas(CASES / "no_size.lef")
     with pytest.raises(CharacteriseError, match="missing"):
         lef_areas(CASES / "missing.lef")
+
+
+# full-swing pins
+
+def converters():
+    """Cells shaped as weft_m2c (an MCML pair in, a full-swing Y out) and weft_c2m (a full-swing
+    A in, an MCML pair out), kept apart from weft.cells so that these tests hold while the real
+    cells change."""
+    m2c = Cell("m2c", [Pin("A", "INPUT"), Pin("A_N", "INPUT"), Pin("Y", "OUTPUT", swing="cmos"),
+                       *SUPPLY_PINS],
+               net_pairs=[("A", "A_N")], function={"Y": "A"}, tail_current=100e-6)
+    c2m = Cell("c2m", [Pin("A", "INPUT", swing="cmos"), Pin("Y", "OUTPUT"), Pin("Y_N", "OUTPUT"),
+                       *SUPPLY_PINS],
+               net_pairs=[("Y", "Y_N")], function={"Y": "A", "Y_N": "!A"}, tail_current=100e-6)
+    return m2c, c2m
+
+
+def gated_cell():
+    """Y = A & E with an MCML pair A and a full-swing E."""
+    pins = [Pin("A", "INPUT"), Pin("A_N", "INPUT"), Pin("E", "INPUT", swing="cmos"),
+            Pin("Y", "OUTPUT"), Pin("Y_N", "OUTPUT"), *SUPPLY_PINS]
+    return Cell("gated", pins, net_pairs=[("A", "A_N"), ("Y", "Y_N")],
+                function={"Y": "A & E", "Y_N": "!(A & E)"}, tail_current=100e-6)
+
+
+def stub_netlists(folder, *cells):
+    for cell in cells:
+        (folder / f"{cell.name}.spice").write_text(
+            f".subckt {cell.name} {' '.join(cell.ports)}\n.ends\n")
+    (folder / "weft_bias.spice").write_text(".subckt weft_bias VDD VSS VBN\n.ends\n")
+    return decks.Netlists(folder)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_full_swing_input_ramps_from_rail_to_rail(tmp_path, level):
+    _, c2m = converters()
+    corner = read_corners()["tt"]
+    vdd = corner.vdd
+    bench = decks.Bench(c2m, corner, stub_netlists(tmp_path, c2m))
+    reference, transition = 1e-9, 0.1e-9
+    points = pwl_points(bench.sources({"A": level}, ("A",), reference, transition)["A"])
+    start, end = (vdd, 0.0) if level else (0.0, vdd)
+    assert points[0] == (0.0, start)
+    assert points[-1][1] == end
+    assert points[-1][0] - points[1][0] == pytest.approx(transition / 0.2, rel=1e-4)
+    assert time_at(points, vdd * 0.8333) == pytest.approx(reference, rel=1e-4)
+    slew = abs(time_at(points, vdd * 0.9333) - time_at(points, vdd * 0.7333))
+    assert slew == pytest.approx(transition, rel=1e-3)
+
+
+def test_full_swing_output_is_timed_at_the_library_thresholds(tmp_path):
+    m2c, _ = converters()
+    bench = decks.Bench(m2c, read_corners()["tt"], stub_netlists(tmp_path, m2c))
+    deck, figures, _, switching = bench.edge(("A", "A_N"), (), 0.02e-9, 8e-15, 4000)
+    assert switching == {("rise", "Y"): "rise", ("fall", "Y"): "fall"}
+    for edge in decks.EDGES:
+        for mark, volts in (("mid", "0.99996"), ("low", "0.87996"), ("high", "1.11996")):
+            assert f"meas tran {edge}_y_{mark} when v(y)={volts} {edge}=last" in deck
+    assert len(figures) == 6
+    assert "va a 0 pwl(0 0.8 " in deck and "va_n a_n 0 pwl(0 1.2 " in deck
+
+
+def test_single_input_has_its_own_static_states(tmp_path):
+    _, c2m = converters()
+    assert logic.input_groups(c2m) == [("A",)]
+    assert tables.side_states(c2m, ("A",)) == [()]
+    build = CornerBuild(read_corners()["tt"], stub_netlists(tmp_path, c2m), tmp_path / "work")
+    runs, readers = build.logic_runs(c2m)
+    assert len(runs) == SIZE[0] * SIZE[1] + 2 + 1
+    statics = [(run, reader[1]) for run, reader in zip(runs, readers) if reader[0] == "static"]
+    assert [levels for _, levels in statics] == [{"A": 0}, {"A": 1}]
+    assert [run.folder.name for run, _ in statics] == ["static_0", "static_1"]
+    assert "\nva a 0 0\n" in statics[0][0].deck and "\nva a 0 1.2\n" in statics[1][0].deck
+    assert statics[0][0].figures == ("supply_current", "out_y", "out_y_n")
+    assert runs[-1].figures == ("charge_rise_a", "charge_fall_a")
+    assert "va a 0 pwl(0 0 " in runs[-1].deck
+
+
+def test_full_swing_input_beside_a_pair(tmp_path):
+    cell = gated_cell()
+    assert logic.input_groups(cell) == [("A", "A_N"), ("E",)]
+    assert tables.side_states(cell, ("E",)) == [(0,), (1,)]
+    assert tables.sense_of(cell, ("E",), "Y_N") == "negative_unate"
+    bench = decks.Bench(cell, read_corners()["tt"], stub_netlists(tmp_path, cell))
+    deck, _, _, switching = bench.edge(("E",), (1,), 0.02e-9, 1e-15, 4000)
+    assert "va a 0 pwl(0 1.2)" in deck and "va_n a_n 0 pwl(0 0.8)" in deck
+    assert "ve e 0 pwl(0 0 " in deck
+    assert switching[("rise", "Y")] == "rise"
+    with pytest.raises(decks.DeckError, match="no output follows E"):
+        bench.edge(("E",), (0,), 0.02e-9, 1e-15, 4000)
+
+
+def test_mcml_input_without_complement_fails(tmp_path):
+    cell = Cell("lone", [Pin("A", "INPUT"), Pin("Y", "OUTPUT"), Pin("Y_N", "OUTPUT"),
+                         *SUPPLY_PINS],
+                net_pairs=[("Y", "Y_N")], function={"Y": "A", "Y_N": "!A"})
+    with pytest.raises(decks.DeckError, match="MCML input A has no complement"):
+        decks.Bench(cell, read_corners()["tt"], stub_netlists(tmp_path, cell))
+
+
+@pytest.mark.parametrize("case, words", [
+    ("c2m_charge_garbled.out", "charge_fall_a = '5.6257.66e-15' is no number"),
+    ("c2m_charge_cut.out", "printed no charge_fall_a"),
+])
+def test_converter_figure_garbled_or_missing_fails(tmp_path, case, words):
+    _, c2m = converters()
+    bench = decks.Bench(c2m, read_corners()["tt"], stub_netlists(tmp_path, c2m))
+    _, figures = bench.charge(1e-15)
+    assert figures == ("charge_rise_a", "charge_fall_a")
+    text = (CASES / case).read_text()
+    assert ngspice.read_figures(text, figures[:1], "c2m") == {"charge_rise_a": -5.62384e-15}
+    with pytest.raises(ngspice.SimulationError, match=re.escape(words)):
+        ngspice.read_figures(text, figures, "c2m input charge")
+
+
+@pytest.mark.parametrize("level, volts, right", [(1, 1.01, True), (1, 0.99, False),
+                                                  (0, 0.99, True), (0, 1.01, False)])
+def test_full_swing_output_on_the_wrong_side_fails(level, volts, right):
+    m2c, _ = converters()
+    corner = CornerBuild(read_corners()["tt"], None, "/tmp")
+    levels = {"A": level, "A_N": 1 - level}
+    if right:
+        corner.check_levels(m2c, levels, {"out_y": volts})
+    else:
+        with pytest.raises(CharacteriseError, match=f"Y is {volts:g} V"):
+            corner.check_levels(m2c, levels, {"out_y": volts})
+
+
+def made_up_figures(cell, vdd, runs, readers, charge):
+    """Figures for every run of a cell: 50 ps of delay and 30 ps of slew at every point, a
+    100 uA supply, outputs at the rail their function gives and the same input charge on
+    every pin."""
+    figures = []
+    for run, (kind, levels, references, _) in zip(runs, readers):
+        if kind == "edge":
+            after = {"mid": 50e-12, "low": 40e-12, "high": 70e-12}
+            found = {name: references[name.split("_")[0]] + after[name.rsplit("_", 1)[1]]
+                     for name in run.figures}
+        elif kind == "static":
+            found = {"supply_current": 100e-6}
+            for output in logic.outputs(cell):
+                value = logic.evaluate(logic.parse(cell.function[output]), levels)
+                found[f"out_{decks.node(output)}"] = decks.rails(cell.pin(output), vdd)[value]
+        else:
+            found = {name: -charge if "_rise_" in name else charge for name in run.figures}
+        figures.append(found)
+    return figures
+
+
+def test_converter_entries_read_in_opensta(tmp_path):
+    """Each input's capacitance is its charge over its own swing, and a full-swing input has
+    one arc to each output."""
+    corner = read_corners()["tt"]
+    cells = converters()
+    build = CornerBuild(corner, stub_netlists(tmp_path, *cells), tmp_path / "work")
+    entries = []
+    for cell in cells:
+        runs, readers = build.logic_runs(cell)
+        figures = made_up_figures(cell, corner.vdd, runs, readers, 2.4e-15)
+        entries.append(build.logic_entry(cell, 10.0, readers, figures))
+    m2c, c2m = entries
+    assert m2c.inputs == {"A": pytest.approx((6.0, 6.0)), "A_N": pytest.approx((6.0, 6.0))}
+    assert c2m.inputs == {"A": pytest.approx((2.0, 2.0))}
+    assert [(arc.output, arc.related, arc.sense) for arc in m2c.arcs] == [
+        ("Y", "A", "positive_unate"), ("Y", "A_N", "negative_unate")]
+    assert [(arc.output, arc.related, arc.sense) for arc in c2m.arcs] == [
+        ("Y", "A", "positive_unate"), ("Y_N", "A", "negative_unate")]
+    for arc in m2c.arcs + c2m.arcs:
+        for edge in decks.EDGES:
+            assert sum(arc.delay[edge], []) == pytest.approx([0.05] * SIZE[0] * SIZE[1])
+            assert sum(arc.transition[edge], []) == pytest.approx([0.03] * SIZE[0] * SIZE[1])
+    assert set(m2c.leakage) == {"!A&A_N", "A&!A_N"} and set(c2m.leakage) == {"!A", "A"}
+    path = tmp_path / "converters.lib"
+    path.write_text(liberty.library_text(corner, entries, 0.54))
+    code, complaints, output = opensta(path, tmp_path)
+    assert code == 0 and not complaints, complaints
+    assert "CELLS 2" in output
 
 
 # runs
@@ -352,7 +543,7 @@ def test_buffer_delay_against_rc():
     own = sum(float(value) for a, b, value in
               re.findall(r"(?m)^C\S+ (\S+) (\S+) (\S+)$", extracted_buffer()) if "Y" in (a, b))
     assert 0.5e-15 < own < 10e-15
-    row, column = 0, tables.LOADS.index(20.0)
+    row, column = tables.TRANSITIONS.index(0.02), tables.LOADS.index(20.0)
     load = tables.LOADS[column] * 1e-15
     hand = 0.69 * resistance * (load + own)
     timing = [group for group in committed_library().one("cell", "weft_buf_1").one("pin", "Y")

@@ -150,14 +150,23 @@ def test_pmos_wells_and_implant():
     assert (kdb.Region(gate.enlarged(fp.nm(rules["pSD.i"]), 0)) - implant).is_empty()
     assert (kdb.Region(tie.enlarged(fp.nm(rules["pSD.d1"]))) & implant).is_empty()
 
-    # both diffusions inside the well, which reaches the top edge
+    # both diffusions inside the well, which keeps half of NW.b from the top edge, so the
+    # wells of two cells in rows that share the VDD rail stay NW.b apart
     assert (kdb.Region(channel.enlarged(fp.nm(rules["NW.c"]))) - well).is_empty()
     assert (kdb.Region(tie.enlarged(fp.nm(rules["NW.e"]))) - well).is_empty()
-    assert well.bbox().top == fp.nm(template.ROW_HEIGHT)
+    assert 2 * (fp.nm(template.ROW_HEIGHT) - well.bbox().top) >= fp.nm(rules["NW.b"])
 
     # the source reaches the VDD rail
     rail = fp.nm(template.ROW_HEIGHT - template.RAIL_WIDTH / 2)
     assert any(net == "VDD" and y2 > rail for layer, _, _, _, y2, net in shapes if layer == "Metal1")
+
+
+def test_pmos_well_too_near_the_top_edge_fails():
+    device = Device("p", "pmos", {"d": "MIR", "g": "MIR", "s": "VDD", "b": "VDD"}, "upper",
+                    width=2.0, length=0.5)
+    # one track higher, the well would reach 7.64 um, past 7.56 - 0.31
+    with pytest.raises(ValueError, match="half of NW.b"):
+        fp.pmos(device, 15)
 
 
 def test_pmos_source_must_be_vdd():

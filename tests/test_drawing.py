@@ -1,9 +1,10 @@
-"""Metal that the drawing adds after routing: bridges, corner fills and widened pieces."""
+"""Metal that the drawing adds after routing: bridges, corner fills, notch fills and widened
+pieces, and the wires the router refuses beside fixed shapes."""
 
 import pytest
 
-from weft.layout.build import _bridges, _corner_fills, _widened
-from weft.layout.route import distance
+from weft.layout.build import _bridges, _corner_fills, _notch_fills, _widened
+from weft.layout.route import Item, _runs_beside, distance
 
 SPACE = 180
 WIDTH = 160
@@ -62,3 +63,39 @@ def test_a_piece_hemmed_in_on_both_sides_is_left_for_drc():
 def test_a_piece_just_at_the_least_area_is_kept():
     assert _widened([(0, 0, 430, 210)], [], AREA, SPACE) == []
     assert _widened([(0, 0, 425, 210)], [], AREA, SPACE) != []
+
+
+def test_notch_between_two_pieces_of_one_net_is_filled():
+    # a strip and a wire one step under the spacing above it, joined at one end
+    strip = (0, 0, 1000, 275)
+    wire = (0, 420, 1000, 630)
+    post = (0, 0, 210, 630)
+    fills = _notch_fills([strip, wire, post], [], SPACE, WIDTH)
+    assert fills
+    assert any(box[1] <= 275 and box[3] >= 420 and box[2] > 900 for box in fills)
+    assert all(value % 5 == 0 for box in fills for value in box)
+
+
+def test_notch_fill_keeps_the_spacing_to_other_nets():
+    strip = (0, 0, 1000, 275)
+    wire = (0, 420, 1000, 630)
+    post = (0, 0, 210, 630)
+    other = (500, 300, 1000, 400)
+    for box in _notch_fills([strip, wire, post], [other], SPACE, WIDTH):
+        assert distance(box, other) >= SPACE
+
+
+def test_clean_metal_gets_no_notch_fill():
+    assert _notch_fills([(0, 0, 1000, 210), (0, 420, 1000, 630)], [], SPACE, WIDTH) == []
+
+
+def test_wire_running_beside_a_fixed_shape_is_refused():
+    strip = (0, 0, 1000, 275)
+    # one step under M1.b above the strip, exactly M1.b above it, and touching it
+    assert _runs_beside(Item("Metal1", "wire", (0, 454, 480, 664)), [strip], SPACE)
+    assert not _runs_beside(Item("Metal1", "wire", (0, 455, 480, 665)), [strip], SPACE)
+    assert not _runs_beside(Item("Metal1", "wire", (0, 200, 480, 410)), [strip], SPACE)
+    # a vertical wire beside a pin bar, and a node, which is never refused
+    bar = (0, 0, 210, 1000)
+    assert _runs_beside(Item("Metal1", "wire", (300, 0, 510, 500)), [bar], SPACE)
+    assert not _runs_beside(Item("Metal1", "node", (300, 0, 510, 210)), [bar], SPACE)

@@ -213,6 +213,10 @@ def test_committed_report_is_current():
     pytest.param("weft_buf_1", marks=pytest.mark.xfail(
         strict=True, reason="miss:pin-access:weft_buf_1 in signoff/pending")),
     "weft_buf_2",
+    pytest.param("weft_m2c", marks=pytest.mark.xfail(
+        strict=True, reason="miss:pin-access:weft_m2c in signoff/pending")),
+    pytest.param("weft_c2m", marks=pytest.mark.xfail(
+        strict=True, reason="miss:pin-access:weft_c2m in signoff/pending")),
 ])
 def test_library_meets_the_limit(cell):
     if not GDS_DIR.is_dir():

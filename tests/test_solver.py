@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from ortools.sat.python import cp_model
 
 from weft import template
 from weft.cells import CELLS
@@ -256,6 +257,46 @@ def test_solver_time(generate):
     assert line, stdout
     assert line.group(2) in ("OPTIMAL", "FEASIBLE")
     assert line.group(4) in ("OPTIMAL", "FEASIBLE")
+
+
+def test_buf_1_routing_optimal(built):
+    assert built.route_status == "OPTIMAL"
+
+
+def toy_model():
+    """A near object that costs 2 and a far one that costs 1, of which one must be used."""
+    model = cp_model.CpModel()
+    near = model.NewBoolVar("near")
+    far = model.NewBoolVar("far")
+    model.AddBoolOr([near, far])
+    model.Minimize(2 * near + far)
+    return model, near, far
+
+
+def test_whole_model_improves_on_narrow_pass():
+    model, near, far = toy_model()
+    solver, name, _ = route_module._two_passes(model, [far], "toy")
+    assert name == "OPTIMAL"
+    assert (solver.Value(near), solver.Value(far)) == (0, 1)
+    # the narrow pass's routing, with far held unused, is the hint
+    hint = dict(zip(model.Proto().solution_hint.vars, model.Proto().solution_hint.values))
+    assert hint == {near.Index(): 1, far.Index(): 0}
+
+
+def test_narrow_pass_unsolved():
+    model, near, far = toy_model()
+    model.Add(far == 1)
+    solver, name, _ = route_module._two_passes(model, [far], "toy")
+    assert name == "OPTIMAL"
+    assert solver.Value(far) == 1
+    assert not model.Proto().solution_hint.vars
+
+
+def test_whole_model_unsolved_stops_build():
+    model, near, far = toy_model()
+    model.Add(near + far == 0)
+    with pytest.raises(SolverError, match="toy model ended INFEASIBLE"):
+        route_module._two_passes(model, [far], "toy")
 
 
 # weft_bias has no differential pair, so the maze search routes it a net at a time

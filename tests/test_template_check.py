@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from weft.cells import CELLS
+from weft.circuit import Pin
 from weft.checks.template_check import TemplateError, check_gds, check_lef, check_library
 from weft.layout.gds import Drawing
 
@@ -15,7 +16,7 @@ FILL = CELLS["weft_fill_1"]
 
 
 def fill(tmp_path, name="weft_fill_1", sites=1, height=7.56, rail=0.60, vbn=0.84,
-         well=None, stray_psd=False, site_width=0.48):
+         well=None, stray_psd=False, site_width=0.48, pin_at=None):
     """A fill cell drawn from scratch, with one value of the template changed."""
     drawing = Drawing(name)
     width = sites * site_width
@@ -32,6 +33,8 @@ def fill(tmp_path, name="weft_fill_1", sites=1, height=7.56, rail=0.60, vbn=0.84
         drawing.box("NWell", well, 3.0, width - well, 6.0)
     if stray_psd:
         drawing.box("pSD", 0.1, 2.0, 0.4, 2.4)
+    if pin_at is not None:
+        drawing.pin("Y", "Metal1", (pin_at - 0.105, 4.935, pin_at + 0.105, 5.565))
     return drawing.write(tmp_path / f"{name}.gds")
 
 
@@ -73,6 +76,13 @@ def test_nwell_in_a_pmos_cell(tmp_path):
     assert check_gds(cell, fill(tmp_path, name="weft_bias", sites=4, well=0.62)) == []
     findings = check_gds(cell, fill(tmp_path, name="weft_bias", sites=4, well=0.615))
     assert any("side edge" in finding for finding in findings)
+
+
+def test_single_pin_on_a_metal2_track(tmp_path):
+    cell = dataclasses.replace(FILL, name="weft_fill_4", pins=[*FILL.pins, Pin("Y", "OUTPUT")])
+    assert check_gds(cell, fill(tmp_path, name="weft_fill_4", sites=4, pin_at=0.96)) == []
+    findings = check_gds(cell, fill(tmp_path, name="weft_fill_4", sites=4, pin_at=0.965))
+    assert any("not on a Metal2 track" in finding for finding in findings), findings
 
 
 def test_short_complement_pin(library, tmp_path):

@@ -43,6 +43,12 @@ class Pin:
     name: str
     direction: str
     use: str = "SIGNAL"
+    # "mcml" swings VDD / 3 below VDD; "cmos" swings from rail to rail
+    swing: str = "mcml"
+
+    def __post_init__(self):
+        if self.swing not in ("mcml", "cmos"):
+            raise ValueError(f"pin {self.name}: unknown swing {self.swing}")
 
 
 @dataclass

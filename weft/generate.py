@@ -18,6 +18,9 @@ from weft.views.lef import LefError, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# the plan's aim for the placement and routing models of one cell, on one core
+SOLVER_TARGET = 60.0
+
 
 def main(argv=None):
     args = list(argv if argv is not None else sys.argv[1:])
@@ -26,6 +29,7 @@ def main(argv=None):
     build_dir = ROOT / "build"
     gds_dir = build_dir / "gds"
 
+    solver_times = {}
     for name in names:
         cell = get(name)
         try:
@@ -41,12 +45,20 @@ def main(argv=None):
             return 1
         built.drawing.write(gds_dir / f"{name}.gds")
         if cell.devices:
+            solver_times[name] = built.place_seconds + built.route_seconds
             print(f"solver: {name}: {built.sites} sites, placement {built.place_status} "
                   f"in {built.place_seconds:.1f} s, routing {built.route_status} "
                   f"in {built.route_seconds:.1f} s")
         else:
             print(f"solver: {name}: {built.sites} sites, no devices")
         print(f"built: {name} in {time.process_time() - start:.1f} s")
+
+    slow = {name: seconds for name, seconds in solver_times.items() if seconds > SOLVER_TARGET}
+    if slow:
+        print("solver: over the target of {:g} s a cell: {}".format(
+            SOLVER_TARGET, ", ".join(f"{name} {seconds:.1f} s" for name, seconds in slow.items())))
+    elif solver_times:
+        print(f"solver: every cell under the target of {SOLVER_TARGET:g} s")
 
     if not views:
         return 0

@@ -2,9 +2,10 @@
 
 Each deck holds the extracted cell as xdut with a node per port, weft_bias on VBN fed from its
 own source (vbias), and sources on VDD and VSS, so that i(vvdd) is the cell's current alone.
-The differential inputs are driven between V0 = VDD - VDD/3 and V1 = VDD the way signoff drives
-them. Each pin gets a straight ramp, placed so that both pins of a pair cross the input
-threshold, which signoff takes as a share of the pin's own swing, at the same moment.
+An MCML input is driven between V0 = VDD - VDD/3 and V1 = VDD, and a full-swing input between
+0 and VDD, the way signoff drives them. Each pin gets a straight ramp, placed so that every pin
+that moves crosses the input threshold, which signoff takes as a share of the pin's own swing,
+at the same moment. Outputs of either swing are timed at the library's thresholds of VDD.
 """
 
 import re
@@ -69,6 +70,16 @@ def low_level(vdd):
     return vdd * (1 - SWING_SHARE)
 
 
+def rails(pin, vdd):
+    """(low, high) volts of a pin: VDD/3 below VDD for an MCML pin, 0 and VDD for a full-swing
+    one."""
+    return (0.0, vdd) if pin.swing == "cmos" else (low_level(vdd), vdd)
+
+
+def swing(pin, vdd):
+    return vdd if pin.swing == "cmos" else vdd * SWING_SHARE
+
+
 def ramp_time(transition):
     """How long a straight ramp over the whole swing lasts for a given transition."""
     return transition / ((UPPER_PCT - LOWER_PCT) / 100)
@@ -104,19 +115,17 @@ class Bench:
     def __init__(self, cell, corner, netlists):
         self.cell, self.corner, self.netlists = cell, corner, netlists
         self.ports = netlists.ports(cell.name)
-        self.pairs = logic.input_pairs(cell)
+        self.groups = logic.input_groups(cell)
         self.outputs = logic.outputs(cell)
         missing = [pin.name for pin in cell.pins if pin.name not in self.ports]
         if missing:
             raise DeckError(f"{cell.name}: the extracted netlist has no port {' '.join(missing)}")
-        paired = {pin for pair in self.pairs for pin in pair}
-        single = [pin.name for pin in cell.pins if pin.direction == "INPUT"
-                  and pin.use == "SIGNAL" and pin.name not in paired]
-        if single:
-            raise DeckError(f"{cell.name}: the single-ended input {' '.join(single)} has no "
-                            "drive here yet")
-        self.high = corner.vdd
-        self.low = low_level(corner.vdd)
+        unpaired = [group[0] for group in self.groups
+                    if len(group) == 1 and cell.pin(group[0]).swing != "cmos"]
+        if unpaired:
+            raise DeckError(f"{cell.name}: the MCML input {' '.join(unpaired)} has no "
+                            "complement, and only a full-swing input may be driven alone")
+        self.rails = {pin.name: rails(pin, corner.vdd) for pin in cell.pins}
 
     def head(self, title):
         includes = [f'.include "{self.netlists.path(name)}"'
@@ -130,8 +139,8 @@ class Bench:
                 f"vvdd vdd 0 {self.corner.vdd:g}",
                 "vvss vss 0 0"]
 
-    def volts(self, level):
-        return self.high if level else self.low
+    def volts(self, pin, level):
+        return self.rails[pin][1 if level else 0]
 
     def threshold(self, pct):
         return self.corner.vdd * pct / 100
@@ -143,9 +152,9 @@ class Bench:
         """A PWL source on every input pin, and the pins in moved turn over."""
         lines = {}
         for pin, level in levels.items():
-            start = self.volts(level)
+            start = self.volts(pin, level)
             if pin in moved:
-                points = edge_points(start, self.volts(1 - level), reference, transition)
+                points = edge_points(start, self.volts(pin, 1 - level), reference, transition)
             else:
                 points = [(0.0, start)]
             lines[pin] = pwl(points)
@@ -180,18 +189,18 @@ class Bench:
             figures += names
         return "\n".join(lines + control + ["quit", ".endc", ".end", ""]), tuple(figures)
 
-    def edge(self, pair, side, transition, load, resistance):
-        """The deck that moves one input pair up and then down, each from its operating
+    def edge(self, group, side, transition, load, resistance):
+        """The deck that moves one input group up and then down, each from its operating
         point, with every output loaded alike. Returns (deck, figures, {input edge: reference
         time}, {(input edge, output): output edge})."""
-        others = [other for other in self.pairs if other != pair]
+        others = [other for other in self.groups if other != group]
         base = logic.levels_of(others, side)
-        starts = [base | logic.levels_of([pair], [level]) for level in (0, 1)]
+        starts = [base | logic.levels_of([group], [level]) for level in (0, 1)]
         references, switching = {}, {}
 
         def measures(edge, start, reference, end):
             references[edge] = reference
-            after = base | logic.levels_of([pair], [1 - start[pair[0]]])
+            after = base | logic.levels_of([group], [1 - start[group[0]]])
             lines, names = [], []
             for output in self.outputs:
                 tree = logic.parse(self.cell.function[output])
@@ -206,12 +215,12 @@ class Bench:
                     names.append(name)
             return lines, names
 
-        title = (f"{pair[0]} rising and falling, transition {transition * 1e9:.4g} ns, "
+        title = (f"{group[0]} rising and falling, transition {transition * 1e9:.4g} ns, "
                  f"load {load * 1e15:.4g} fF")
-        deck, figures = self.two_edges(title, load, pair, starts, transition, resistance,
+        deck, figures = self.two_edges(title, load, group, starts, transition, resistance,
                                        measures)
         if not switching:
-            raise DeckError(f"{self.cell.name}: no output follows {pair[0]} "
+            raise DeckError(f"{self.cell.name}: no output follows {group[0]} "
                             f"with the other inputs at {side}")
         return deck, figures, references, switching
 
@@ -220,7 +229,7 @@ class Bench:
         current and the outputs."""
         lines = self.head("static current, " + " ".join(f"{pin}={level}"
                                                           for pin, level in levels.items()))
-        lines += [f"v{node(pin)} {node(pin)} 0 {self.volts(level):.6g}"
+        lines += [f"v{node(pin)} {node(pin)} 0 {self.volts(pin, level):.6g}"
                   for pin, level in levels.items()]
         lines += [".option klu", ".control", "op", "let supply_current = -i(vvdd)",
                   "print supply_current"]
@@ -232,10 +241,10 @@ class Bench:
         return "\n".join(lines), tuple(figures)
 
     def charge(self, load):
-        """The deck that moves every input pair up and then down at the quick transition;
+        """The deck that moves every input group up and then down at the quick transition;
         it prints the charge each input source gives, less its standing current."""
-        moved = [pin for pair in self.pairs for pin in pair]
-        starts = [logic.levels_of(self.pairs, [level] * len(self.pairs)) for level in (0, 1)]
+        moved = [pin for group in self.groups for pin in group]
+        starts = [logic.levels_of(self.groups, [level] * len(self.groups)) for level in (0, 1)]
 
         def measures(edge, start, reference, end):
             lines, names = [], []

@@ -62,21 +62,21 @@ class CornerBuild:
         bench = decks.Bench(cell, self.corner, self.netlists)
         resistance = self.corner.vdd * decks.SWING_SHARE / cell.tail_current
         runs, readers = [], []
-        for pair in bench.pairs:
-            for side in tables.side_states(cell, pair):
+        for group in bench.groups:
+            for side in tables.side_states(cell, group):
                 for row, column in itertools.product(range(len(tables.TRANSITIONS)),
                                                      range(len(tables.LOADS))):
                     deck, figures, references, switching = bench.edge(
-                        pair, side, tables.TRANSITIONS[row] * 1e-9, tables.LOADS[column] * 1e-15,
-                        resistance)
-                    name = "_".join([pair[0], *map(str, side), f"t{row}", f"l{column}"])
-                    what = (f"{cell.name} at {self.corner.name}, {pair[0]} edges, "
+                        group, side, tables.TRANSITIONS[row] * 1e-9,
+                        tables.LOADS[column] * 1e-15, resistance)
+                    name = "_".join([group[0], *map(str, side), f"t{row}", f"l{column}"])
+                    what = (f"{cell.name} at {self.corner.name}, {group[0]} edges, "
                             f"{tables.point_name(row, column)}")
                     runs.append(ngspice.Run(self.folder(cell.name, name), deck, figures, what))
-                    readers.append(("edge", (pair, side, row, column), references, switching))
-        states = list(itertools.product((0, 1), repeat=len(bench.pairs)))
+                    readers.append(("edge", (group, side, row, column), references, switching))
+        states = list(itertools.product((0, 1), repeat=len(bench.groups)))
         for state in states:
-            levels = logic.levels_of(bench.pairs, state)
+            levels = logic.levels_of(bench.groups, state)
             deck, figures = bench.static(levels)
             name = "static_" + "".join(map(str, state))
             what = f"{cell.name} at {self.corner.name}, static {when(levels)}"
@@ -89,7 +89,6 @@ class CornerBuild:
         return runs, readers
 
     def logic_entry(self, cell, area, readers, figures):
-        swing = self.corner.vdd * decks.SWING_SHARE
         results, leakage, inputs = {}, {}, {}
         for (kind, key, references, switching), found in zip(readers, figures):
             if kind == "edge":
@@ -103,7 +102,8 @@ class CornerBuild:
                 self.check_levels(cell, key, found)
                 leakage[when(key)] = found["supply_current"] * self.corner.vdd * 1e6
             else:
-                for pin in [pin for pair in logic.input_pairs(cell) for pin in pair]:
+                for pin in [pin for group in logic.input_groups(cell) for pin in group]:
+                    swing = decks.swing(cell.pin(pin), self.corner.vdd)
                     charges = [found[f"charge_{edge}_{decks.node(pin)}"] for edge in decks.EDGES]
                     inputs[pin] = tuple(abs(charge) / swing * 1e15 for charge in charges)
         arcs = tables.build_arcs(cell, results)

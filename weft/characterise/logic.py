@@ -1,4 +1,4 @@
-"""Liberty function strings: reading, evaluating, and the input pairs of a cell."""
+"""Liberty function strings: reading, evaluating, and the input groups of a cell."""
 
 import re
 
@@ -72,19 +72,24 @@ def evaluate(postfix, levels):
     return values[0]
 
 
-def input_pairs(cell):
-    """[(true pin, complement)] of the differential inputs."""
-    inputs = {pin.name for pin in cell.pins if pin.direction == "INPUT" and pin.use == "SIGNAL"}
-    return [pair for pair in cell.net_pairs if pair[0] in inputs and pair[1] in inputs]
+def input_groups(cell):
+    """The inputs as they are driven: (true pin, complement) for each differential pair, then
+    (pin,) for each input that has no complement."""
+    inputs = [pin.name for pin in cell.pins if pin.direction == "INPUT" and pin.use == "SIGNAL"]
+    pairs = [tuple(pair) for pair in cell.net_pairs if pair[0] in inputs and pair[1] in inputs]
+    paired = {name for pair in pairs for name in pair}
+    return pairs + [(name,) for name in inputs if name not in paired]
 
 
 def outputs(cell):
     return [pin.name for pin in cell.pins if pin.direction == "OUTPUT" and pin.use == "SIGNAL"]
 
 
-def levels_of(pairs, values):
-    """Pin levels for one value of each input pair, the complement opposite."""
+def levels_of(groups, values):
+    """Pin levels for one value of each input group, a complement opposite its true pin."""
     levels = {}
-    for (true, complement), value in zip(pairs, values):
-        levels[true], levels[complement] = value, 1 - value
+    for group, value in zip(groups, values):
+        levels[group[0]] = value
+        for complement in group[1:]:
+            levels[complement] = 1 - value
     return levels

@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 
 from weft.characterise import logic
 
-# input transition in ns, output load in fF
-TRANSITIONS = (0.02, 0.05, 0.12, 0.3, 0.75)
+# input transition in ns, output load in fF. The 5 ps point holds the fall of weft_c2m's
+# outputs, whose pair is switched by full-swing gates.
+TRANSITIONS = (0.005, 0.02, 0.05, 0.12, 0.3, 0.75)
 LOADS = (1.0, 3.0, 8.0, 20.0, 50.0)
 
 
@@ -37,27 +38,27 @@ class Arc:
     transition: dict = field(default_factory=dict)
 
 
-def side_states(cell, pair):
-    """Every level of the other input pairs."""
-    others = [other for other in logic.input_pairs(cell) if other != pair]
+def side_states(cell, group):
+    """Every level of the other input groups."""
+    others = [other for other in logic.input_groups(cell) if other != group]
     return list(itertools.product((0, 1), repeat=len(others)))
 
 
-def sense_of(cell, pair, output):
-    """positive_unate when the output follows the pair's true pin, negative_unate when it is
-    opposite, None when the pair never moves it; raises TableError when that depends on the
+def sense_of(cell, group, output):
+    """positive_unate when the output follows the group's true pin, negative_unate when it is
+    opposite, None when the group never moves it; raises TableError when that depends on the
     other inputs."""
     tree = logic.parse(cell.function[output])
-    others = [other for other in logic.input_pairs(cell) if other != pair]
+    others = [other for other in logic.input_groups(cell) if other != group]
     found = set()
-    for side in side_states(cell, pair):
+    for side in side_states(cell, group):
         base = logic.levels_of(others, side)
-        low = logic.evaluate(tree, base | logic.levels_of([pair], [0]))
-        high = logic.evaluate(tree, base | logic.levels_of([pair], [1]))
+        low = logic.evaluate(tree, base | logic.levels_of([group], [0]))
+        high = logic.evaluate(tree, base | logic.levels_of([group], [1]))
         if low != high:
             found.add("positive_unate" if high else "negative_unate")
     if len(found) > 1:
-        raise TableError(f"{cell.name}: {output} is not unate in {pair[0]}")
+        raise TableError(f"{cell.name}: {output} is not unate in {group[0]}")
     return found.pop() if found else None
 
 
@@ -70,21 +71,21 @@ def empty():
 
 
 def build_arcs(cell, results):
-    """Arcs from results {(pair, side, row, column): {(input edge, output): (delay, slew)}},
-    with each entry the slowest side state. An arc from the complement pin has the tables
-    of the true pin's, since the two pins move together."""
+    """Arcs from results {(group, side, row, column): {(input edge, output): (delay, slew)}},
+    with each entry the slowest side state. An arc from a complement pin has the tables of
+    its true pin's, since the two pins move together."""
     arcs = []
-    for pair in logic.input_pairs(cell):
+    for group in logic.input_groups(cell):
         for output in logic.outputs(cell):
-            sense = sense_of(cell, pair, output)
+            sense = sense_of(cell, group, output)
             if sense is None:
                 continue
             delay = {"rise": empty(), "fall": empty()}
             transition = {"rise": empty(), "fall": empty()}
             for row, column in itertools.product(range(len(TRANSITIONS)), range(len(LOADS))):
                 for input_edge in ("rise", "fall"):
-                    found = [results[pair, side, row, column].get((input_edge, output))
-                             for side in side_states(cell, pair)]
+                    found = [results[group, side, row, column].get((input_edge, output))
+                             for side in side_states(cell, group)]
                     found = [value for value in found if value]
                     if not found:
                         continue
@@ -97,10 +98,11 @@ def build_arcs(cell, results):
                          itertools.product(range(len(TRANSITIONS)), range(len(LOADS)))
                          if delay[edge][row][column] is None]
                 if holes:
-                    raise TableError(f"{cell.name}: no {edge} of {output} from {pair[0]} "
+                    raise TableError(f"{cell.name}: no {edge} of {output} from {group[0]} "
                                      f"at {holes[0]}")
-            arcs.append(Arc(output, pair[0], sense, delay, transition))
-            arcs.append(Arc(output, pair[1], flip(sense), delay, transition))
+            arcs.append(Arc(output, group[0], sense, delay, transition))
+            for complement in group[1:]:
+                arcs.append(Arc(output, complement, flip(sense), delay, transition))
     return arcs
 
 

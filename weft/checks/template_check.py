@@ -147,6 +147,18 @@ def check_gds(cell, path, rules=None):
                 findings.append(f"{name}: {complement} does not reach one track past {true} "
                                 f"at both ends")
 
+    # a pin with no complement: one Metal1 bar on a Metal2 track
+    paired = {net for pair in cell.net_pairs for net in pair}
+    for pin in cell.signal_pins():
+        if pin.name in paired:
+            continue
+        shape = _pin_shape(pins, labels.get(pin.name, []))
+        if shape.count() != 1 or not shape[0].is_box():
+            findings.append(f"{name}: pin {pin.name} is not one Metal1 bar")
+        elif shape.bbox().center().x % SITE:
+            findings.append(f"{name}: {pin.name} at x {shape.bbox().center().x} nm is not "
+                            f"on a Metal2 track")
+
     # NWell only in the cells with a PMOS, kept inside both side edges
     well = _region(layout, top, rules, "NWell")
     if not well.is_empty():

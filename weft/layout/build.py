@@ -118,7 +118,42 @@ def draw(cell, placement, routing, rules):
             for box in _widened(boxes, others(net, layer), fp.nm(rules["M1.d"]) * 1000,
                                 spacing[layer]):
                 add(net, layer, box)
+    # a corner fill can itself leave a step narrower than the width or a notch narrower
+    # than the spacing against the net's other metal; each such spot is filled by the box
+    # round its two edges
+    for (net, layer), boxes in by_net.items():
+        for box in _notch_fills(boxes, others(net, layer), spacing[layer], least_width[layer]):
+            add(net, layer, box)
     return drawing
+
+
+NOTCH_PASSES = 4
+
+
+def _notch_fills(boxes, others, space, least_width):
+    """Boxes that close the notches and narrow steps of one net's merged metal, as long as
+    they keep the spacing to other nets."""
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(kdb.Box(*box))
+    out = []
+    for _ in range(NOTCH_PASSES):
+        region.merge()
+        found = []
+        for pair in [*region.notch_check(space).each(), *region.width_check(least_width).each()]:
+            # an edge pair may hold part of an edge, ending off the 5 nm grid
+            bbox = pair.bbox()
+            box = (bbox.left // 5 * 5, bbox.bottom // 5 * 5, -(-bbox.right // 5) * 5,
+                   -(-bbox.top // 5) * 5)
+            if box[2] > box[0] and box[3] > box[1] and box not in out and box not in found \
+                    and all(distance(box, other) >= space for other in others):
+                found.append(box)
+        if not found:
+            break
+        for box in found:
+            region.insert(kdb.Box(*box))
+        out += found
+    return out
 
 
 def _widened(boxes, others, least_area, space):

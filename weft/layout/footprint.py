@@ -1,8 +1,8 @@
 """Device footprints: the drawn shapes of one device, with their terminals, in local nm.
 
-Three footprints cover the release: an sg13_lv_nmos drawn with horizontal gates, one
-finger above the other, a folded rppd of an odd number of vertical segments, and the pin
-pair. A footprint's y positions are fixed by its band, so every terminal lands on a
+The footprints are an sg13_lv_nmos drawn with horizontal gates, one finger above the
+other, an sg13_lv_pmos hanging from the VDD rail, a folded rppd of vertical segments, the
+pin pair and the single pin. A footprint's y positions are fixed by its band, so every terminal lands on a
 Metal1 track, and the placement model only moves footprints along x and mirrors them.
 
 Shapes are (layer, x1, y1, x2, y2, net) in integer nm. A net of None marks a shape that
@@ -115,7 +115,7 @@ def pmos(device, drain_track, rules=None):
     The drain row sits on drain_track and the source row above it. A bar joins the source
     to the rail over an ntap1 square left of the channel, which ties the NWell. The gate
     pad lies beyond the right end of the channel, its contact on the drain's track. The
-    NWell runs up to the top edge, so two such cells in flipped rows merge their wells.
+    NWell covers the device and the tie, and keeps half of NW.b from the top edge.
     """
     rules = rules or default_rules()
     if device.nets["s"] != "VDD" or device.nets["b"] != "VDD":
@@ -157,10 +157,17 @@ def pmos(device, drain_track, rules=None):
     footprint.add("Metal1", centre - pad, source_low, source[2][0], source_high, "VDD")
     footprint.add("Metal1", centre - pad, source_low, centre + pad, rail + half, "VDD")
 
+    # The well stops half of NW.b short of the top edge. A well drawn up to the edge would
+    # meet the well of a cell in the flipped row above at any x offset, and the two leave
+    # notches and slivers where they overlap in part.
     well_enclosure = nm(rules["NW.c"])
-    well_left = min(-well_enclosure, tie_left - nm(rules["NW.e"]))
+    tie_enclosure = nm(rules["NW.e"])
+    well_left = min(-well_enclosure, tie_left - tie_enclosure)
+    well_top = max(active_top + well_enclosure, source_y + tie // 2 + tie_enclosure)
+    if well_top > nm(template.ROW_HEIGHT) - (nm(rules["NW.b"]) + 1) // 2:
+        raise ValueError(f"{device.name}: its NWell comes within half of NW.b of the top edge")
     footprint.add("NWell", well_left, active_bottom - well_enclosure, width + well_enclosure,
-                  nm(template.ROW_HEIGHT))
+                  well_top)
     return footprint
 
 
@@ -341,6 +348,14 @@ def rppd(device, bottom_track, rules=None):
         y_low, y_high = (bottom_low, bottom_high) if at_bottom else (top_low, top_high)
         footprint.add("Metal1", heads[index] - pad, y_low, heads[index + 1] + pad, y_high, inner)
     footprint.terminal(minus, "head", heads[-1] - pad, bottom_low, heads[-1] + pad, bottom_high)
+    return footprint
+
+
+def single_pin(name, low, high):
+    """The Metal1 bar of a pin with no complement, on the Metal2 track at x = 0."""
+    footprint = Footprint(f"pin {name}", "pins")
+    half = nm(template.M1_WIRE) // 2
+    footprint.terminal(name, "pin", -half, track(low) - half, half, track(high) + half)
     return footprint
 
 

@@ -108,8 +108,10 @@ def footprints(cell, rules):
         elif device.kind == "rppd":
             by_name[device.name] = fp.rppd(device, BAND_TRACK[device.band], rules)
     pins = []
+    singles = []
     ports = set(cell.ports)
     tracks = iter(PIN_TRACKS)
+    paired = set()
     for true, complement in cell.net_pairs:
         if true in ports and complement in ports:
             try:
@@ -118,7 +120,18 @@ def footprints(cell, rules):
                 raise SolverError(f"{cell.name}: more pin pairs than pin tracks") from None
             pair = template.PinPair(true, complement, 0, low, high)
             pins.append(fp.pin_pair(pair))
-    return by_name, pins
+            paired |= {true, complement}
+    # a pin with no complement spans the tracks of a true pin, so that other nets can
+    # still cross its column above and below it
+    for pin in cell.signal_pins():
+        if pin.name in paired:
+            continue
+        try:
+            low, high = next(tracks)
+        except StopIteration:
+            raise SolverError(f"{cell.name}: more pins than pin tracks") from None
+        singles.append(fp.single_pin(pin.name, low, high))
+    return by_name, pins, singles
 
 
 def required_gap(left, right, table):
@@ -143,7 +156,7 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     rules = rules or default_rules()
     table = spacing_table(rules)
     margins = edge_margins(table)
-    devices, pins = footprints(cell, rules)
+    devices, pins, singles = footprints(cell, rules)
     paired = {}
     for left, right in cell.device_pairs:
         paired[left] = right
@@ -152,7 +165,7 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     model = cp_model.CpModel()
     site = fp.nm(template.SITE_WIDTH) // GRID
     # room for every footprint side by side, which no placement needs more than
-    total = sum(f.extent()[2] - f.extent()[0] for f in [*devices.values(), *pins])
+    total = sum(f.extent()[2] - f.extent()[0] for f in [*devices.values(), *pins, *singles])
     limit = max_sites or max(64, 2 * total // fp.nm(template.SITE_WIDTH) + 8)
     sites = model.NewIntVar(min_sites or 1, limit, "sites")
     column = model.NewIntVar(1, limit - 2, "pin_column")
@@ -193,6 +206,12 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     for footprint in pins:
         x = model.NewIntVar(0, span, f"x_{footprint.name}")
         model.Add(x == column * site - half_bar)
+        items.append((footprint, False, x))
+    # a single pin takes any Metal2 track
+    for footprint in singles:
+        track = model.NewIntVar(1, limit - 1, f"column_{footprint.name}")
+        x = model.NewIntVar(0, span, f"x_{footprint.name}")
+        model.Add(x == track * site - half_bar)
         items.append((footprint, False, x))
 
     # cell edges
@@ -241,18 +260,27 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
                      solver.Value(column), placed, name, seconds)
 
 
-def solve(model, limit, what):
+def run(model, limit, branching=None):
     """One worker, a fixed seed and a deterministic-time limit, so a cell comes out the
-    same on every machine; a model that ends infeasible or unknown stops the build."""
+    same on every machine. Returns the solver, whether it found a solution, its status
+    name and the process time."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = WORKERS
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
+    if branching is not None:
+        solver.parameters.search_branching = branching
     start = time.process_time()
     status = solver.Solve(model)
     seconds = time.process_time() - start
-    name = solver.StatusName(status)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+    solved = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    return solver, solved, solver.StatusName(status), seconds
+
+
+def solve(model, limit, what, branching=None):
+    """A model run to its limit; one that ends infeasible or unknown stops the build."""
+    solver, solved, name, seconds = run(model, limit, branching)
+    if not solved:
         raise SolverError(f"{what} model ended {name}")
     return solver, name, seconds
 

@@ -18,13 +18,14 @@ under the same spacing rules, with the nets reordered when one finds no path.
 """
 
 import heapq
+import time
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from weft import template
 from weft.layout import footprint as fp
-from weft.layout.place import DETERMINISTIC_LIMIT, SolverError, solve
+from weft.layout.place import DETERMINISTIC_LIMIT, SolverError, run, solve
 from weft.rules import default as default_rules
 
 M1_COST = 1
@@ -36,6 +37,9 @@ WINDOW_MARGIN = 2000
 # a cell with no differential pair and at least this many nets is routed a net at a time
 # by a maze search instead of the model
 SEQUENTIAL_NETS = 6
+# deterministic time of the narrow first pass and of the whole model after it
+FIRST_PASS_LIMIT = DETERMINISTIC_LIMIT / 4
+SECOND_PASS_LIMIT = DETERMINISTIC_LIMIT / 2
 
 
 @dataclass(frozen=True)
@@ -205,6 +209,27 @@ def fixed_shapes(placement, width, rules):
     return shapes
 
 
+def _runs_beside(item, boxes, space):
+    """Whether a Metal1 wire runs alongside a fixed shape closer than the spacing without
+    touching it. The drawing would bridge such a gap for one net, and the bridged metal is
+    wide enough to need M1.e from its neighbours, which the grid does not keep, so no net
+    may hold such a wire."""
+    if item.kind != "wire":
+        return False
+    x1, y1, x2, y2 = item.box
+    horizontal = x2 - x1 > y2 - y1
+    for bx1, by1, bx2, by2 in boxes:
+        if horizontal:
+            along = min(x2, bx2) - max(x1, bx1)
+            gap = max(by1 - y2, y1 - by2)
+        else:
+            along = min(y2, by2) - max(y1, by1)
+            gap = max(bx1 - x2, x1 - bx2)
+        if along > 0 and 0 < gap < space:
+            return True
+    return False
+
+
 def components(shapes):
     """Groups of touching fixed shapes of one net."""
     groups = []
@@ -266,7 +291,8 @@ def route(cell, placement, rules=None):
                     owners.add(net)
         if item.kind.startswith("rail"):
             owners = {item.kind.split()[1]}
-        if len(owners) > 1:
+        if len(owners) > 1 or _runs_beside(item, [box for _, boxes in groups for box in boxes],
+                                           space):
             blocked = True
         if blocked:
             allowed[index] = set()
@@ -296,15 +322,16 @@ def route(cell, placement, rules=None):
 
     # each net keeps to the columns round its terminals; rails and the VBN track, which
     # run from edge to edge, set no bounds
+    span = {}
     window = {}
     for net in nets:
         spans = [(box[0], box[2]) for owner, boxes in groups if owner == net
                  for box in boxes if box[2] - box[0] < width - 2 * fp.nm(template.SITE_WIDTH)]
         if spans:
-            window[net] = (min(a for a, _ in spans) - WINDOW_MARGIN,
-                           max(b for _, b in spans) + WINDOW_MARGIN)
+            span[net] = (min(a for a, _ in spans), max(b for _, b in spans))
+            window[net] = (span[net][0] - WINDOW_MARGIN, span[net][1] + WINDOW_MARGIN)
         else:
-            window[net] = (0, width)
+            span[net] = window[net] = (0, width)
 
     conflicts = grid.conflicts()
     near = {}
@@ -512,11 +539,30 @@ def route(cell, placement, rules=None):
     paired_nets = [net for pair in cell.net_pairs for net in pair if set(pair) <= set(nets)]
     if paired_nets or len(nets) < SEQUENTIAL_NETS:
         model, use = build_model(nets)
-        solver, name, seconds = solve(model, DETERMINISTIC_LIMIT * 5, f"{cell.name}: routing")
+        outside = [var for (net, index), var in use.items()
+                   if grid.items[index].box[2] < span[net][0]
+                   or grid.items[index].box[0] > span[net][1]]
+        # With no pair to mirror, a maze routing is a whole routing of the model and a
+        # good first hint
+        hint = None
+        if not paired_nets:
+            start = time.process_time()
+            try:
+                hint = _maze(grid, groups, group_of, nets, window, free_for, cell.name)
+            except SolverError:
+                hint = None
+            maze_seconds = time.process_time() - start
+        if hint is not None:
+            held = [(var, 1 if key in hint else 0) for key, var in use.items()]
+            solver, name, seconds = _two_passes(model, outside, f"{cell.name}: routing", held)
+            seconds += maze_seconds
+        else:
+            solver, name, seconds = _two_passes(model, outside, f"{cell.name}: routing")
         chosen = {key for key, var in use.items() if solver.Value(var)}
     else:
+        start = time.process_time()
         chosen = _maze(grid, groups, group_of, nets, window, free_for, cell.name)
-        name, seconds = "MAZE", 0.0
+        name, seconds = "MAZE", time.process_time() - start
 
 
     result = Routing(cell.name, status=name, seconds=seconds)
@@ -537,6 +583,34 @@ def route(cell, placement, rules=None):
                 pieces[number] = (layer, "node", box)
         pieces[:] = [piece for piece in pieces if piece is not None]
     return result
+
+
+def _two_passes(model, outside, what, held=None):
+    """Solves the routing model in two passes. The first holds unused every object that
+    lies outside the span of its net's terminals and searches guided by the LP relaxation,
+    which finds a good routing of weft_buf_2 within a tenth of its limit, where the default
+    search spends minutes on poor ones. That routing is the hint for the whole model, whose
+    default search then proves it optimal or improves on it. When the first pass finds
+    nothing, the second searches LP-guided as well, and only the second may stop the build.
+    Given held objects and their values (a maze routing), the first pass completes that
+    routing instead, which is a matter of finding its flows."""
+    narrow = model.Clone()
+    if held is None:
+        for var in outside:
+            narrow.Add(narrow.GetBoolVarFromProtoIndex(var.Index()) == 0)
+    else:
+        for var, value in held:
+            narrow.Add(narrow.GetBoolVarFromProtoIndex(var.Index()) == value)
+    solver, solved, _, first = run(narrow, FIRST_PASS_LIMIT, cp_model.LP_SEARCH)
+
+    branching = cp_model.LP_SEARCH
+    if solved:
+        values = solver.ResponseProto().solution
+        for index, value in enumerate(values):
+            model.AddHint(model.GetIntVarFromProtoIndex(index), value)
+        branching = None
+    solver, name, second = solve(model, SECOND_PASS_LIMIT, what, branching)
+    return solver, name, first + second
 
 
 def _maze(grid, groups, group_of, nets, window, free_for, cell):

@@ -22,8 +22,10 @@ DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 SUPPLY_USES = ("POWER", "GROUND")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(1'b[01]|[01])|([!~&|^()]))")
 
-# specify delays are the entry at the third input transition and the third load
-ENTRY = (2, 2)
+# Specify delays are the entry at the second input transition (20 ps) and the third load.
+# A full-swing input is timed at 83.33% of VDD, so an inverter behind it has switched
+# before a slow edge crosses there, and its delays turn negative from about 50 ps up.
+ENTRY = (1, 2)
 
 
 class VerilogError(Exception):

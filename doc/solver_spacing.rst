@@ -1,0 +1,89 @@
+The solver-spacing fault
+========================
+
+The placement model keeps footprints apart by the spacing table that ``spacing_table`` in
+``weft/layout/place.py`` builds from the rule table: one least distance for each pair of
+layers that two footprints may bring close. The fault ``solver_spacing`` checks that this
+table really holds the layout clean. It is a patch (``tests/faults/solver_spacing.patch``)
+that drops Gat.b, the GatPoly to GatPoly space of 0.18 um, from the table. signoff applies
+it to a copy of the project, rebuilds weft_buf_1 there and requires its drc check to fail.
+
+Without Gat.b the input pair of weft_buf_1 moves 20 nm towards the axis on each side, so
+the two gate pads, which face each other across the axis, end up 0.14 um apart. The cell
+stays 13 sites wide. The kit's deck flags Gat.b once at (3.12, 2.9) in the copy.
+
+Which spacings bind
+-------------------
+
+The second term of the placement objective packs devices against each other, so we
+expected every entry of the table to bind somewhere in weft_buf_1. It does not. We dropped
+each of the 17 entries in turn, rebuilt weft_buf_1, weft_tap and weft_bias, placed
+weft_buf_2, and ran the kit's deck on every cell whose placement changed. The table below
+is that experiment, made on the build before the converters were added. "Unchanged" means
+the same placement (and, for the three rebuilt cells, the same GDS), and the widths are
+in sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dropped entry
+     - weft_buf_1 (13)
+     - weft_tap (4)
+     - weft_bias (105)
+     - weft_buf_2 (23)
+   * - Activ (Act.b)
+     - unchanged
+     - unchanged
+     - devices move, Act.b flagged once
+     - unchanged
+   * - GatPoly (Gat.b)
+     - pair moves 20 nm, Gat.b flagged once
+     - unchanged
+     - devices move, Gat.b flagged twice
+     - devices move, Gat.b, M1.b and M1.e flagged twice each
+   * - pSD (pSD.b)
+     - unchanged
+     - 5 sites, clean
+     - devices move, clean
+     - the two tails swap, M1.a and M1.b flagged
+   * - SalBlock (Sal.b)
+     - loads move 5 nm, Sal.b flagged once
+     - 5 sites, clean
+     - 104 sites, Sal.b flagged twice
+     - unchanged
+   * - EXTBlock (EXTB.b)
+     - unchanged
+     - unchanged
+     - devices move, clean
+     - unchanged
+   * - NWell (NW.b)
+     - unchanged
+     - unchanged
+     - devices move, NW.b flagged once
+     - unchanged
+   * - pSD to GatPoly (pSD.j)
+     - unchanged
+     - unchanged
+     - 104 sites, clean
+     - unchanged
+   * - NWell to PolyRes
+     - unchanged
+     - unchanged
+     - axis moves, M1.d flagged once
+     - unchanged
+   * - Cont, Metal1, and the other seven cross-layer entries
+     - unchanged
+     - unchanged
+     - unchanged
+     - unchanged
+
+Only Gat.b and Sal.b move anything in weft_buf_1, and no entry changes its width. A cell
+narrows only without Sal.b or pSD.j (weft_bias, by one site). Gat.b was chosen for the
+fault because it is the larger violation (0.14 um against 0.18 um, where Sal.b leaves
+0.41 um against 0.42 um) and because weft_buf_1 rebuilds in seconds. The entries that
+bind nowhere stay in the table, since a later cell may need them.
+
+Without pSD.b, weft_buf_2's two tails swap places, which the objective values the same,
+and the routing on that placement drew Metal1 width and space errors. That run was made
+before the drawing learnt to fill notches and the router to keep wires from running
+beside a fixed shape closer than M1.b, and it has not been repeated since.
