@@ -64,6 +64,8 @@ From ``python3 -m weft.generate`` on the build that added the converters, on thi
      - OPTIMAL, 0.1 s
      - FEASIBLE, 44.9 s
 
-The whole generation took 113 s. weft_c2m is the slowest and leaves the least margin. A
-unit of deterministic time took between 1.2 and 2.3 s on this machine, so the limits of
-15 units in all leave about a factor of two to the minute.
+The whole generation took 113 s. weft_c2m is the slowest and leaves the least margin: its
+first pass ends at a cost of 4937 and the second improves that to 4433, using the whole
+10 units. A unit of deterministic time took between 1.2 and 3.6 s on this machine,
+depending on the cell and the load, and in the CI run on a fresh clone of the same commit
+weft_c2m took 57.0 s, just under the minute.

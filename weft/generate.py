@@ -18,7 +18,7 @@ from weft.views.lef import LefError, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the plan's aim for the placement and routing models of one cell, on one core
+# processor time a cell may take in its placement and routing models on one core
 SOLVER_TARGET = 60.0
 
 

@@ -18,6 +18,26 @@ TAIL_LENGTH = 0.37
 LOAD_SEGMENTS = 3
 
 
+def input_pair(drain, drain_n, width):
+    """The pair on the tail's drain S, A on the left half and A_N on the right."""
+    return [
+        Device("in", "nmos", {"d": drain, "g": "A", "s": "S", "b": "VSS"}, "switch",
+               width=width, length=PAIR_LENGTH),
+        Device("in_n", "nmos", {"d": drain_n, "g": "A_N", "s": "S", "b": "VSS"}, "switch",
+               width=width, length=PAIR_LENGTH),
+    ]
+
+
+def loads(resistance):
+    """The rppd loads of Y_N and Y from VDD."""
+    return [
+        Device("load_n", "rppd", {"plus": "VDD", "minus": "Y_N"}, "load",
+               width=0.5, segments=LOAD_SEGMENTS, resistance=resistance),
+        Device("load", "rppd", {"plus": "VDD", "minus": "Y"}, "load",
+               width=0.5, segments=LOAD_SEGMENTS, resistance=resistance),
+    ]
+
+
 def buffer(drive):
     current, pair_width, tail_width = DRIVES[drive]
     load = SWING / current
@@ -33,14 +53,8 @@ def buffer(drive):
     devices = [
         *(Device(name, "nmos", {"d": "S", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
                  width=tail_width, length=TAIL_LENGTH) for name in tail_names),
-        Device("in", "nmos", {"d": "Y_N", "g": "A", "s": "S", "b": "VSS"}, "switch",
-               width=pair_width, length=PAIR_LENGTH),
-        Device("in_n", "nmos", {"d": "Y", "g": "A_N", "s": "S", "b": "VSS"}, "switch",
-               width=pair_width, length=PAIR_LENGTH),
-        Device("load_n", "rppd", {"plus": "VDD", "minus": "Y_N"}, "load",
-               width=0.5, segments=LOAD_SEGMENTS, resistance=load),
-        Device("load", "rppd", {"plus": "VDD", "minus": "Y"}, "load",
-               width=0.5, segments=LOAD_SEGMENTS, resistance=load),
+        *input_pair("Y_N", "Y", pair_width),
+        *loads(load),
     ]
     return Cell(
         name=f"weft_buf_{drive}",

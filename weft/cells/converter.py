@@ -7,7 +7,7 @@ weft_c2m makes the complement of its CMOS input with an inverter and steers the 
 weft_buf_1 gate with the two, so its outputs have the buffer's levels.
 """
 
-from weft.cells.buffer import DRIVES, LOAD_SEGMENTS, PAIR_LENGTH, SWING, TAIL_LENGTH
+from weft.cells.buffer import DRIVES, SWING, TAIL_LENGTH, input_pair, loads
 from weft.circuit import SUPPLY_PINS, Cell, Device, Pin
 
 MINIMUM_LENGTH = 0.13
@@ -56,10 +56,7 @@ def mcml_to_cmos():
     ]
     devices = [
         tail_device,
-        Device("in", "nmos", {"d": "SINGLE", "g": "A", "s": "S", "b": "VSS"}, "switch",
-               width=pair_width, length=PAIR_LENGTH),
-        Device("in_n", "nmos", {"d": "MIR", "g": "A_N", "s": "S", "b": "VSS"}, "switch",
-               width=pair_width, length=PAIR_LENGTH),
+        *input_pair("SINGLE", "MIR", pair_width),
         Device("mirror_out", "pmos", {"d": "SINGLE", "g": "MIR", "s": "VDD", "b": "VDD"},
                "upper", width=MIRROR_WIDTH, length=MINIMUM_LENGTH),
         Device("mirror", "pmos", {"d": "MIR", "g": "MIR", "s": "VDD", "b": "VDD"}, "upper",
@@ -83,7 +80,6 @@ def mcml_to_cmos():
 def cmos_to_mcml():
     current, tail_device = tail()
     pair_width = DRIVES[1][1]
-    load = SWING / current
     pins = [
         Pin("A", "INPUT", swing="cmos"),
         Pin("Y", "OUTPUT"),
@@ -92,14 +88,8 @@ def cmos_to_mcml():
     ]
     devices = [
         tail_device,
-        Device("in", "nmos", {"d": "Y_N", "g": "A", "s": "S", "b": "VSS"}, "switch",
-               width=pair_width, length=PAIR_LENGTH),
-        Device("in_n", "nmos", {"d": "Y", "g": "A_N", "s": "S", "b": "VSS"}, "switch",
-               width=pair_width, length=PAIR_LENGTH),
-        Device("load_n", "rppd", {"plus": "VDD", "minus": "Y_N"}, "load",
-               width=0.5, segments=LOAD_SEGMENTS, resistance=load),
-        Device("load", "rppd", {"plus": "VDD", "minus": "Y"}, "load",
-               width=0.5, segments=LOAD_SEGMENTS, resistance=load),
+        *input_pair("Y_N", "Y", pair_width),
+        *loads(SWING / current),
         *inverter("A", "A_N", INPUT_INVERTER),
     ]
     return Cell(
