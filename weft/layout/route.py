@@ -14,7 +14,9 @@ columns round its terminals.
 
 A cell with no differential pair and many nets (weft_bias) is too large for one model
 within the limit, so a cheapest-path search routes it a net at a time on the same grid and
-under the same spacing rules, with the nets reordered when one finds no path.
+under the same spacing rules, with the nets reordered when one finds no path. In a cell
+with few nets and no pair to route (the converters), that search gives the model its
+first solution.
 """
 
 import heapq
@@ -271,6 +273,7 @@ def route(cell, placement, rules=None):
     space = fp.nm(rules["M1.b"])
 
     # which net may hold each Metal1 object, and which terminal group it belongs to
+    fixed_boxes = [box for _, boxes in groups for box in boxes]
     allowed = {}
     group_of = {}
     for index, item in enumerate(grid.items):
@@ -291,8 +294,7 @@ def route(cell, placement, rules=None):
                     owners.add(net)
         if item.kind.startswith("rail"):
             owners = {item.kind.split()[1]}
-        if len(owners) > 1 or _runs_beside(item, [box for _, boxes in groups for box in boxes],
-                                           space):
+        if len(owners) > 1 or _runs_beside(item, fixed_boxes, space):
             blocked = True
         if blocked:
             allowed[index] = set()
