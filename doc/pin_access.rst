@@ -323,7 +323,9 @@ its table.
      - a pin has fewer, and each such pin is named on stderr
    * - 2
      - an input is missing or cannot be read, a LEF line cannot be parsed, a cell in the
-       LEF has no GDS, a pin rect lies in no Metal1 shape, or the LEF has no signal pin
+       LEF has no GDS, a pin has a port on a layer other than Metal1, a pin rect lies in
+       no Metal1 shape, a Metal1, Metal2 or Via1 shape of the GDS is not Manhattan, or
+       the LEF has no signal pin
 
 The test suite compares a fresh report of build/gds and lef/weft.lef with the committed
 one, so the report must be written again after any change to the cells.
