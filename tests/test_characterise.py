@@ -489,8 +489,8 @@ def test_liberty_reads_in_opensta_without_warning(tmp_path):
 
 def test_opensta_warns_of_a_missing_table(tmp_path):
     path = tmp_path / "weft_tt.lib"
-    path.write_text(re.sub(r"\n {8}rise_transition \(delay_5x5\) \{.*?\n {8}\}", "",
-                           sample_library(), count=1, flags=re.S))
+    table = r"\n {8}rise_transition \(" + liberty.TEMPLATE + r"\) \{.*?\n {8}\}"
+    path.write_text(re.sub(table, "", sample_library(), count=1, flags=re.S))
     code, complaints, _ = opensta(path, tmp_path)
     assert complaints and "rise_transition" in complaints[0]
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from weft.characterise.liberty import TEMPLATE
+
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_COLUMN = 2
 STAGES = 6
@@ -15,7 +17,7 @@ def table(text, cell, name):
     body = re.search(rf"cell \({cell}\) \{{(.*?)\n  }}", text, re.S).group(1)
     index = re.search(r'index_1 \("([^"]+)"\)', text).group(1)
     arc = re.search(r'pin \(Y\).*?related_pin : "A";(.*?)\n      }', body, re.S).group(1)
-    rows = re.search(rf"{name} \(delay_5x5\) \{{\s*values \((.*?)\);", arc, re.S).group(1)
+    rows = re.search(rf"{name} \({TEMPLATE}\) \{{\s*values \((.*?)\);", arc, re.S).group(1)
     values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', rows)]
     return [float(v) for v in index.split(",")], values
 

@@ -73,7 +73,8 @@ def test_cell_missing_from_liberty_fails(tmp_path):
 
 def test_garbled_liberty_fails(tmp_path):
     library = write_library(tmp_path / "weft_tt.lib")
-    library.write_text(library.read_text().replace("cell_rise (delay_5x5) {", "cell_rise {", 1))
+    text = library.read_text()
+    library.write_text(text.replace(f"cell_rise ({liberty.TEMPLATE}) {{", "cell_rise {", 1))
     with pytest.raises(VerilogError, match="cannot take delays"):
         write_verilog(CELLS["weft_buf_1"], tmp_path / "weft_buf_1.v", library)
     with pytest.raises(VerilogError, match="cannot take delays"):

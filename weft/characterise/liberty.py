@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 
 from weft.characterise import decks, tables
 
-TEMPLATE = "delay_5x5"
+# the table template, named by its size: input transitions by output loads
+TEMPLATE = f"delay_{len(tables.TRANSITIONS)}x{len(tables.LOADS)}"
 
 
 class LibertyError(Exception):
