@@ -18,7 +18,7 @@ so the routing model is solved in two passes.
    is held unused is searched with the LP-guided strategy for 5 units of deterministic
    time. This pass may end with no solution.
 2. The whole model is searched from the first pass's routing, given as a hint, with the
-   default strategy for 10 units. When the first pass found nothing, this pass is LP-guided
+   default strategy for 6 units. When the first pass found nothing, this pass is LP-guided
    too. Only this pass stops the build when it ends infeasible or unknown.
 
 A cell whose routed nets hold no differential pair (the converters, where the gate pads
@@ -30,7 +30,7 @@ the buffers' two passes alone, the routing of weft_m2c ended unknown.
 Times
 -----
 
-From ``python3 -m weft.generate`` on the build that added the converters, on this machine:
+From ``python3 -m weft.generate`` on this machine, with the second pass at 6 units:
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ From ``python3 -m weft.generate`` on the build that added the converters, on thi
    * - weft_buf_2
      - 23
      - OPTIMAL, 0.0 s
-     - FEASIBLE, 31.7 s
+     - FEASIBLE, 25.3 s
    * - weft_bias
      - 105
      - OPTIMAL, 1.2 s
@@ -58,14 +58,16 @@ From ``python3 -m weft.generate`` on the build that added the converters, on thi
    * - weft_m2c
      - 29
      - OPTIMAL, 0.0 s
-     - FEASIBLE, 25.6 s
+     - FEASIBLE, 16.5 s
    * - weft_c2m
      - 19
      - OPTIMAL, 0.1 s
-     - FEASIBLE, 44.9 s
+     - FEASIBLE, 39.3 s
 
-The whole generation took 113 s. weft_c2m is the slowest and leaves the least margin: its
-first pass ends at a cost of 4937 and the second improves that to 4433, using the whole
-10 units. A unit of deterministic time took between 1.2 and 3.6 s on this machine,
-depending on the cell and the load, and in the CI run on a fresh clone of the same commit
-weft_c2m took 57.0 s, just under the minute.
+The whole generation took 92 s. weft_c2m is the slowest: its first pass ends at a cost of
+4937 and the second improves that to 4433. With the second pass at 10 units, weft_c2m took
+between 44 and 60 s in CI runs on a fresh clone, too close to the minute. The second pass
+of every cell had found its last solution within 6 units (weft_c2m 4433, weft_buf_2 2112,
+weft_m2c 4614, and weft_buf_1 proved optimal at 1560), so the limit was lowered to 6
+units, and every GDS came out byte for byte the same. A unit of deterministic time took
+between 1.2 and 3.6 s on this machine, depending on the cell and the load.

@@ -41,7 +41,7 @@ WINDOW_MARGIN = 2000
 SEQUENTIAL_NETS = 6
 # deterministic time of the narrow first pass and of the whole model after it
 FIRST_PASS_LIMIT = DETERMINISTIC_LIMIT / 4
-SECOND_PASS_LIMIT = DETERMINISTIC_LIMIT / 2
+SECOND_PASS_LIMIT = DETERMINISTIC_LIMIT * 3 / 10
 
 
 @dataclass(frozen=True)
