@@ -7,7 +7,7 @@ knows nothing of layout; the schematic in cells/CELL.cdl is written apart from i
 
 from dataclasses import dataclass, field
 
-BANDS = ("tail", "switch", "load", "upper")
+BANDS = ("tail", "switch", "stack", "load", "upper")
 
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
@@ -65,6 +65,20 @@ class Cell:
     # devices with no partner sit on the axis; a cell with no differential pins sets
     # this false and places them anywhere
     centred: bool = True
+    # a sequential cell's Liberty latch group, {"enable": pin, "data": pin}
+    latch: dict = field(default_factory=dict)
+    # Metal1 track of each band's first contact row, where it differs from the default
+    band_tracks: dict = field(default_factory=dict)
+    # {(true, complement): (edge, lowest track of the true pin)} for pin pairs on fixed
+    # edge ports; other pin pairs share the column on the cell's axis
+    edge_ports: dict = field(default_factory=dict)
+    # Metal1 tracks that the cell's own routing leaves free from edge to edge
+    through_tracks: tuple = ()
+    # Metal1 of two footprints is kept a routing channel apart, one wire and its spacing
+    # on both sides, so that a wire can run down between any two devices
+    channels: bool = False
+    # a device with no partner may be placed mirrored, to turn its gate pad to either side
+    free_orientation: bool = False
 
     @property
     def ports(self):

@@ -24,8 +24,10 @@ WORKERS = 1
 # deterministic time, in the solver's own units, so a cell comes out the same everywhere
 DETERMINISTIC_LIMIT = 20.0
 
-BAND_TRACK = {"tail": 3, "switch": 6, "load": 9, "upper": 14}
+BAND_TRACK = {"tail": 3, "switch": 6, "stack": 10, "load": 9, "upper": 14}
 PIN_TRACKS = ((7, 8), (12, 13))
+# Metal2 track of the true pin of a pin pair on an edge port, counted in from that edge
+EDGE_COLUMN = {"left": 1, "right": 2}
 
 
 class SolverError(Exception):
@@ -58,6 +60,11 @@ def spacing_table(rules):
         table[(first, second)] = max(table.get((first, second), 0), value)
         table[(second, first)] = max(table.get((second, first), 0), value)
     return table
+
+
+def channel_width(rules):
+    """Metal1 distance between two footprints that leaves room for one wire between them."""
+    return 2 * fp.nm(rules["M1.b"]) + fp.nm(template.M1_WIRE)
 
 
 def edge_margins(table):
@@ -95,31 +102,44 @@ class Placement:
     seconds: float
 
 
+def band_track(cell, band):
+    return cell.band_tracks.get(band, BAND_TRACK[band])
+
+
 def footprints(cell, rules):
-    """Footprints of a cell's devices and pin pairs, with their pairing."""
+    """Footprints of a cell's devices and pin pairs, with their pairing. A pin pair on an
+    edge port is returned as (footprint, edge), one on the axis column as (footprint, None)."""
     by_name = {}
     for device in cell.devices:
+        track = band_track(cell, device.band)
         if device.kind == "nmos":
             # a gate on VBN reaches down to the bias track; any other gate has a pad
             access = "legs" if device.nets["g"] == template.BIAS_PIN else "end"
-            by_name[device.name] = fp.nmos(device, BAND_TRACK[device.band], access, rules)
+            by_name[device.name] = fp.nmos(device, track, access, rules)
         elif device.kind == "pmos":
-            by_name[device.name] = fp.pmos(device, BAND_TRACK[device.band], rules)
+            by_name[device.name] = fp.pmos(device, track, rules)
         elif device.kind == "rppd":
-            by_name[device.name] = fp.rppd(device, BAND_TRACK[device.band], rules)
+            by_name[device.name] = fp.rppd(device, track, rules)
     pins = []
     singles = []
     ports = set(cell.ports)
     tracks = iter(PIN_TRACKS)
     paired = set()
     for true, complement in cell.net_pairs:
-        if true in ports and complement in ports:
+        if (true, complement) in cell.edge_ports:
+            edge, low = cell.edge_ports[(true, complement)]
+            if edge not in EDGE_COLUMN:
+                raise SolverError(f"{cell.name}: pin pair {true} has no edge {edge}")
+            pair = template.PinPair(true, complement, 0, low, low + 1)
+            pins.append((fp.pin_pair(pair), edge))
+            paired |= {true, complement}
+        elif true in ports and complement in ports:
             try:
                 low, high = next(tracks)
             except StopIteration:
                 raise SolverError(f"{cell.name}: more pin pairs than pin tracks") from None
             pair = template.PinPair(true, complement, 0, low, high)
-            pins.append(fp.pin_pair(pair))
+            pins.append((fp.pin_pair(pair), None))
             paired |= {true, complement}
     # a pin with no complement spans the tracks of a true pin, so that other nets can
     # still cross its column above and below it
@@ -155,6 +175,8 @@ def required_gap(left, right, table):
 def place(cell, rules=None, max_sites=None, min_sites=None):
     rules = rules or default_rules()
     table = spacing_table(rules)
+    if cell.channels:
+        table[("Metal1", "Metal1")] = channel_width(rules)
     margins = edge_margins(table)
     devices, pins, singles = footprints(cell, rules)
     paired = {}
@@ -165,7 +187,8 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     model = cp_model.CpModel()
     site = fp.nm(template.SITE_WIDTH) // GRID
     # room for every footprint side by side, which no placement needs more than
-    total = sum(f.extent()[2] - f.extent()[0] for f in [*devices.values(), *pins, *singles])
+    total = sum(f.extent()[2] - f.extent()[0]
+                for f in [*devices.values(), *(pin for pin, _ in pins), *singles])
     limit = max_sites or max(64, 2 * total // fp.nm(template.SITE_WIDTH) + 8)
     sites = model.NewIntVar(min_sites or 1, limit, "sites")
     column = model.NewIntVar(1, limit - 2, "pin_column")
@@ -174,7 +197,7 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     half_sites = model.NewIntVar(1, 2 * limit, "axis_half_sites")
     axis2 = model.NewIntVar(0, 2 * limit * site, "axis2")
     model.Add(axis2 == site * half_sites)
-    if pins:
+    if any(edge is None for _, edge in pins):
         model.Add(half_sites == 2 * column + 1)
 
     # footprints as (footprint, mirror, x var) in grid units of their left extent
@@ -201,11 +224,18 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
             # centred on the axis, to the nearest grid step
             model.Add(2 * x + width - axis2 <= 1)
             model.Add(axis2 - 2 * x - width <= 1)
+        elif cell.free_orientation:
+            items[-1] = (footprint, model.NewBoolVar(f"mirror_{name}"), x)
 
     half_bar = fp.nm(template.M1_WIRE) // 2 // GRID
-    for footprint in pins:
+    for footprint, edge in pins:
         x = model.NewIntVar(0, span, f"x_{footprint.name}")
-        model.Add(x == column * site - half_bar)
+        if edge is None:
+            model.Add(x == column * site - half_bar)
+        elif edge == "left":
+            model.Add(x == EDGE_COLUMN[edge] * site - half_bar)
+        else:
+            model.Add(x == (sites - EDGE_COLUMN[edge]) * site - half_bar)
         items.append((footprint, False, x))
     # a single pin takes any Metal2 track
     for footprint in singles:
@@ -216,32 +246,43 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
 
     # cell edges
     for footprint, mirror, x in items:
-        oriented = _oriented(footprint, mirror)
-        low = max(margins.get(layer, 0) - x1 for layer, x1, _, _, _, _ in oriented.shapes)
-        high = max(x2 + margins.get(layer, 0) for layer, _, _, x2, _, _ in oriented.shapes)
-        model.Add(x * GRID >= low)
-        model.Add(x * GRID + high <= sites * site * GRID)
+        for orientation, when in _orientations(mirror):
+            oriented = _oriented(footprint, orientation)
+            low = max(margins.get(layer, 0) - x1 for layer, x1, _, _, _, _ in oriented.shapes)
+            high = max(x2 + margins.get(layer, 0) for layer, _, _, x2, _, _ in oriented.shapes)
+            model.Add(x * GRID >= low).OnlyEnforceIf(when)
+            model.Add(x * GRID + high <= sites * site * GRID).OnlyEnforceIf(when)
 
-    # spacing between every two footprints that can interact
+    # spacing between every two footprints that can interact, in each orientation
     for i, (first, first_mirror, first_x) in enumerate(items):
         for second, second_mirror, second_x in items[i + 1:]:
-            a = _oriented(first, first_mirror)
-            b = _oriented(second, second_mirror)
-            ab = required_gap(a, b, table)
-            ba = required_gap(b, a, table)
-            if ab is None and ba is None:
-                continue
-            order = model.NewBoolVar(f"order_{first.name}_{second.name}")
-            model.Add(second_x * GRID >= first_x * GRID + ab).OnlyEnforceIf(order)
-            model.Add(first_x * GRID >= second_x * GRID + ba).OnlyEnforceIf(order.Not())
+            order = None
+            for first_way, first_when in _orientations(first_mirror):
+                for second_way, second_when in _orientations(second_mirror):
+                    a = _oriented(first, first_way)
+                    b = _oriented(second, second_way)
+                    ab = required_gap(a, b, table)
+                    ba = required_gap(b, a, table)
+                    if ab is None and ba is None:
+                        continue
+                    if order is None:
+                        order = model.NewBoolVar(f"order_{first.name}_{second.name}")
+                    model.Add(second_x * GRID >= first_x * GRID + ab).OnlyEnforceIf(
+                        [order, *first_when, *second_when])
+                    model.Add(first_x * GRID >= second_x * GRID + ba).OnlyEnforceIf(
+                        [order.Not(), *first_when, *second_when])
 
     # spread of each net's terminals, as a second aim
     spread = []
     terminals = {}
     for footprint, mirror, x in items:
-        oriented = _oriented(footprint, mirror)
-        for net, _, (x1, _, x2, _) in oriented.terminals:
-            terminals.setdefault(net, []).append((x, (x1 + x2) // 2 // GRID))
+        ways = [_oriented(footprint, way).terminals for way, _ in _orientations(mirror)]
+        for number, (net, _, (x1, _, x2, _)) in enumerate(ways[0]):
+            offset = (x1 + x2) // 2 // GRID
+            if len(ways) > 1:
+                turned = ways[1][number][2]
+                offset = offset + ((turned[0] + turned[2]) // 2 // GRID - offset) * mirror
+            terminals.setdefault(net, []).append((x, offset))
     for net, points in terminals.items():
         if len(points) < 2:
             continue
@@ -255,7 +296,8 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
 
     solver, name, seconds = solve(model, DETERMINISTIC_LIMIT, f"{cell.name}: placement")
 
-    placed = [Placed(footprint, solver.Value(x) * GRID, mirror) for footprint, mirror, x in items]
+    placed = [Placed(footprint, solver.Value(x) * GRID, bool(solver.Value(mirror)))
+              for footprint, mirror, x in items]
     return Placement(cell.name, solver.Value(sites), solver.Value(axis2) * GRID // 2,
                      solver.Value(column), placed, name, seconds)
 
@@ -283,6 +325,14 @@ def solve(model, limit, what, branching=None):
     if not solved:
         raise SolverError(f"{what} model ended {name}")
     return solver, name, seconds
+
+
+def _orientations(mirror):
+    """(orientation, literals that select it) of a footprint whose mirror is fixed or a
+    variable of the model."""
+    if isinstance(mirror, bool):
+        return [(mirror, [])]
+    return [(False, [mirror.Not()]), (True, [mirror])]
 
 
 def _oriented(footprint, mirror):

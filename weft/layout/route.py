@@ -232,6 +232,25 @@ def _runs_beside(item, boxes, space):
     return False
 
 
+def _channel_columns(placement, rules):
+    """The centre line of each routing channel that the placement left between the Metal1
+    of two footprints, on the 5 nm grid."""
+    boxes = []
+    for number, placed in enumerate(placement.items):
+        shapes, _ = placed.shapes()
+        boxes += [(number, box[1:5]) for box in shapes if box[0] == "Metal1"]
+    least = 2 * fp.nm(rules["M1.b"]) + fp.nm(template.M1_WIRE)
+    columns = set()
+    for first, a in boxes:
+        for second, b in boxes:
+            if first == second or a[3] <= b[1] or b[3] <= a[1]:
+                continue
+            gap = b[0] - a[2]
+            if least <= gap < 2 * least:
+                columns.add((a[2] + b[0]) // 2 // 5 * 5)
+    return sorted(columns)
+
+
 def components(shapes):
     """Groups of touching fixed shapes of one net."""
     groups = []
@@ -260,6 +279,8 @@ def route(cell, placement, rules=None):
                 extra.append((box[0] + box[2]) // 2)
             elif kind == "pin":
                 bars.append((net, box))
+    if cell.channels:
+        extra += _channel_columns(placement, rules)
     grid = Grid(width, placement.axis, extra, rules)
 
     groups = components(shapes)
@@ -322,6 +343,16 @@ def route(cell, placement, rules=None):
                 allowed[index] = set()
                 break
 
+    # A slice keeps its through-tracks free of Metal1 from edge to edge, and M1.b from
+    # them, for the wires that a composed cell runs across it
+    for track in cell.through_tracks:
+        y = fp.track(track)
+        half = fp.nm(template.M1_WIRE) // 2
+        keep = (0, y - half, width, y + half)
+        for index, item in enumerate(grid.items):
+            if item.layer == "Metal1" and distance(item.box, keep) < space:
+                allowed[index] = set()
+
     # each net keeps to the columns round its terminals; rails and the VBN track, which
     # run from edge to edge, set no bounds
     span = {}
@@ -334,6 +365,10 @@ def route(cell, placement, rules=None):
             window[net] = (span[net][0] - WINDOW_MARGIN, span[net][1] + WINDOW_MARGIN)
         else:
             span[net] = window[net] = (0, width)
+
+    # Pairs on the axis column are routed as mirror images. A pair on edge ports has both
+    # pins on one side of the axis, so its nets cannot mirror each other.
+    mirrored = [tuple(pair) for pair in cell.net_pairs if tuple(pair) not in cell.edge_ports]
 
     conflicts = grid.conflicts()
     near = {}
@@ -441,7 +476,7 @@ def route(cell, placement, rules=None):
         def node_key(index):
             return ("group", group_of[index]) if index in group_of else ("node", index)
 
-        paired = {net for pair in cell.net_pairs for net in pair}
+        paired = {net for pair in mirrored for net in pair}
         for net in route_nets:
             mine = [number for number, (owner, _) in enumerate(groups) if owner == net]
             supply = len(mine) - 1
@@ -503,7 +538,7 @@ def route(cell, placement, rules=None):
                             model.Add(pick == 0)
 
         # differential pairs: mirror images away from the axis, the same layers overall
-        for true, complement in cell.net_pairs:
+        for true, complement in mirrored:
             if true not in nets or complement not in nets:
                 continue
             m2_length = {true: [], complement: []}
@@ -538,7 +573,7 @@ def route(cell, placement, rules=None):
 
         return model, use
 
-    paired_nets = [net for pair in cell.net_pairs for net in pair if set(pair) <= set(nets)]
+    paired_nets = [net for pair in mirrored for net in pair if set(pair) <= set(nets)]
     if paired_nets or len(nets) < SEQUENTIAL_NETS:
         model, use = build_model(nets)
         outside = [var for (net, index), var in use.items()
