@@ -52,9 +52,10 @@ block:
 	@cp $(BLOCK_WORK)/results/$(BLOCK_RUN)/6_final.gds $(BUILD)/block/weft_block.gds
 	@$(PYTHON) -m weft.checks.block_figures $(BLOCK_WORK)/logs/$(BLOCK_RUN)
 
-# every GDS and LEF against the cell template
+# every GDS and LEF against the cell template, and each slice against its port contract
 template-check:
 	@$(PYTHON) -m weft.checks.template_check
+	@$(PYTHON) -m weft.checks.slice_contract
 
 # the rule table against the kit's DRC deck
 rule-test:

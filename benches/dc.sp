@@ -1,4 +1,4 @@
-weft_buf_1, weft_buf_2 and weft_c2m swing, buffers' tail current, VBN from weft_bias
+weft_buf_1, weft_buf_2, weft_c2m and weft_latch_ms swing, buffers' tail current, VBN from weft_bias
 
 * the bias cell has a supply of its own, so each buffer's source carries its tail alone
 vdd vdd 0 {vdd}
@@ -22,6 +22,18 @@ x2b low high y_2b yn_2b vdd_2b vss vbn weft_buf_2
 * CMOS input of weft_c2m at the rails, A high in the first copy and low in the second
 xc2m_a vdd y_c2m_a yn_c2m_a vdd vss vbn weft_c2m
 xc2m_b vss y_c2m_b yn_c2m_b vdd vss vbn weft_c2m
+
+* weft_latch_ms holding with CK low, Q high in the first copy of each pair and low in the
+* second, D against the value held in the first pair and with it in the second
+xlatch_a low high low high q_latch_a qn_latch_a vdd vss vbn weft_latch_ms
+xlatch_b high low low high q_latch_b qn_latch_b vdd vss vbn weft_latch_ms
+xlatch_c high low low high q_latch_c qn_latch_c vdd vss vbn weft_latch_ms
+xlatch_d low high low high q_latch_d qn_latch_d vdd vss vbn weft_latch_ms
+
+* A held state has a twin, which the operating point alone may fall into, so .ic holds
+* each state through the transient's initial solution and the transient then lets it go
+.ic v(q_latch_a)={vdd} v(qn_latch_a)={vdd - vdd/3} v(q_latch_b)={vdd - vdd/3} v(qn_latch_b)={vdd}
+.ic v(q_latch_c)={vdd} v(qn_latch_c)={vdd - vdd/3} v(q_latch_d)={vdd - vdd/3} v(qn_latch_d)={vdd}
 
 .control
 op
@@ -48,5 +60,18 @@ let buf_2_tail_ua = -1e6 * i(v2a)
 print buf_2_tail_ua
 let buf_2_tail_ua = -1e6 * i(v2b)
 print buf_2_tail_ua
+
+* the latch's swing, read at the end of the transient
+tran 10p 5n
+let end = length(time) - 1
+let third = v(vdd)[end] / 3
+let latch_swing_pct = 100 * (v(q_latch_a)[end] - v(q_latch_b)[end]) / third
+print latch_swing_pct
+let latch_swing_pct = 100 * (v(qn_latch_b)[end] - v(qn_latch_a)[end]) / third
+print latch_swing_pct
+let latch_swing_pct = 100 * (v(q_latch_c)[end] - v(q_latch_d)[end]) / third
+print latch_swing_pct
+let latch_swing_pct = 100 * (v(qn_latch_d)[end] - v(qn_latch_c)[end]) / third
+print latch_swing_pct
 .endc
 .end

@@ -1,12 +1,13 @@
 The library's routed block
 ==========================
 
-weft_block takes a CMOS input through weft_c2m into an MCML pair, passes it down a chain
-of eight buffers (weft_buf_1 and weft_buf_2 in turn) and turns it back into a CMOS output
-with weft_m2c, all on one weft_bias. It is placed and routed by OpenROAD-flow-scripts from
+weft_block takes a CMOS input through weft_c2m into an MCML pair and passes it down four
+buffers (weft_buf_1 and weft_buf_2 in turn) into weft_latch_ms, whose clock pair comes from
+a second CMOS input through another weft_c2m. Four more buffers carry the latch's output to
+weft_m2c, which turns it back into a CMOS output, all on one weft_bias. It is placed and routed by OpenROAD-flow-scripts from
 our LEF, Liberty and GDS. It is the block that ``signoff run`` judges in its routed check,
-so it holds every row cell of the library: the converters, the buffers and the bias cell
-from the netlist, weft_tap from the tap script and the three fill cells from the filler
+so it holds every row cell of the library: the converters, the buffers, the latch and the
+bias cell from the netlist, weft_tap from the tap script and the three fill cells from the filler
 step. A new row cell goes into
 flow/weft_block.v when it lands.
 
@@ -50,7 +51,8 @@ depends on the cells.
      - the detailed placer may not mirror a cell left to right (the cells have SYMMETRY X
        only), so its mirroring pass is left out
    * - repair and clock tree
-     - left out, because the library has no single-input buffer and the block no clock
+     - left out, because the library has no single-input buffer, and the latch's clock comes
+       from a port through weft_c2m with no clock tree
    * - routing
      - Metal2 to Metal5
    * - fill
@@ -79,7 +81,7 @@ Figures
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
 (weft.checks.rail_current). These are from ``make block`` on the cells of the commit
-that added the converters, on two cores.
+that added weft_latch_ms, on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -87,18 +89,18 @@ that added the converters, on two cores.
    * - figure
      - value
    * - run time
-     - 28 s
+     - 22 s
    * - routing violations
      - 0
    * - wire length
-     - 282 um
+     - 329 um
    * - utilisation
-     - 46.3%
+     - 54.7%
    * - instances
-     - 11 logic, converter and bias cells, 9 taps, and 108 fill cells (9 of them VBN
-       strap sites)
+     - 13 logic, converter, latch and bias cells, 9 taps, and 94 fill cells (9 of them
+       VBN strap sites)
    * - worst rail current
-     - 0.374 mA per um, VDD at y = 15.12 um beside the strap at x = 95.04 um
+     - 0.618 mA per um, VDD at y = 15.12 um beside the strap at x = 109.44 um
    * - via cuts at every junction
      - 3 on each level
 
@@ -115,8 +117,9 @@ the lever rule. The largest current sits right beside a strap, and it is divided
 rail width and held to the kit's 1 mA per um of Metal1.
 
 By hand, for the worst point of the run above: the VDD rail at y = 15.12 um serves rows 0
-and 1, and its straps stand at x = 95.04 um and 109.44 um (14.4 um apart). Two cells with
-a current have their centres between them, and the rest is fill.
+and 1, and its straps stand at x = 95.04 um and 109.44 um (14.4 um apart). The worst end
+is the strap at 109.44 um, fed from its left. Four cells with a current have their centres
+between the two straps, and the rest is fill.
 
 .. list-table::
    :header-rows: 1
@@ -124,18 +127,28 @@ a current have their centres between them, and the rest is fill.
    * - cell
      - centre (um)
      - current (uA)
-     - share to x = 95.04 um
+     - share to x = 109.44 um
      - current (uA)
-   * - stage1, weft_buf_2
-     - 98.64
-     - 202.7
-     - 10.80 / 14.4
-     - 152.0
-   * - stage0, weft_buf_1
-     - 99.12
+   * - stage4, weft_buf_1
+     - 95.76
      - 100.8
-     - 10.32 / 14.4
-     - 72.2
+     - 0.72 / 14.4
+     - 5.0
+   * - stage5, weft_buf_2
+     - 100.08
+     - 202.7
+     - 5.04 / 14.4
+     - 70.9
+   * - stage6, weft_buf_1
+     - 108.72
+     - 100.8
+     - 13.68 / 14.4
+     - 95.8
+   * - stage7, weft_buf_2
+     - 109.20
+     - 202.7
+     - 14.16 / 14.4
+     - 199.3
 
-The sum is 224.2 uA, or 0.374 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 371.0 uA, or 0.618 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

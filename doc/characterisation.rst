@@ -89,6 +89,101 @@ at every stage and leaves the table after about three stages, while the delay st
 45 ps. This is the listed miss miss:liberty:slew-scale, held by the strict xfail in
 tests/test_liberty_chain.py.
 
+Latches
+-------
+
+A cell whose description names a latch (weft_latch_ms, ``latch = {"enable": "CK", "data":
+"D"}``) is characterised as a latch. While CK is high it is a buffer from D to Q, and when CK
+falls it holds the last value. Its Liberty entry has a ``latch (IQ, IQN)`` group with enable
+CK and data_in D, Q and Q_N have the functions IQ and IQN, and CK and CK_N are clock pins.
+The entry holds these groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - pins
+     - tables
+   * - combinational, positive_unate and negative_unate
+     - D and D_N to Q and Q_N, with CK high
+     - 6 by 5, input transition by load
+   * - rising_edge on CK, falling_edge on CK_N, non_unate
+     - the opening clock to Q and Q_N, once with D high and once with D low
+     - 6 by 5, clock transition by load
+   * - setup_falling and hold_falling on CK, setup_rising and hold_rising on CK_N
+     - D and D_N against the closing edge
+     - 2 by 2, data transition by clock transition (0.02 and 0.3 ns)
+   * - leakage_power
+     - CK high with each D, and CK low holding each value with each D
+     - six states
+
+The constraints are written against both clock pins, since signoff's liberty check asks for
+them, and CK_N carries the same tables as CK. The tables of D_N are those of D with rise and
+fall exchanged.
+
+With CK low the operating point has two stable solutions, and ngspice can reach the wrong one
+whatever a nodeset says. Every transient therefore starts with the latch open, where the
+operating point is unique, and a held state is reached by closing the latch on one value.
+The decks still set a nodeset at the middle of the swing on Q and Q_N, because ngspice can
+meet a singular matrix on its way to the open latch's operating point without one. An
+opening arc closes the latch, turns D over while it holds and opens it at the table's
+transition. The held output that D opposes goes on sagging for nanoseconds (14 mV from 0.5
+to 2 ns after the turn, extracted at ss), and the opening delay follows its level, so each
+step waits 2 ns plus ten time constants of the load before the next. The held leakage
+states are read the same way at the end of a transient.
+
+Setup and hold are found by bisection at the lightest load (1 fF), where Q follows D fastest.
+A setup trial works while the delay from D to each output stays within 10% of its delay with
+D long settled, taken from the transparent table at the same data transition. The output
+follows the data, not the closing clock, so it is this delay that a late D pushes out. A slow
+data edge can make it negative (Q crosses before D does), and it may then grow by 10% of its
+size. A held output has no edge to push out, so a hold trial works while each held output
+moves by at most 0.35 VDD/3. That is half the band between the highest 0 and the lowest 1 of
+the cell's levels in the signoff configuration, which is how signoff's arcs check judges it. Both
+outputs are judged, so the rise and fall constraints of a symmetric latch come out the same.
+
+Each search starts from a hand estimate. A closing clock's complement starts to rise 83% of a
+ramp before the timing point and the clock ends its fall 83% of a ramp after it, so the latch
+is partly open around the edge and both searches start at 60% of the clock's ramp. A search
+steps away from the estimate by a twentieth of both ramps (at least 10 ps), doubling the step,
+until one trial works and another fails, then halves that bracket five times and keeps the
+side that worked. It may take at most four steps out, and a search that has not bracketed the
+limit by then stops the build. The 16 searches of a corner run side by side, with the rise and
+fall trials of one point in one deck.
+
+The constraints grow with the clock's transition, because CK_N starts to steer the tail long
+before the timing point of a slow edge. The figures below, rise and fall of D against CK with
+a 0.02 ns data edge, come from ``python3 -m weft.characterise tt ss`` on the extracted netlist
+of the layout committed with the latch's description, with a scratch configuration that
+listed the latch alone, before the latch joined the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - clock transition
+     - tt
+     - ss
+   * - setup
+     - 0.02 ns
+     - 99 to 105 ps
+     - 108 to 115 ps
+   * - hold
+     - 0.02 ns
+     - 16 to 19 ps
+     - 36 ps
+   * - setup
+     - 0.3 ns
+     - 0.94 to 0.96 ns
+     - 0.98 to 1.00 ns
+   * - hold
+     - 0.3 ns
+     - 0.79 to 0.80 ns
+     - 0.95 ns
+
+The latch needs 67 runs a corner besides its searches, which take 62 to 64 runs more, and all
+of them take about 30 s on two workers.
+
 Swing and tail current
 ----------------------
 

@@ -81,7 +81,10 @@ something that is not built yet and stays in signoff/pending until it is.
        build with the cell and its status. Inside the zone the router crosses
        Y and Y_N on two different Metal1 tracks, not on two layers, because the
        grid has no GatPoly and no horizontal Metal2; that case is a listed
-       miss in signoff/pending. The latch stays pending as review:D6.
+       miss in signoff/pending. tests/test_latch_solver.py holds the latch's
+       cross-coupled nets Q and Q_N to the same Metal2 length and via count,
+       and fails, because the latch's pairs sit on edge ports and are routed a
+       net at a time; it is the listed miss miss:solver:latch-pair-layers.
    * - D7. The rule test passes when DRC did not run
      - A structure drawn on a wrong datatype, or a rule table lost in the
        parallel merge of run_drc.py, leaves the inside file clean. Every past
@@ -160,3 +163,67 @@ boundary, and weft_dff_ms is charged a stated share of a real MCML clock
 buffer sized for its clock load, in both the energy and the current figures.
 The flops and the study are not built yet, and the pending row review2:3 stands
 for it.
+
+Cases from a third review
+-------------------------
+
+The third review read the latch, the composition of larger cells, the clock-driver
+boundary, the energy fit and pair mode. Each finding is in the table with what covers it
+now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 30 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1. The latch's remedies pointed the wrong way
+     - A longer or wider clock pair lowers its VGS and pushes its source up
+       against the upper pairs, which costs gain at the crossing. A smaller
+       clock swing is never crossed at the library's 83.33% threshold.
+     - serious
+     - The clock pins stay at V0 and V1. The remedies are a shorter and
+       narrower clock pair first, then longer or wider upper pairs, and the
+       tail keeps L of at least 0.5 um.
+     - doc/headroom.rst with the hand figures, the schematic testbench
+       benches/headroom_schematic.sp at tt and ss, the remedy table and the
+       same deck on the extracted latch; the latch_swing row of the dc bench
+       in signoff run
+   * - R3-2. The pair-mode copy runs past the end of its true wire
+     - The copy of a horizontal wire runs 0.48 um past its end, where a rule
+       that keeps only the neighbouring track free lets another net start
+       0.12 um away or overlap it.
+     - serious
+     - The non-default rule's spacing is the shift plus the layer's spacing,
+       at least 0.70 um on Metal2 and Metal4 and 0.73 um on Metal3 and Metal5.
+     - pending row review3:2 (pair mode not built yet)
+   * - R3-3. The clock driver was charged at a fan-out it cannot serve
+     - At ss weft_buf_2 holds the swing for one weft_dff_ms only up to about
+       2 GHz, so a share by load alone charges a bit for an unstated fan-out.
+     - serious
+     - At each frequency the fan-out is the largest that meets the swing row
+       at ss, each bit pays the driver's whole current over it, and
+       sg13g2_dfrbp_1 is driven by sg13g2_buf_2 at the same fan-out.
+     - pending row review3:3 (the study's driver bench is not built yet)
+   * - R3-4. Latch slices routed alone leave no room between them
+     - In weft_dff_ms both the clock pair and Q to D cross between identical
+       slices, and each crossing needs a free Metal1 track over a slice.
+     - serious
+     - A slice is routed to a port contract with fixed edge ports and free
+       through-tracks, and the slave is the master's mirror.
+     - weft.checks.slice_contract (make template-check) and
+       tests/test_slice_contract.py hold the latch's edge ports and its
+       through-track; the composed flop as a solver test case waits in the
+       pending row review3:4, and release-0.2:slice:through-tracks says that
+       the latch keeps one through-track, not two
+   * - R3-5. The placement objective cannot make every spacing bind
+     - Placement sees only the spacings of the footprints' outer layers, and
+       width moves in whole sites, so dropping most rules changes nothing.
+     - moderate
+     - The fault drops Gat.b, where it binds in weft_buf_1, and
+       doc/solver_spacing.rst lists where each entry binds.
+     - the solver_spacing fault, which signoff replays in every run, and its
+       test in tests/test_faults.py

@@ -1,12 +1,16 @@
-// The library's routed block: a CMOS input turned into an MCML pair, a buffer chain on one
-// bias, and the pair turned back into a CMOS output, using every row cell. VDD, VSS and VBN
-// are joined by the flow's global connections, as the Liberty gives them as supply pins.
-module weft_block (A, Y);
+// The library's routed block: CMOS inputs turned into MCML pairs, a buffer chain into a
+// latch and out of it on one bias, and the pair turned back into a CMOS output, using every
+// row cell. VDD, VSS and VBN are joined by the flow's global connections, as the Liberty
+// gives them as supply pins.
+module weft_block (A, CK, Y);
   input A;
+  input CK;
   output Y;
 
-  wire [8:0] p;
-  wire [8:0] n;
+  wire [9:0] p;
+  wire [9:0] n;
+  wire clock;
+  wire clock_n;
 
   weft_bias bias ();
 
@@ -15,9 +19,14 @@ module weft_block (A, Y);
   weft_buf_2 stage1 (.A(p[1]), .A_N(n[1]), .Y(p[2]), .Y_N(n[2]));
   weft_buf_1 stage2 (.A(p[2]), .A_N(n[2]), .Y(p[3]), .Y_N(n[3]));
   weft_buf_2 stage3 (.A(p[3]), .A_N(n[3]), .Y(p[4]), .Y_N(n[4]));
-  weft_buf_1 stage4 (.A(p[4]), .A_N(n[4]), .Y(p[5]), .Y_N(n[5]));
-  weft_buf_2 stage5 (.A(p[5]), .A_N(n[5]), .Y(p[6]), .Y_N(n[6]));
-  weft_buf_1 stage6 (.A(p[6]), .A_N(n[6]), .Y(p[7]), .Y_N(n[7]));
-  weft_buf_2 stage7 (.A(p[7]), .A_N(n[7]), .Y(p[8]), .Y_N(n[8]));
-  weft_m2c   leave  (.A(p[8]), .A_N(n[8]), .Y(Y));
+
+  weft_c2m      clocking (.A(CK), .Y(clock), .Y_N(clock_n));
+  weft_latch_ms hold     (.D(p[4]), .D_N(n[4]), .CK(clock), .CK_N(clock_n),
+                          .Q(p[5]), .Q_N(n[5]));
+
+  weft_buf_1 stage4 (.A(p[5]), .A_N(n[5]), .Y(p[6]), .Y_N(n[6]));
+  weft_buf_2 stage5 (.A(p[6]), .A_N(n[6]), .Y(p[7]), .Y_N(n[7]));
+  weft_buf_1 stage6 (.A(p[7]), .A_N(n[7]), .Y(p[8]), .Y_N(n[8]));
+  weft_buf_2 stage7 (.A(p[8]), .A_N(n[8]), .Y(p[9]), .Y_N(n[9]));
+  weft_m2c   leave  (.A(p[9]), .A_N(n[9]), .Y(Y));
 endmodule

@@ -69,7 +69,8 @@ def test_a_bias_that_never_rises_cannot_pass(tmp_path):
 
 
 def test_tail_current_against_the_swing_over_the_load(tmp_path):
-    cells = [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_buf_2", "weft_c2m")]
+    cells = [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_buf_2", "weft_c2m",
+                                          "weft_latch_ms")]
     figures = run_bench(tmp_path, "dc", cells, {"vdd": 1.2})
     for name, printed in (("weft_buf_1", "buf_1_tail_ua"), ("weft_buf_2", "buf_2_tail_ua")):
         current = CELLS[name].tail_current
@@ -83,4 +84,8 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
     # weft_c2m's pair, switched from rail to rail, swings as far as weft_buf_1's
     assert len(figures["c2m_swing_pct"]) == 2
     for value in figures["buf_1_swing_pct"] + figures["buf_2_swing_pct"] + figures["c2m_swing_pct"]:
+        assert value == pytest.approx(100, abs=10)
+    # the holding latch steers its whole tail into one load, as a buffer does
+    assert len(figures["latch_swing_pct"]) == 4
+    for value in figures["latch_swing_pct"]:
         assert value == pytest.approx(100, abs=10)

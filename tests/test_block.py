@@ -12,7 +12,7 @@ LIBRARIES = [ROOT / "lib" / "weft_tt.lib", ROOT / "lib" / "weft_ss.lib"]
 
 # the cells between the VDD straps at 95.04 and 109.44 um on the rail at y = 15.12 um,
 # with their centres as doc/block.rst gives them
-HAND_CELLS = {"stage1": 98.64, "stage0": 99.12}
+HAND_CELLS = {"stage4": 95.76, "stage5": 100.08, "stage6": 108.72, "stage7": 109.20}
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +28,13 @@ def test_worst_rail_matches_the_hand_sum(block):
         assert centres[name] == pytest.approx(centre, abs=1e-3), \
             f"{name} has moved; redo the hand calculation in doc/block.rst"
 
-    # 202.7 uA * 10.80 / 14.4 + 100.8 uA * 10.32 / 14.4
-    hand = (0.2027 * 10.80 + 0.1008 * 10.32) / 14.4
+    # each cell's share to the strap at 109.44 um, by the lever rule
+    hand = (0.1008 * 0.72 + 0.2027 * 5.04 + 0.1008 * 13.68 + 0.2027 * 14.16) / 14.4
 
     currents = rail_current.cell_currents(LIBRARIES)
     results = rail_current.evaluate(block, currents, str(BLOCK))
     worst = max(results, key=lambda result: result.density)
-    assert (worst.net, worst.y, worst.x, worst.side) == ("VDD", pytest.approx(15.12), pytest.approx(95.04), "right")
+    assert (worst.net, worst.y, worst.x, worst.side) == ("VDD", pytest.approx(15.12), pytest.approx(109.44), "left")
     assert worst.current == pytest.approx(hand, rel=0.002)
     assert worst.density == pytest.approx(hand / 0.6, rel=0.002)
 

@@ -217,6 +217,8 @@ def test_committed_report_is_current():
         strict=True, reason="miss:pin-access:weft_m2c in signoff/pending")),
     pytest.param("weft_c2m", marks=pytest.mark.xfail(
         strict=True, reason="miss:pin-access:weft_c2m in signoff/pending")),
+    pytest.param("weft_latch_ms", marks=pytest.mark.xfail(
+        strict=True, reason="miss:pin-access:weft_latch_ms in signoff/pending")),
 ])
 def test_library_meets_the_limit(cell):
     if not GDS_DIR.is_dir():

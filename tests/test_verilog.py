@@ -1,4 +1,5 @@
-"""The Verilog writer: the buffer's model with delays from a Liberty, read by yosys and Icarus."""
+"""The Verilog writer: the buffer's and the latch's models with delays from a Liberty, read by
+yosys and Icarus."""
 
 import dataclasses
 import subprocess
@@ -8,6 +9,7 @@ import pytest
 from weft.cells import CELLS
 from weft.characterise import liberty, tables
 from weft.characterise.corners import read_corners
+from weft.circuit import SUPPLY_PINS, Cell, Pin
 from weft.views.verilog import ENTRY, VerilogError, main, write_verilog
 
 SIZE = (len(tables.TRANSITIONS), len(tables.LOADS))
@@ -93,3 +95,95 @@ def test_library_writes_only_logic_cells(tmp_path):
     assert main([str(library), str(tmp_path / "verilog")]) == 0
     assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == ["weft_buf_1.v"]
     assert main([str(tmp_path / "missing.lib"), str(tmp_path / "verilog")]) == 1
+
+
+# the latch
+
+def latch_cell():
+    """A cell shaped as weft_latch_ms, kept apart from weft.cells."""
+    pins = [Pin("D", "INPUT"), Pin("D_N", "INPUT"), Pin("CK", "INPUT"), Pin("CK_N", "INPUT"),
+            Pin("Q", "OUTPUT"), Pin("Q_N", "OUTPUT"), *SUPPLY_PINS]
+    return Cell("latch", pins, net_pairs=[("D", "D_N"), ("CK", "CK_N"), ("Q", "Q_N")],
+                latch={"enable": "CK", "data": "D"}, function={"Q": "IQ", "Q_N": "IQN"})
+
+
+def write_latch_library(path, latch=("CK", "D"), opening=0.06):
+    arcs = []
+    for output, sense in (("Q", "positive_unate"), ("Q_N", "negative_unate")):
+        other = "negative_unate" if sense == "positive_unate" else "positive_unate"
+        arcs += [tables.Arc(output, related, arc_sense, {"rise": table(0.04), "fall": table(0.05)},
+                            {"rise": table(0.1), "fall": table(0.1)})
+                 for related, arc_sense in (("D", sense), ("D_N", other))]
+        arcs += [tables.Arc(output, related, "non_unate",
+                            {"rise": table(opening), "fall": table(0.07)},
+                            {"rise": table(0.1), "fall": table(0.1)}, timing_type=kind)
+                 for related, kind in (("CK", "rising_edge"), ("CK_N", "falling_edge"))]
+    square = [[0.03, 0.9], [0.05, 1.1]]
+    constraints = [tables.Constraint(pin, "CK", kind, {"rise": square, "fall": square})
+                   for pin in ("D", "D_N") for kind in ("setup_falling", "hold_falling")]
+    supplies = [("VDD", "inout"), ("VSS", "inout"), ("VBN", "input")]
+    inputs = {pin: (5.0, 5.0) for pin in ("D", "D_N", "CK", "CK_N")}
+    entry = liberty.Entry("latch", 140.0, supplies, inputs, {"Q": "IQ", "Q_N": "IQN"}, arcs,
+                          {"D&!D_N&CK&!CK_N": 150.0}, 150.0, latch=latch,
+                          clocks=("CK", "CK_N"), constraints=constraints)
+    path.write_text(liberty.library_text(read_corners()["tt"], [entry], 0.54))
+    return path
+
+
+BENCH = """`timescale 1ns/1ps
+module bench;
+    reg D = 0, CK = 1;
+    wire Q, Q_N;
+    latch dut (.D(D), .D_N(~D), .CK(CK), .CK_N(~CK), .Q(Q), .Q_N(Q_N));
+    initial begin
+        #1 D = 1;
+        #1 if (Q !== 1 || Q_N !== 0) $display("FAIL open");
+        CK = 0;
+        #1 D = 0;
+        #1 if (Q !== 1 || Q_N !== 0) $display("FAIL held");
+        CK = 1;
+        #1 if (Q !== 0 || Q_N !== 1) $display("FAIL opened");
+        $display("DONE");
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_latch_model(tmp_path):
+    library = write_latch_library(tmp_path / "latch.lib")
+    path = write_verilog(latch_cell(), tmp_path / "latch.v", library)
+    text = path.read_text()
+    assert "    always @*\n        if (CK)\n            IQ = D;\n" in text
+    assert "assign Q = IQ;" in text and "assign Q_N = ~IQ;" in text
+    assert "(D => Q) = (0.0400, 0.0500);" in text and "(D_N => Q_N) = (0.0400, 0.0500);" in text
+    assert "(posedge CK => (Q : D)) = (0.0600, 0.0700);" in text
+    assert "(negedge CK_N => (Q_N : D)) = (0.0600, 0.0700);" in text
+    assert text.count("=>") == 8 and "setup" not in text
+    run = subprocess.run(["yosys", "-q", "-p", f"read_verilog {path}; hierarchy -top latch"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    (tmp_path / "bench.v").write_text(BENCH)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"),
+                            str(path), str(tmp_path / "bench.v")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert "DONE" in run.stdout and "FAIL" not in run.stdout, run.stdout
+
+
+def test_latch_without_its_group_fails(tmp_path):
+    library = write_latch_library(tmp_path / "latch.lib", latch=None)
+    with pytest.raises(VerilogError, match="has no latch group"):
+        write_verilog(latch_cell(), tmp_path / "latch.v", library)
+
+
+def test_latch_group_unlike_the_description_fails(tmp_path):
+    library = write_latch_library(tmp_path / "latch.lib", latch=("CK_N", "D"))
+    with pytest.raises(VerilogError, match="enable CK_N and data D, the description CK and D"):
+        write_verilog(latch_cell(), tmp_path / "latch.v", library)
+
+
+def test_negative_opening_delay_fails(tmp_path):
+    library = write_latch_library(tmp_path / "latch.lib", opening=-0.02)
+    with pytest.raises(VerilogError, match="from CK to Q"):
+        write_verilog(latch_cell(), tmp_path / "latch.v", library)

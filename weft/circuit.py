@@ -7,7 +7,7 @@ knows nothing of layout; the schematic in cells/CELL.cdl is written apart from i
 
 from dataclasses import dataclass, field
 
-BANDS = ("tail", "switch", "stack", "load", "upper")
+BANDS = ("tail", "switch", "stack", "cross", "load", "upper")
 
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),

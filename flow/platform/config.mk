@@ -22,7 +22,7 @@ export FILL_CELLS = weft_fill_4 weft_fill_2 weft_fill_1
 # The netlist is structural and the cells are MCML, which no tie cell,
 # buffer insertion or footprint swap of the flow may touch
 export SKIP_REPAIR_TIE_FANOUT = 1
-export DONT_USE_CELLS = weft_buf_1 weft_buf_2 weft_bias weft_tap weft_fill_1 weft_fill_2 weft_fill_4
+export DONT_USE_CELLS = weft_buf_1 weft_buf_2 weft_bias weft_latch_ms weft_tap weft_fill_1 weft_fill_2 weft_fill_4
 export MATCH_CELL_FOOTPRINT = 0
 
 # routing

@@ -17,25 +17,25 @@ CURRENT = 100e-6
 
 # width and length of each device of a pair, and of the tail, in um
 CLOCK_PAIR = (4.0, 0.13)
-INPUT_PAIR = (2.0, 0.13)
-HOLD_PAIR = (2.0, 0.13)
+INPUT_PAIR = (6.0, 0.13)
+HOLD_PAIR = (6.0, 0.13)
 # A longer tail keeps its current near the replica's at the low drain voltage that the
 # stack leaves it, so the latch's swing stays near the buffers'
-TAIL = (5.4, 0.5)
+TAIL = (4.4, 0.5)
 
 # The loads start two tracks higher than a buffer's, so each is folded into more and
 # shorter segments to stay clear of the VDD rail
 LOAD_SEGMENTS = 3
 
 # Metal1 tracks of each band; the stack band lies between the switch band and the loads
-BAND_TRACKS = {"tail": 3, "switch": 7, "stack": 10, "load": 9}
+BAND_TRACKS = {"tail": 3, "switch": 7, "stack": 11, "cross": 14, "load": 9}
 
 # pin pair: (edge, lowest track of the true pin); the complement spans one track more at
 # each end, and the pair sits on the two Metal2 tracks next to its edge
 SLICE_PORTS = {("D", "D_N"): ("left", 13), ("CK", "CK_N"): ("left", 8),
                ("Q", "Q_N"): ("right", 10)}
 # Metal1 tracks that no net of the slice may use, for the nets of a composed flop
-THROUGH_TRACKS = (4, 6)
+THROUGH_TRACKS = (4,)
 
 
 def latch():
@@ -66,9 +66,9 @@ def latch():
                width=input_width, length=input_length),
         Device("in_n", "nmos", {"d": "Q", "g": "D_N", "s": "SD", "b": "VSS"}, "stack",
                width=input_width, length=input_length),
-        Device("hold", "nmos", {"d": "Q_N", "g": "Q", "s": "SH", "b": "VSS"}, "stack",
+        Device("hold", "nmos", {"d": "Q_N", "g": "Q", "s": "SH", "b": "VSS"}, "cross",
                width=hold_width, length=hold_length),
-        Device("hold_n", "nmos", {"d": "Q", "g": "Q_N", "s": "SH", "b": "VSS"}, "stack",
+        Device("hold_n", "nmos", {"d": "Q", "g": "Q_N", "s": "SH", "b": "VSS"}, "cross",
                width=hold_width, length=hold_length),
         Device("load_n", "rppd", {"plus": "VDD", "minus": "Q_N"}, "load",
                width=0.5, segments=LOAD_SEGMENTS, resistance=load),

@@ -29,10 +29,13 @@ def main(argv=None):
         areas = lef_areas(args.lef)
         netlists = decks.Netlists(Path(args.extracted))
         for name in args.corners or list(corners):
-            text, count = CornerBuild(corners[name], netlists, args.work).build(names, areas)
+            build = CornerBuild(corners[name], netlists, args.work)
+            text, count = build.build(names, areas)
             path = Path(args.out) / f"weft_{name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
+            for note in build.notes:
+                print(f"characterise: {name}: {note}")
             print(f"characterise: {name}: {count} runs, wrote {path}")
     except (CharacteriseError, KeyError, *ERRORS) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -169,27 +169,57 @@ class Bench:
         sources = self.sources(levels, moved, reference, transition)
         return sources, reference, end, end / 50
 
-    def two_edges(self, title, load, moved, starts, transition, resistance, measures):
+    def two_edges(self, title, load, moved, starts, transition, resistance, measures,
+                  nodeset=None):
         """A deck of one transient for each start state, with the inputs in moved turning over
         in each. measures(edge, start, reference, end) gives the lines that follow each
         transient and the figures they print."""
-        lines = self.head(title) + self.loads(load)
-        control, figures = [f".option {OPTIONS}", ".control"], []
+        plans, figures = [], []
         for edge, start in zip(EDGES, starts):
             sources, reference, end, step = self.transient(start, moved, transition, load,
                                                            resistance)
-            if edge == EDGES[0]:
+            measured, names = measures(edge, start, reference, end)
+            plans.append((sources, end, step, measured))
+            figures += names
+        return self.transients(title, load, plans, nodeset), tuple(figures)
+
+    def transients(self, title, load, plans, nodeset=None):
+        """A deck of one transient for each (sources, end, longest step, measure lines). The
+        first plan's sources are the netlist's, and each later one alters them, so every plan
+        must drive the same pins."""
+        lines = self.head(title) + self.loads(load)
+        if nodeset:
+            lines.append(self.nodeset(nodeset))
+        control = [f".option {OPTIONS}", ".control"]
+        for index, (sources, end, step, measured) in enumerate(plans):
+            if index == 0:
                 lines += [f"v{node(pin)} {node(pin)} 0 {text}" for pin, text in sources.items()]
             else:
                 control += [f"alter @v{node(pin)}[pwl] = [ {text[4:-1]} ]"
                             for pin, text in sources.items()]
             control.append(f"tran {step / 10:.6g} {end:.6g} 0 {step:.6g}")
-            measured, names = measures(edge, start, reference, end)
             control += measured
-            figures += names
-        return "\n".join(lines + control + ["quit", ".endc", ".end", ""]), tuple(figures)
+        return "\n".join(lines + control + ["quit", ".endc", ".end", ""])
 
-    def edge(self, group, side, transition, load, resistance):
+    def nodeset(self, volts):
+        """A .nodeset line that starts the operating point from the given output voltages."""
+        return ".nodeset " + " ".join(f"v({node(pin)})={value:.6g}"
+                                      for pin, value in volts.items())
+
+    def waveforms(self, start, edges):
+        """A PWL source text for every input pin from its level in start, each group in edges
+        (group, reference, transition) turning over at its reference. The edges of one group
+        must not overlap."""
+        levels, points = dict(start), {pin: [(0.0, self.volts(pin, level))]
+                                        for pin, level in start.items()}
+        for group, reference, transition in sorted(edges, key=lambda edge: edge[1]):
+            for pin in group:
+                begin, end = self.volts(pin, levels[pin]), self.volts(pin, 1 - levels[pin])
+                points[pin] += edge_points(begin, end, reference, transition)[1:]
+                levels[pin] = 1 - levels[pin]
+        return {pin: pwl(values) for pin, values in points.items()}
+
+    def edge(self, group, side, transition, load, resistance, nodeset=None):
         """The deck that moves one input group up and then down, each from its operating
         point, with every output loaded alike. Returns (deck, figures, {input edge: reference
         time}, {(input edge, output): output edge})."""
@@ -204,7 +234,8 @@ class Bench:
             lines, names = [], []
             for output in self.outputs:
                 tree = logic.parse(self.cell.function[output])
-                before, later = logic.evaluate(tree, start), logic.evaluate(tree, after)
+                before = logic.evaluate(tree, logic.state(self.cell, start))
+                later = logic.evaluate(tree, logic.state(self.cell, after))
                 if before == later:
                     continue
                 switching[edge, output] = "rise" if later else "fall"
@@ -218,17 +249,19 @@ class Bench:
         title = (f"{group[0]} rising and falling, transition {transition * 1e9:.4g} ns, "
                  f"load {load * 1e15:.4g} fF")
         deck, figures = self.two_edges(title, load, group, starts, transition, resistance,
-                                       measures)
+                                       measures, nodeset)
         if not switching:
             raise DeckError(f"{self.cell.name}: no output follows {group[0]} "
                             f"with the other inputs at {side}")
         return deck, figures, references, switching
 
-    def static(self, levels):
+    def static(self, levels, nodeset=None):
         """The deck of one input state at its operating point, which prints the supply
         current and the outputs."""
         lines = self.head("static current, " + " ".join(f"{pin}={level}"
                                                           for pin, level in levels.items()))
+        if nodeset:
+            lines.append(self.nodeset(nodeset))
         lines += [f"v{node(pin)} {node(pin)} 0 {self.volts(pin, level):.6g}"
                   for pin, level in levels.items()]
         lines += [".option klu", ".control", "op", "let supply_current = -i(vvdd)",

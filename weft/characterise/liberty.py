@@ -5,8 +5,11 @@ from dataclasses import dataclass, field
 
 from weft.characterise import decks, tables
 
-# the table template, named by its size: input transitions by output loads
+# the table templates, named by their size: input transitions by output loads, and data by
+# clock transitions
 TEMPLATE = f"delay_{len(tables.TRANSITIONS)}x{len(tables.LOADS)}"
+CONSTRAINT_TEMPLATE = (f"constraint_{len(tables.CONSTRAINT_TRANSITIONS)}"
+                       f"x{len(tables.CONSTRAINT_TRANSITIONS)}")
 
 
 class LibertyError(Exception):
@@ -16,7 +19,8 @@ class LibertyError(Exception):
 @dataclass
 class Entry:
     """What the Liberty says of one cell. Pins are (name, direction); capacitances in fF,
-    power in uW, keyed by the when string of an input state."""
+    power in uW, keyed by the when string of an input state. A latch is (enable, data), and
+    its clock pins and constraints go with it."""
 
     name: str
     area: float
@@ -26,6 +30,14 @@ class Entry:
     arcs: list = field(default_factory=list)
     leakage: dict = field(default_factory=dict)
     cell_leakage: float = None
+    latch: tuple = None
+    clocks: tuple = ()
+    constraints: list = field(default_factory=list)
+
+
+def supplies(cell):
+    """(name, direction) of every pin that is no signal."""
+    return [(pin.name, pin.direction.lower()) for pin in cell.pins if pin.use != "SIGNAL"]
 
 
 def number(value):
@@ -36,10 +48,10 @@ def row(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table_lines(kind, values, indent):
+def table_lines(kind, values, indent, template=TEMPLATE):
     pad = " " * indent
     rows = f", \\\n{pad}    ".join(row(line) for line in values)
-    return [f"{pad}{kind} ({TEMPLATE}) {{",
+    return [f"{pad}{kind} ({template}) {{",
             f"{pad}  values ( \\\n{pad}    {rows} \\\n{pad}  );",
             f"{pad}}}"]
 
@@ -64,15 +76,24 @@ def cell_lines(entry):
     for name, direction in entry.supplies:
         lines += supply_lines(name, direction)
     for name, (rise, fall) in entry.inputs.items():
-        lines += [f"    pin ({name}) {{",
-                  "      direction : input;",
-                  "      related_power_pin : VDD;",
+        lines += [f"    pin ({name}) {{", "      direction : input;"]
+        if name in entry.clocks:
+            lines.append("      clock : true;")
+        lines += ["      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      capacitance : {number(max(rise, fall))};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(tables.TRANSITIONS[-1])};",
-                  "    }"]
+                  f"      max_transition : {number(tables.TRANSITIONS[-1])};"]
+        for check in (check for check in entry.constraints if check.pin == name):
+            lines += ["      timing () {",
+                      f'        related_pin : "{check.related}";',
+                      f"        timing_type : {check.timing_type};"]
+            for edge in ("rise", "fall"):
+                lines += table_lines(f"{edge}_constraint", check.values[edge], 8,
+                                     CONSTRAINT_TEMPLATE)
+            lines.append("      }")
+        lines.append("    }")
     for name, function in entry.functions.items():
         lines += [f"    pin ({name}) {{",
                   "      direction : output;",
@@ -84,12 +105,16 @@ def cell_lines(entry):
             lines += ["      timing () {",
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.timing_type};"]
             for edge in ("rise", "fall"):
                 lines += table_lines(f"cell_{edge}", arc.delay[edge], 8)
                 lines += table_lines(f"{edge}_transition", arc.transition[edge], 8)
             lines.append("      }")
         lines.append("    }")
+    if entry.latch:
+        enable, data = entry.latch
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}";',
+                  f'      data_in : "{data}";', "    }"]
     return lines + ["  }"]
 
 
@@ -132,6 +157,13 @@ def library_text(corner, entries, bias_volts):
         f"    index_2 ({row(tables.LOADS)});",
         "  }",
     ]
+    if any(entry.constraints for entry in entries):
+        lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f"    index_1 ({row(tables.CONSTRAINT_TRANSITIONS)});",
+                  f"    index_2 ({row(tables.CONSTRAINT_TRANSITIONS)});",
+                  "  }"]
     for entry in entries:
         lines += cell_lines(entry)
     return "\n".join(lines + ["}", ""])

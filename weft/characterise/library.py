@@ -2,16 +2,19 @@
 
 import itertools
 import re
+import time
 import tomllib
 from pathlib import Path
 
 from weft.cells import get
-from weft.characterise import decks, liberty, logic, ngspice, tables
+from weft.characterise import decks, latch, liberty, logic, ngspice, search, tables
+from weft.characterise.liberty import supplies
+from weft.characterise.logic import when
 from weft.characterise.corners import ROOT, CornerError
 
 CONFIG = ROOT / "signoff" / "weft.toml"
 ERRORS = (CornerError, decks.DeckError, liberty.LibertyError, logic.FunctionError,
-          ngspice.SimulationError, tables.TableError)
+          ngspice.SimulationError, search.SearchError, tables.TableError)
 
 
 class CharacteriseError(Exception):
@@ -40,19 +43,12 @@ def lef_areas(path):
     return areas
 
 
-def when(levels):
-    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
-
-
-def supplies(cell):
-    return [(pin.name, pin.direction.lower()) for pin in cell.pins if pin.use != "SIGNAL"]
-
-
 class CornerBuild:
     """The runs and the Liberty of one corner."""
 
     def __init__(self, corner, netlists, work):
         self.corner, self.netlists, self.work = corner, netlists, Path(work) / corner.name
+        self.notes = []
 
     def folder(self, cell, name):
         return self.work / cell / name
@@ -124,7 +120,8 @@ class CornerBuild:
                                         f"function gives {wanted}")
 
     def build(self, names, areas):
-        """(Liberty text, number of runs)."""
+        """(Liberty text, number of runs). A latch's searches run after the other runs, since
+        each setup search pushes out a delay of its transparent tables."""
         bias_deck, bias_figures = decks.bias_deck(self.corner, self.netlists)
         runs = [ngspice.Run(self.folder(decks.BIAS_CELL, "static"), bias_deck, bias_figures,
                             f"{decks.BIAS_CELL} at {self.corner.name}, static")]
@@ -133,16 +130,30 @@ class CornerBuild:
             if name not in areas:
                 raise CharacteriseError(f"{name} has no MACRO in the LEF")
             cell = get(name)
-            if cell.function:
+            if cell.latch:
+                sequential = latch.LatchBuild(self, cell)
+                plans[name] = (*sequential.runs(), sequential)
+                runs += plans[name][0]
+            elif cell.function:
                 plans[name] = self.logic_runs(cell)
                 runs += plans[name][0]
         figures = ngspice.run_all(runs)
         bias = figures[0]
         at = 1
-        entries = []
+        entries, searched = [], 0
         for name in names:
             cell = get(name)
-            if name in plans:
+            if name in plans and cell.latch:
+                count = len(plans[name][0])
+                sequential = plans[name][2]
+                began = time.monotonic()
+                entries.append(sequential.entry(areas[name], plans[name][1],
+                                                figures[at:at + count]))
+                searched += sequential.search_runs
+                self.notes.append(f"{name}: {count} runs, then {sequential.search_runs} "
+                                  f"search runs in {time.monotonic() - began:.0f} s")
+                at += count
+            elif name in plans:
                 count = len(plans[name][0])
                 entries.append(self.logic_entry(cell, areas[name], plans[name][1],
                                                 figures[at:at + count]))
@@ -153,4 +164,5 @@ class CornerBuild:
                                              cell_leakage=power))
             else:
                 entries.append(liberty.Entry(name, areas[name], supplies(cell)))
-        return liberty.library_text(self.corner, entries, bias["bias_volts"]), len(runs)
+        return (liberty.library_text(self.corner, entries, bias["bias_volts"]),
+                len(runs) + searched)

@@ -1,4 +1,4 @@
-"""Liberty function strings: reading, evaluating, and the input groups of a cell."""
+"""Liberty function strings: reading, evaluating, the input groups of a cell and a latch's state."""
 
 import re
 
@@ -93,3 +93,18 @@ def levels_of(groups, values):
         for complement in group[1:]:
             levels[complement] = 1 - value
     return levels
+
+
+def when(levels):
+    """A Liberty when string of pin levels."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def state(cell, levels):
+    """The levels with the latch's IQ and IQN added while its enable is high. Levels of a
+    holding latch or of a cell with no latch come back as they are, so a function of IQ then
+    cannot be evaluated."""
+    if not cell.latch or not evaluate(parse(cell.latch["enable"]), levels):
+        return levels
+    data = evaluate(parse(cell.latch["data"]), levels)
+    return levels | {"IQ": data, "IQN": 1 - data}

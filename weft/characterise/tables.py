@@ -1,4 +1,5 @@
-"""Table indices, the arcs of a cell, and the tables filled from the runs' figures."""
+"""Table indices, the arcs and constraints of a cell, and the tables filled from the runs'
+figures."""
 
 import itertools
 from dataclasses import dataclass, field
@@ -9,6 +10,10 @@ from weft.characterise import logic
 # outputs, whose pair is switched by full-swing gates.
 TRANSITIONS = (0.005, 0.02, 0.05, 0.12, 0.3, 0.75)
 LOADS = (1.0, 3.0, 8.0, 20.0, 50.0)
+
+# data (constrained pin) and clock (related pin) transitions of setup and hold, in ns. Both
+# are points of TRANSITIONS, so the delay that a setup search pushes out is a table entry.
+CONSTRAINT_TRANSITIONS = (0.02, 0.3)
 
 
 class TableError(Exception):
@@ -36,6 +41,18 @@ class Arc:
     sense: str
     delay: dict = field(default_factory=dict)
     transition: dict = field(default_factory=dict)
+    timing_type: str = "combinational"
+
+
+@dataclass
+class Constraint:
+    """A setup or hold check of one input pin against a clock pin. Tables are keyed by the
+    constrained pin's edge, rows by its transition and columns by the clock's, in ns."""
+
+    pin: str
+    related: str
+    timing_type: str
+    values: dict = field(default_factory=dict)
 
 
 def side_states(cell, group):

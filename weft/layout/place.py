@@ -24,7 +24,7 @@ WORKERS = 1
 # deterministic time, in the solver's own units, so a cell comes out the same everywhere
 DETERMINISTIC_LIMIT = 20.0
 
-BAND_TRACK = {"tail": 3, "switch": 6, "stack": 10, "load": 9, "upper": 14}
+BAND_TRACK = {"tail": 3, "switch": 6, "stack": 10, "cross": 13, "load": 9, "upper": 14}
 PIN_TRACKS = ((7, 8), (12, 13))
 # Metal2 track of the true pin of a pin pair on an edge port, counted in from that edge
 EDGE_COLUMN = {"left": 1, "right": 2}
@@ -154,9 +154,11 @@ def footprints(cell, rules):
     return by_name, pins, singles
 
 
-def required_gap(left, right, table):
+def required_gap(left, right, table, rules_table=None):
     """Least x distance from the left footprint's origin to the right one's, or None
-    when no two of their shapes can interact."""
+    when no two of their shapes can interact. Shapes interact when they come closer in y
+    than the rules' spacing (rules_table, by default the same table)."""
+    rules_table = rules_table or table
     need = None
     for layer_a, ax1, ay1, ax2, ay2, net_a in left.shapes:
         for layer_b, bx1, by1, bx2, by2, net_b in right.shapes:
@@ -165,7 +167,8 @@ def required_gap(left, right, table):
                 continue
             if net_a is not None and net_a == net_b:
                 continue
-            if ay2 + space <= by1 or by2 + space <= ay1:
+            near = rules_table.get((layer_a, layer_b))
+            if ay2 + near <= by1 or by2 + near <= ay1:
                 continue
             gap = ax2 - bx1 + space
             need = gap if need is None else max(need, gap)
@@ -174,7 +177,8 @@ def required_gap(left, right, table):
 
 def place(cell, rules=None, max_sites=None, min_sites=None):
     rules = rules or default_rules()
-    table = spacing_table(rules)
+    rules_table = spacing_table(rules)
+    table = dict(rules_table)
     if cell.channels:
         table[("Metal1", "Metal1")] = channel_width(rules)
     margins = edge_margins(table)
@@ -261,8 +265,8 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
                 for second_way, second_when in _orientations(second_mirror):
                     a = _oriented(first, first_way)
                     b = _oriented(second, second_way)
-                    ab = required_gap(a, b, table)
-                    ba = required_gap(b, a, table)
+                    ab = required_gap(a, b, table, rules_table)
+                    ba = required_gap(b, a, table, rules_table)
                     if ab is None and ba is None:
                         continue
                     if order is None:

@@ -251,12 +251,24 @@ def _channel_columns(placement, rules):
     return sorted(columns)
 
 
-def components(shapes):
-    """Groups of touching fixed shapes of one net."""
+def _bridged(a, b, space):
+    """Whether the drawing closes the gap between two boxes of one net (see _bridges of
+    the drawing), which it does straight across a gap narrower than the spacing."""
+    if a[1] < b[3] and b[1] < a[3]:
+        return max(a[0] - b[2], b[0] - a[2]) < space
+    if a[0] < b[2] and b[0] < a[2]:
+        return max(a[1] - b[3], b[1] - a[3]) < space
+    return False
+
+
+def components(shapes, space=0):
+    """Groups of fixed shapes of one net that touch, or that the drawing bridges because
+    they lie closer than the spacing."""
     groups = []
     for net, box in shapes:
         joined = [group for group in groups
-                  if group[0] == net and any(_touches(box, other) for other in group[1])]
+                  if group[0] == net and any(_touches(box, other) or _bridged(box, other, space)
+                                             for other in group[1])]
         merged = (net, [box])
         for group in joined:
             merged[1].extend(group[1])
@@ -283,7 +295,7 @@ def route(cell, placement, rules=None):
         extra += _channel_columns(placement, rules)
     grid = Grid(width, placement.axis, extra, rules)
 
-    groups = components(shapes)
+    groups = components(shapes, fp.nm(rules["M1.b"]))
     counts = {}
     for net, _ in groups:
         counts[net] = counts.get(net, 0) + 1

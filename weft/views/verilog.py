@@ -2,9 +2,11 @@
 
 A cell whose description has a function ({"Y": "A", "Y_N": "!A"}) gets verilog/CELL.v: one
 `assign` per output and a specify block whose path delays are one entry of the Liberty's
-cell_rise and cell_fall tables. The kit's sg13g2_stdcell.v has no supply ports at all, so VDD,
-VSS and VBN appear only when USE_POWER_PINS is defined, as the usual `ifdef guard does it.
-Cells with no function (tap, fill, bias) get no Verilog.
+cell_rise and cell_fall tables. A latch stores IQ in an `always @*` block that assigns it only
+while the enable of the Liberty's latch group is high, and its outputs are functions of IQ. The
+kit's sg13g2_stdcell.v has no supply ports at all, so VDD, VSS and VBN appear only when
+USE_POWER_PINS is defined, as the usual `ifdef guard does it. Cells with no function (tap,
+fill, bias) get no Verilog.
 
 `python3 -m weft.views.verilog LIBERTY FOLDER` writes the model of every cell of the Liberty
 that has a function.
@@ -12,11 +14,12 @@ that has a function.
 
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from weft import template
 from weft.cells import CELLS
-from weft.characterise.liberty import LibertyError, read_text, values_of
+from weft.characterise.liberty import TEMPLATE, LibertyError, read_text, values_of
 
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 SUPPLY_USES = ("POWER", "GROUND")
@@ -28,8 +31,22 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(1'b[01]|[01])|([!~&|^()]))"
 ENTRY = (1, 2)
 
 
+# the edge that opens a latch in each edge arc's specify path
+EDGE_ARCS = {"rising_edge": "posedge", "falling_edge": "negedge"}
+STATE = ("IQ", "IQN")
+
+
 class VerilogError(Exception):
     pass
+
+
+@dataclass
+class Timing:
+    """What the Verilog takes from one cell of a Liberty: (rise, fall, timing type) of each
+    (input, output) path, and the latch group as (enable, data)."""
+
+    paths: dict = field(default_factory=dict)
+    latch: tuple = None
 
 
 def is_supply(pin):
@@ -37,8 +54,11 @@ def is_supply(pin):
 
 
 def expression(cell, output, text):
-    """A function expression as Verilog: pin names, 0/1, ! or ~, &, |, ^ and parentheses."""
+    """A function expression as Verilog: pin names, 0/1, ! or ~, &, |, ^ and parentheses. A
+    latch's IQ and IQN are its stored value and its inverse."""
     inputs = {pin.name for pin in cell.pins if not is_supply(pin) and pin.direction != "OUTPUT"}
+    if cell.latch:
+        inputs |= set(STATE)
     out, at = [], 0
     text = text.strip()
     while at < len(text):
@@ -51,7 +71,7 @@ def expression(cell, output, text):
             if name not in inputs:
                 raise VerilogError(f"{cell.name}: function of {output} names {name}, "
                                    f"which is not an input pin")
-            out.append(name)
+            out += ["~", STATE[0]] if name == STATE[1] else [name]
         elif constant is not None:
             out.append(constant if constant.startswith("1'b") else f"1'b{constant}")
         else:
@@ -67,52 +87,78 @@ def expression(cell, output, text):
     return joined
 
 
-def library_delays(path):
-    """({cell: {(input, output): (rise, fall)}} in ns at ENTRY, (transition, load)) from a
-    Liberty file; raises VerilogError."""
+def read_library(path):
+    """({cell: Timing} with delays in ns at ENTRY, (transition, load)) from a Liberty file;
+    raises VerilogError. Setup, hold and other checks have no delay and are left out."""
     path = Path(path)
     try:
         library = read_text(path.read_text())
-        template_group = library.one("lu_table_template")
+        template_group = library.one("lu_table_template", TEMPLATE)
         indices = [float(template_group.attributes[key][0].split(",")[at])
                    for key, at in zip(("index_1", "index_2"), ENTRY)]
         row, column = ENTRY
-        delays = {}
+        found = {}
         for cell in library.all("cell"):
-            found = {}
+            timing = Timing()
             for pin in cell.all("pin"):
-                for timing in pin.all("timing"):
-                    related = timing.attributes["related_pin"]
-                    found[related, pin.names[0]] = tuple(
-                        values_of(timing.one(f"cell_{edge}"))[row][column]
-                        for edge in ("rise", "fall"))
-            delays[cell.names[0]] = found
+                for group in pin.all("timing"):
+                    kind = group.attributes.get("timing_type", "combinational")
+                    if kind != "combinational" and kind not in EDGE_ARCS:
+                        continue
+                    related = group.attributes["related_pin"]
+                    timing.paths[related, pin.names[0]] = tuple(
+                        values_of(group.one(f"cell_{edge}"))[row][column]
+                        for edge in ("rise", "fall")) + (kind,)
+            if cell.all("latch"):
+                group = cell.one("latch")
+                timing.latch = (group.attributes["enable"], group.attributes["data_in"])
+            found[cell.names[0]] = timing
     except (OSError, LibertyError, KeyError, IndexError, ValueError) as error:
         raise VerilogError(f"cannot take delays from {path}: {error}") from error
-    return delays, tuple(indices)
+    return found, tuple(indices)
 
 
-def specify_lines(cell, delays):
+def specify_lines(cell, paths, data=None):
+    """The specify block. An edge arc's path names the data that the output takes, with no
+    polarity, since yosys and Icarus each refuse one of the two forms of "-:"."""
     outputs = [pin.name for pin in cell.pins if pin.direction == "OUTPUT" and not is_supply(pin)]
     inputs = [pin.name for pin in cell.pins if pin.direction == "INPUT" and not is_supply(pin)]
     lines = ["    specify"]
     for output in outputs:
         for name in inputs:
-            if (name, output) not in delays:
+            if (name, output) not in paths:
                 continue
-            rise, fall = delays[name, output]
+            rise, fall, kind = paths[name, output]
             if rise <= 0 or fall <= 0:
                 raise VerilogError(f"{cell.name}: the delay from {name} to {output} is "
                                    f"{rise:g} / {fall:g} ns, which a specify path cannot hold")
-            lines.append(f"        ({name} => {output}) = ({rise:.4f}, {fall:.4f});")
+            if kind in EDGE_ARCS:
+                path = f"({EDGE_ARCS[kind]} {name} => ({output} : {data}))"
+            else:
+                path = f"({name} => {output})"
+            lines.append(f"        {path} = ({rise:.4f}, {fall:.4f});")
     if len(lines) == 1:
         raise VerilogError(f"{cell.name}: the Liberty gives no delay to its outputs")
     return lines + ["    endspecify"]
 
 
-def verilog_text(cell, delays, source):
-    """The model of a cell with a function; delays are {(input, output): (rise, fall)} in ns,
-    and source says which Liberty entry they are."""
+def latch_lines(cell, latch):
+    """IQ, assigned only while the enable is high, from the Liberty's latch group, which
+    must be the description's."""
+    if latch is None:
+        raise VerilogError(f"{cell.name}: the Liberty has no latch group")
+    wanted = (cell.latch["enable"], cell.latch["data"])
+    if tuple(latch) != wanted:
+        raise VerilogError(f"{cell.name}: the Liberty's latch has enable {latch[0]} and data "
+                           f"{latch[1]}, the description {wanted[0]} and {wanted[1]}")
+    enable, data = (expression(cell, "IQ", text) for text in latch)
+    return [f"    reg {STATE[0]};", "", "    always @*", f"        if ({enable})",
+            f"            {STATE[0]} = {data};", ""]
+
+
+def verilog_text(cell, timing, source):
+    """The model of a cell with a function, with the delays and latch of its Timing; source
+    says which Liberty entry the delays are."""
     if not cell.function:
         raise VerilogError(f"{cell.name} has no function, so it has no Verilog model")
     outputs = [pin.name for pin in cell.pins if pin.direction == "OUTPUT" and not is_supply(pin)]
@@ -148,9 +194,12 @@ def verilog_text(cell, delays, source):
         lines += [f"    inout {pin.name};" for pin in supplies]
         lines.append("`endif")
     lines.append("")
+    if cell.latch:
+        lines += latch_lines(cell, timing.latch)
     for name in outputs:
         lines.append(f"    assign {name} = {expression(cell, name, cell.function[name])};")
-    lines += [""] + specify_lines(cell, delays)
+    data = cell.latch.get("data") if cell.latch else None
+    lines += [""] + specify_lines(cell, timing.paths, data)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -158,12 +207,12 @@ def verilog_text(cell, delays, source):
 def write_verilog(cell, path, library):
     """Write the model of a cell with a function, its delays from the Liberty file library;
     raises VerilogError."""
-    delays, (transition, load) = library_delays(library)
-    if cell.name not in delays:
+    cells, (transition, load) = read_library(library)
+    if cell.name not in cells:
         raise VerilogError(f"{cell.name} is not in {library}")
     source = (f"the cell_rise and cell_fall entries at input transition {transition:g} ns "
               f"and load {load:g} fF of {Path(library).name} from weft.characterise")
-    text = verilog_text(cell, delays[cell.name], source)
+    text = verilog_text(cell, cells[cell.name], source)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -177,7 +226,7 @@ def main(argv=None):
         return 2
     library, folder = Path(args[0]), Path(args[1])
     try:
-        for name in library_delays(library)[0]:
+        for name in read_library(library)[0]:
             if name not in CELLS:
                 raise VerilogError(f"{library} holds {name}, which has no cell description")
             if CELLS[name].function:
