@@ -89,6 +89,8 @@ views:
 # the layout pictures of the documents
 pictures:
 	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_buf_1.gds -rd out=doc/weft_buf_1.png
+	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_latch_ms.gds -rd out=doc/weft_latch_ms.png \
+		-rd width=1400 -rd height=600
 	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/block/weft_block.gds -rd out=doc/weft_block.png \
 		-rd width=1600 -rd height=480
 

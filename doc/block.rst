@@ -104,7 +104,8 @@ that added weft_latch_ms, on two cores.
    * - via cuts at every junction
      - 3 on each level
 
-signoff's routed check passes on this block, with 180 devices matched in LVS.
+signoff's routed check passes on this block, with 204 devices matched in LVS (the CI run on a
+fresh clone of the commit that added weft_latch_ms).
 
 Rail current
 ------------

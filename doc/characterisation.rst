@@ -153,9 +153,9 @@ fall trials of one point in one deck.
 
 The constraints grow with the clock's transition, because CK_N starts to steer the tail long
 before the timing point of a slow edge. The figures below, rise and fall of D against CK with
-a 0.02 ns data edge, come from ``python3 -m weft.characterise tt ss`` on the extracted netlist
-of the layout committed with the latch's description, with a scratch configuration that
-listed the latch alone, before the latch joined the library.
+a 0.02 ns data edge, are read from lib/weft_tt.lib and lib/weft_ss.lib as ``make library``
+wrote them for the latch of 42 sites (the CI run on a fresh clone of the commit that brought
+the latch into the library, whose rebuilt check found them equal to the committed ones).
 
 .. list-table::
    :header-rows: 1
@@ -166,23 +166,24 @@ listed the latch alone, before the latch joined the library.
      - ss
    * - setup
      - 0.02 ns
-     - 99 to 105 ps
-     - 108 to 115 ps
+     - 98 to 104 ps
+     - 106 to 121 ps
    * - hold
      - 0.02 ns
-     - 16 to 19 ps
-     - 36 ps
+     - -10 to -1 ps
+     - -13 to -4 ps
    * - setup
      - 0.3 ns
-     - 0.94 to 0.96 ns
-     - 0.98 to 1.00 ns
+     - 0.49 ns
+     - 0.59 to 0.65 ns
    * - hold
      - 0.3 ns
-     - 0.79 to 0.80 ns
-     - 0.95 ns
+     - 0.18 to 0.20 ns
+     - 0.22 to 0.24 ns
 
-The latch needs 67 runs a corner besides its searches, which take 62 to 64 runs more, and all
-of them take about 30 s on two workers.
+The latch needs 67 runs a corner besides its searches, which took 69 (ss) and 70 (tt) runs
+more in the same CI run. The whole characterisation took 56 s at tt and 53 s at ss there, on
+two workers, against about 28 s a corner before the latch.
 
 Swing and tail current
 ----------------------

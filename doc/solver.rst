@@ -63,8 +63,15 @@ From ``python3 -m weft.generate`` on this machine, with the second pass at 6 uni
      - 19
      - OPTIMAL, 0.1 s
      - FEASIBLE, 39.3 s
+   * - weft_latch_ms
+     - 42
+     - OPTIMAL, 0.5 s
+     - maze, 0.1 s
 
-The whole generation took 92 s. weft_c2m is the slowest: its first pass ends at a cost of
+The latch row is from the CI run on a fresh clone of the commit that added the latch, and
+the rest from the run before it. The latch has no pair on the axis, so it is routed by the
+maze search alone (The CML latch weft_latch_ms, section Layout). The whole generation took
+92 s before the latch. weft_c2m is the slowest: its first pass ends at a cost of
 4937 and the second improves that to 4433. With the second pass at 10 units, weft_c2m took
 between 44 and 60 s in CI runs on a fresh clone, too close to the minute. The second pass
 of every cell had found its last solution within 6 units (weft_c2m 4433, weft_buf_2 2112,

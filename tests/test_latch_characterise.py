@@ -1,7 +1,6 @@
 """Latch characterisation: the bisection, the decks, the trials' judgement and the Liberty."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +10,8 @@ from weft.characterise.corners import read_corners
 from weft.characterise.library import CharacteriseError, CornerBuild
 from weft.characterise.search import Search, SearchError
 from weft.circuit import SUPPLY_PINS, Cell, Pin
+
+from test_characterise import opensta
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "latch"
@@ -370,15 +371,6 @@ def test_entry_of_a_latch(built, monkeypatch, tmp_path):
     code, complaints, output = opensta(path, tmp_path)
     assert code == 0 and not complaints, complaints
     assert "CELLS 1" in output
-
-
-def opensta(path, folder):
-    script = folder / "read.tcl"
-    script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
-                         text=True)
-    complaints = re.findall(r"(?im)^\[?(?:warning|error).*", run.stdout + run.stderr)
-    return run.returncode, complaints, run.stdout
 
 
 def test_complement_constraint_swaps_the_edges(built):
