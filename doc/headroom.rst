@@ -92,7 +92,7 @@ above its saturation voltage.
 At the crossing at tt, the low output is again 0.80 V. Each upper source is
 1.2 - 0.591 = 0.609 V. The clock gates are at 1.0 V, so the tail net is
 1.0 - 0.612 = 0.388 V. The clock device's drain-source voltage is the difference,
-0.609 - 0.388 = 0.221 V, which is the plan's VDD/6 + VGS(clock) - VGS(upper) with
+0.609 - 0.388 = 0.221 V, which is the usual estimate VDD/6 + VGS(clock) - VGS(upper) with
 0.2 + 0.612 - 0.591. It lies 45 mV above the clock's saturation voltage of 0.176 V. The tail
 keeps 0.388 - 0.245 = 0.14 V.
 
@@ -191,14 +191,15 @@ share was then 91.5% at tt and 88.8% at ss.
 Sizes
 -----
 
-We started from the provisional sizes and tried the remedies in the plan's order, a
-shorter and narrower clock pair first, then longer or wider upper pairs. The provisional
-5.4 um tail gave 125 uA at tt, so we first brought it to 4.4 um and compared every remedy at
-that tail. The clock pair is already at the shortest length (0.13 um), so the first remedy
-is only narrower. Each row is the headroom bench at tt and ss on a copy of the schematic with
-that row's sizes. Each cell gives tt / ss. "Swing" is the swing held with D against the held
-value, "clock" and "tail" are the drain-source voltage less the saturation voltage at the
-crossing, and "gm" is the clock pair's gm share at the crossing.
+We started from the provisional sizes and tried the remedies in the order that the WEFT
+architecture sets (Headroom of the clocked latch): a shorter and narrower clock pair
+first, then longer or wider upper pairs. The provisional 5.4 um tail gave 125 uA at tt, so
+we first brought it to 4.4 um and compared every remedy at that tail. The clock pair is
+already at the shortest length (0.13 um), so the first remedy is only narrower. Each row
+is the headroom bench at tt and ss on a copy of the schematic with that row's sizes. Each
+cell gives tt / ss. "Swing" is the swing held with D against the held value, "clock" and
+"tail" are the drain-source voltage less the saturation voltage at the crossing, and "gm"
+is the clock pair's gm share at the crossing.
 
 .. list-table::
    :header-rows: 1
