@@ -34,16 +34,12 @@ def nm(value):
 
 def expected_bars(cell, sites):
     """{pin: (x1, y1, x2, y2)} in nm of every pin bar that the contract fixes."""
-    half = template.M1_WIRE / 2
     bars = {}
     for (true, complement), (edge, low) in cell.edge_ports.items():
-        pair = template.PinPair(true, complement, 0, low, low + 1)
         column = EDGE_COLUMN[edge] if edge == "left" else sites - EDGE_COLUMN[edge]
-        for name, offset, (bottom, top) in ((true, 0, pair.true_span()),
-                                            (complement, 1, pair.complement_span())):
-            x = template.m2_x(column + offset)
-            bars[name] = tuple(nm(v) for v in (x - half, template.track_y(bottom) - half,
-                                               x + half, template.track_y(top) + half))
+        pair = template.PinPair(true, complement, column, low, low + 1)
+        for name, box in pair.boxes().items():
+            bars[name] = tuple(nm(value) for value in box)
     return bars
 
 

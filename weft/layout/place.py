@@ -7,6 +7,10 @@ vertical axis, which runs between the two Metal2 tracks of the pin pairs, and de
 no partner are centred on it. Footprints may not overlap once they are grown by the
 rule table's spacing between their layers. The objective is the width in sites first,
 then the spread of each net's terminals.
+
+A slice (weft_latch_ms) puts its pin pairs on fixed edge ports instead, keeps a routing
+channel between the Metal1 of any two devices, and may mirror each device on its own so
+that its gate pad faces its pin.
 """
 
 import time

@@ -27,7 +27,7 @@ from ortools.sat.python import cp_model
 
 from weft import template
 from weft.layout import footprint as fp
-from weft.layout.place import DETERMINISTIC_LIMIT, SolverError, run, solve
+from weft.layout.place import DETERMINISTIC_LIMIT, SolverError, channel_width, run, solve
 from weft.rules import default as default_rules
 
 M1_COST = 1
@@ -239,7 +239,7 @@ def _channel_columns(placement, rules):
     for number, placed in enumerate(placement.items):
         shapes, _ = placed.shapes()
         boxes += [(number, box[1:5]) for box in shapes if box[0] == "Metal1"]
-    least = 2 * fp.nm(rules["M1.b"]) + fp.nm(template.M1_WIRE)
+    least = channel_width(rules)
     columns = set()
     for first, a in boxes:
         for second, b in boxes:
