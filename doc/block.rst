@@ -81,7 +81,8 @@ Figures
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
 (weft.checks.rail_current). These are from ``make block`` on the cells of the commit
-that added weft_latch_ms, on two cores.
+that reserved the pin pairs' via pads (Pin access, section Reserved via pads), on two
+cores, with another solver run beside it.
 
 .. list-table::
    :header-rows: 1
@@ -89,23 +90,23 @@ that added weft_latch_ms, on two cores.
    * - figure
      - value
    * - run time
-     - 22 s
+     - 40 s
    * - routing violations
      - 0
    * - wire length
-     - 329 um
+     - 332 um
    * - utilisation
-     - 54.7%
+     - 55.7%
    * - instances
-     - 13 logic, converter, latch and bias cells, 9 taps, and 94 fill cells (9 of them
+     - 13 logic, converter, latch and bias cells, 9 taps, and 95 fill cells (9 of them
        VBN strap sites)
    * - worst rail current
-     - 0.618 mA per um, VDD at y = 15.12 um beside the strap at x = 109.44 um
+     - 0.590 mA per um, VDD at y = 15.12 um beside the strap at x = 109.44 um
    * - via cuts at every junction
      - 3 on each level
 
-signoff's routed check passes on this block, with 204 devices matched in LVS (the CI run on a
-fresh clone of the commit that added weft_latch_ms).
+signoff's routed check passes on this block, with 204 devices matched in LVS (``make check``
+on the commit that reserved the pin pairs' via pads).
 
 Rail current
 ------------
@@ -131,25 +132,25 @@ between the two straps, and the rest is fill.
      - share to x = 109.44 um
      - current (uA)
    * - stage4, weft_buf_1
-     - 95.76
+     - 96.24
      - 100.8
-     - 0.72 / 14.4
-     - 5.0
+     - 1.20 / 14.4
+     - 8.4
    * - stage5, weft_buf_2
-     - 100.08
+     - 99.12
      - 202.7
-     - 5.04 / 14.4
-     - 70.9
+     - 4.08 / 14.4
+     - 57.4
    * - stage6, weft_buf_1
-     - 108.72
+     - 107.76
      - 100.8
-     - 13.68 / 14.4
-     - 95.8
+     - 12.72 / 14.4
+     - 89.0
    * - stage7, weft_buf_2
      - 109.20
      - 202.7
      - 14.16 / 14.4
      - 199.3
 
-The sum is 371.0 uA, or 0.618 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 354.2 uA, or 0.590 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

@@ -154,8 +154,8 @@ fall trials of one point in one deck.
 The constraints grow with the clock's transition, because CK_N starts to steer the tail long
 before the timing point of a slow edge. The figures below, rise and fall of D against CK with
 a 0.02 ns data edge, are read from lib/weft_tt.lib and lib/weft_ss.lib as ``make library``
-wrote them for the latch of 42 sites (the CI run on a fresh clone of the commit that brought
-the latch into the library, whose rebuilt check found them equal to the committed ones).
+wrote them for the latch of 43 sites, in the run of the commit that reserved the pin pairs'
+via pads (Pin access, section Reserved via pads).
 
 .. list-table::
    :header-rows: 1
@@ -166,23 +166,23 @@ the latch into the library, whose rebuilt check found them equal to the committe
      - ss
    * - setup
      - 0.02 ns
-     - 98 to 104 ps
-     - 106 to 121 ps
+     - 116 to 121 ps
+     - 124 to 138 ps
    * - hold
      - 0.02 ns
-     - -10 to -1 ps
-     - -13 to -4 ps
+     - -12 to -2 ps
+     - -12 to -5 ps
    * - setup
      - 0.3 ns
-     - 0.49 ns
-     - 0.59 to 0.65 ns
+     - 0.49 to 0.51 ns
+     - 0.59 to 0.68 ns
    * - hold
      - 0.3 ns
      - 0.18 to 0.20 ns
      - 0.22 to 0.24 ns
 
-The latch needs 67 runs a corner besides its searches, which took 69 (ss) and 70 (tt) runs
-more in the same CI run. The whole characterisation took 56 s at tt and 53 s at ss there, on
+The latch needs 67 runs a corner besides its searches, which took 69 (tt) and 70 (ss) runs
+more in the same run. The whole characterisation took 62 s at tt and 61 s at ss there, on
 two workers, against about 28 s a corner before the latch.
 
 Swing and tail current

@@ -243,7 +243,8 @@ Layout
 Both cells are placed and routed by the library's models like the buffers. The inverter
 has no partner and the pin pair holds the axis over the switch band, so the converters set
 ``centred`` false and their unpaired devices may sit anywhere. A pin with no complement
-(m2c Y, c2m A) is a Metal1 bar over two tracks on any Metal2 track. weft_m2c comes out 29
-sites wide and weft_c2m 19, and both pass signoff's drc, abutment, lvs, pex, lef and
-original checks. Their NWell stops 0.31 um under the top edge, as the template page
+(m2c Y, c2m A) is a Metal1 bar over two tracks on any Metal2 track. weft_m2c comes out 31
+sites wide and weft_c2m 21, and both pass signoff's drc, abutment, lvs, pex, lef and
+original checks. They were 29 and 19 sites until the pin pairs reserved a via pad on the
+end tracks of their complement bars (Pin access, section Cells that grew). Their NWell stops 0.31 um under the top edge, as the template page
 explains.

@@ -223,7 +223,7 @@ now.
      - Placement sees only the spacings of the footprints' outer layers, and
        width moves in whole sites, so dropping most rules changes nothing.
      - moderate
-     - The fault drops Gat.b, where it binds in weft_buf_1, and
+     - The fault drops Gat.b, where it binds in weft_buf_2, and
        doc/solver_spacing.rst lists where each entry binds.
      - the solver_spacing fault, which signoff replays in every run, and its
        test in tests/test_faults.py

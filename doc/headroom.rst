@@ -530,7 +530,8 @@ saturation margins and the gm shares). The drain-source voltages of the clock pa
 crossing still come from the nets.
 
 The extracted columns come from ``signoff sim signoff/weft.toml headroom --corner tt`` and
-``--corner ss`` on the netlist of ``signoff extract`` for the committed layout (42 sites).
+``--corner ss`` on the netlist of ``signoff extract`` for the committed layout (43 sites,
+run again after the pin-access repair; the 42-site layout before it gave the same figures).
 They equal the schematic's to the last digit. That is expected, because the extraction
 adds only capacitance to the drawn devices, whose sizes match the schematic's, and every
 figure here is read at the end of a settled transient. The latch's parasitics show in its

@@ -58,7 +58,9 @@ on fixed Metal1 tracks, with the loads beside them.
 
 The plan put the input and cross-coupled pairs side by side in one band. With the 6 um
 devices that the study asks for, that row was 72 sites wide, so the cross-coupled pair has
-a band of its own above the input pair and the latch is 42 sites (152.4 um2).
+a band of its own above the input pair and the latch is 43 sites (156.0 um2). It was 42
+sites (152.4 um2) until the pin pairs reserved a via pad on the end tracks of their
+complement bars (Pin access, section Cells that grew).
 
 The latch is also the slice that weft_dff_ms will be composed of, so its pins sit on fixed
 edge ports and it keeps Metal1 track 4 free from edge to edge for the nets of a composed
@@ -100,21 +102,23 @@ latch's description and off in every other cell, and the third holds for every c
 
 With every pin on an edge, no pair can be a mirror image about the axis, so the latch's
 devices have no mirror partners and its nets are routed one at a time by the maze search.
-The router then balances nothing between the two nets of a pair. D and CK run 11.0 and
-8.3 um of Metal1 where D_N and CK_N meet their gate pads at the pin, and Q has 7.3 fF of
-wiring capacitance in the extraction against 4.8 fF on Q_N. The Liberty carries each pin's
-own figures, and the imbalance is a listed miss in signoff/pending. The pin-access report
-finds one access point on CK, against the limit of two, which is another listed miss.
+The router then balances nothing between the two nets of a pair. In the build of the
+commit that reserved the pin pairs' via pads, D runs 10.9 um of Metal1 where D_N meets its
+gate pad at the pin, CK_N runs 7.3 um against CK's 4.0 um, and Q has 7.2 fF of wiring
+capacitance in the extraction against 4.8 fF on Q_N. The Liberty carries each pin's own
+figures, and the imbalance is a listed miss in signoff/pending. Every pin of the latch has
+two access points in the pin-access report (Pin access).
 
-``python3 -m weft.generate`` places the latch in 0.5 s and routes it in under 0.1 s of
-processor time.
+``python3 -m weft.generate`` places the latch in 3.5 s and routes it in 1.8 s of processor
+time, over the two widths it tried (42 and 43 sites), in the ``make library`` run of the
+same commit.
 
 Timing
 ------
 
 These figures are read from lib/weft_tt.lib and lib/weft_ss.lib as ``make library``
-wrote them at the commit that added this page, at the library's fastest input transition
-(5 ps) and an 8 fF load. signoff's arcs check simulates every table again at one grid
+wrote them at the commit that reserved the pin pairs' via pads, at the library's fastest
+input transition (5 ps) and an 8 fF load. signoff's arcs check simulates every table again at one grid
 point, and it passed at both corners in the same run.
 
 .. list-table::
@@ -129,15 +133,16 @@ point, and it passed at both corners in the same run.
      - 111 ps
      - 91 ps
      - 114 ps
-     - 112 ps
+     - 111 ps
    * - CK rising to Q
-     - 128 ps
-     - 153 ps
-     - 135 ps
-     - 185 ps
+     - 131 ps
+     - 149 ps
+     - 138 ps
+     - 179 ps
 
-Setup and hold against the falling CK, at 20 ps of data and clock transition, are 104 ps
-and -10 ps for a rising D at tt, and 121 ps and -13 ps at ss.
+Setup and hold against the falling CK, at 20 ps of data and clock transition, are 121 ps
+and -12 ps for a rising D at tt, and 138 ps and -12 ps at ss. The 42-site latch gave
+104 ps and -10 ps at tt and 121 ps and -13 ps at ss.
 
 signoff notes that it compared the latch's leakage only in the states whose DC operating
 point holds, so the held states' leakage in the Liberty is our own figure alone.

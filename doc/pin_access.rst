@@ -75,6 +75,98 @@ For example, a true pin with points on tracks 7 and 8 of Metal2 track 6 needs it
 complement on Metal2 track 7 at tracks 6, 7, 8 and 9. The template draws the complement
 bar one track longer than the true bar at both ends for this reason.
 
+Reserved via pads
+-----------------
+
+A true pin's point counts only where its copy lands on an end track of the complement bar
+in one of the two row orientations, and an end track is where a via has the least room:
+the bar ends 0.105 past the track's centre, so the tall Metal1 pad of Via1_YX and Via1_YY
+(0.29 along the bar) reaches 0.04 past the bar's end, and the wide pad of Via1_XX and
+Via1_XY (0.29 across the bar) reaches 0.04 past each of its sides. Metal1 of another net
+that keeps only M1.b from the bar itself can therefore still come within M1.b of both
+pads. Before the repair this left weft_buf_1 A and Y and weft_c2m Y with no point, and
+weft_m2c A and weft_latch_ms CK with one. On every end track that failed, the nearest
+Metal1 of another net came 0.14 to 0.17 from the pads, against M1.b of 0.18.
+
+The cells now keep one of the two pads clear on every end track of a complement bar.
+
+- The pin pair's footprint (weft/layout/footprint.py, ``pin_pair``) reserves the wide
+  pad on each end track of the complement: Metal1 of the complement's net, 0.29 by 0.21
+  and centred on the crossing, which is not drawn. The placement keeps the Metal1 of
+  every other footprint at least M1.b from it, as from drawn Metal1.
+- The routing model (weft/layout/route.py, ``reserved_pads``) keeps the Metal1 of other
+  nets at least M1.b from the wide pad, or, where the tall pad keeps M1.b from every
+  fixed shape of another net, from the tall pad instead, and chooses between the two
+  for each end. The maze search, which routes the latch, keeps the wide pad. The fills
+  that the drawing adds for each net's own rules keep M1.b from the pad that the
+  routing kept.
+
+With both end tracks of the complement legal, each point of the true pin has its copy in
+rows of both orientations, as long as the true pin's own crossings and the complement's
+middle crossings are legal, which the check still judges.
+
+Cells that grew
+---------------
+
+Where a cell's routing model finds no routing at the least width that the placement
+reaches, the build places it one site wider and tries again, up to three sites
+(weft/layout/build.py). At a width that is not the last one tried, a width is given up on
+as soon as the model's first pass finds nothing (Solver time, section Widths). Three cells
+grew. Cell area is a figure the library is compared on, so each is listed with its old
+and new width; the buffers kept theirs.
+
+.. list-table:: Widths before and after the repair
+   :header-rows: 1
+
+   * - cell
+     - old width
+     - new width
+     - old area, um2
+     - new area, um2
+   * - weft_buf_1
+     - 13 sites, 6.24 um
+     - 13 sites, 6.24 um
+     - 47.17
+     - 47.17
+   * - weft_buf_2
+     - 23 sites, 11.04 um
+     - 23 sites, 11.04 um
+     - 83.46
+     - 83.46
+   * - weft_m2c
+     - 29 sites, 13.92 um
+     - 31 sites, 14.88 um
+     - 105.24
+     - 112.49
+   * - weft_c2m
+     - 19 sites, 9.12 um
+     - 21 sites, 10.08 um
+     - 68.95
+     - 76.20
+   * - weft_latch_ms
+     - 42 sites, 20.16 um
+     - 43 sites, 20.64 um
+     - 152.41
+     - 156.04
+
+The reasons, from ``python3 -m weft.generate`` on this machine and from runs of the same
+models with the router's pad rule taken out:
+
+- weft_m2c. The placement keeps the input pair's tail strip M1.b from the reserved pad on
+  the lower end of A_N, where it had come 0.165 from it. At 29 sites the routing model
+  ended unknown and at 30 it proved that no routing exists. With the router's pad rule
+  taken out, and the same placements, it ended the same way at both widths, so the cell
+  grew for the placement's sake. It routes at 31 sites.
+- weft_c2m. The placement now reaches 20 sites, not 19, because a link of the Y_N load
+  and the tail strip both keep M1.b from the reserved pads (they had come 0.145 and 0.14
+  from them). At 20 sites the routing model ended unknown, with or without the router's
+  pad rule. A run of the same model with six times both limits found a routing at 20
+  sites: its first pass found one after 85 s, and the whole run took 218 s. That is well
+  over the minute a cell that the solver aims for, so the cell is 21 sites wide.
+- weft_latch_ms. At 42 sites the maze search found no path for D, which had passed 0.14
+  from the wide pad on the upper end of CK_N and must now go round it. It routes at
+  43 sites.
+
 Results
 -------
 
@@ -92,19 +184,19 @@ the current build/gds and lef/weft.lef by
    * - weft_buf_1
      - A
      - true
-     - 0
+     - 2
    * - weft_buf_1
      - A_N
      - complement
-     - 2
+     - 4
    * - weft_buf_1
      - Y
      - true
-     - 0
+     - 2
    * - weft_buf_1
      - Y_N
      - complement
-     - 3
+     - 4
    * - weft_buf_2
      - A
      - true
@@ -124,11 +216,11 @@ the current build/gds and lef/weft.lef by
    * - weft_m2c
      - A
      - true
-     - 1
+     - 2
    * - weft_m2c
      - A_N
      - complement
-     - 3
+     - 4
    * - weft_m2c
      - Y
      - single
@@ -140,169 +232,106 @@ the current build/gds and lef/weft.lef by
    * - weft_c2m
      - Y
      - true
-     - 0
+     - 2
    * - weft_c2m
      - Y_N
      - complement
+     - 4
+   * - weft_latch_ms
+     - D
+     - true
      - 2
+   * - weft_latch_ms
+     - D_N
+     - complement
+     - 4
+   * - weft_latch_ms
+     - CK
+     - true
+     - 2
+   * - weft_latch_ms
+     - CK_N
+     - complement
+     - 4
+   * - weft_latch_ms
+     - Q
+     - true
+     - 2
+   * - weft_latch_ms
+     - Q_N
+     - complement
+     - 4
 
-The true pins A and Y of weft_buf_1 have no point, weft_m2c A has one and weft_c2m Y has
-none, so the library as drawn fails the limit. The report names weft_buf_1 A as the worst
-pin, because it is the first of the pins with no point. The complement bars end 0.105
-past the centre of their end tracks, and a Y pad on an end track sticks out 0.04 beyond
-the bar. Metal1 of another net is drawn 0.21 beyond both ends of the A_N bar and beyond
-the lower end of the Y_N bar, so the pad comes within 0.17 of it, which is under M1.b.
-The complement then loses an end track that the pair rule needs, as the hand count below
-shows. weft_buf_2 passes with two points on each true pin.
-
-The true pins of the two converters fall below the limit of two for the same reason as
-those of weft_buf_1, a copy that lands on an end track of the complement bar. We read their
-shapes from build/gds/weft_m2c.gds and build/gds/weft_c2m.gds with klayout.db as in the
-hand count below, and the counts agree with the report. In weft_m2c the point (6.72, 2.94)
-of A needs A_N at (7.20, 2.52) in an FS row, where the X pads come 0.165 from the tail wire
-at x 7.51 and the Y pads 0.17 above the tail wire at y 2.205. The upper end track of A_N
-(7.20, 3.78) is legal with the X pads, so A keeps its point at (6.72, 3.36). In weft_c2m
-the lower end track of Y_N (3.36, 2.52) meets the tail net in the same way (0.14 from the
-X pads, 0.17 from the Y pads). The upper one (3.36, 3.78) comes 0.145 from a link of the
-Y_N load at x 3.65 with the X pads and 0.17 from the internal A_N wire at y 4.095 with the
-Y pads, so Y counts no point.
+Every signal pin has at least two points, so the library meets the limit. Each true pin
+has exactly two, the crossings of its bar, and each complement has all four of its tracks.
+The report names weft_buf_1 A as the worst pin, because it is the first of the pins with
+the least count.
 
 Hand count of weft_buf_1 pin A
 ------------------------------
 
 We read the shapes below from build/gds/weft_buf_1.gds with klayout.db, with each layer
 merged as the check merges it, and the pin rects from lef/weft.lef. Lengths are in um.
-Each Metal1 polygon is named by its net, traced through Cont to the devices. The tail
-net joins the drain of MNtail to the sources of the input pair.
+Each Metal1 shape is named by its net, which we took from the placement and routing of
+the same build. The tail net S joins the drain of MNtail to the sources of the input
+pair. The count was made after the repair; the section Reserved via pads gives the
+distances that had failed before it.
 
 The LEF rect of A runs from x 2.775 to 2.985 and from y 2.835 to 3.465. Only Metal2 track
 6 (x 2.88) passes through it, and Metal1 tracks 7 (y 2.94) and 8 (y 3.36) are the only
-ones whose 0.19 cut fits inside it, with 0.01 to spare at each end. The drawn polygon of A
-adds a stub 0.025 wide on each side of the rect (x 2.75 to 2.775 and x 2.985 to 3.01, from
-y 2.835 to 3.045). The stubs are too narrow for a cut and add no point.
+ones whose 0.19 cut fits inside it, with 0.01 to spare at each end. The A_N rect runs
+from x 3.255 to 3.465 and from y 2.415 to 3.885, on Metal2 track 7 (x 3.36), over tracks
+6 to 9.
 
-The only Metal2 in the cell is a strap on track 4 (x 1.92) from y -0.145 to 1.405, which
-ties the tail source to the VSS rail through two Via1 cuts centred at y 0 and 1.26. The
-lowest Metal2 pad of A starts 1.39 above the top of the strap and 0.755 to the right of
-it, which is 1.58 on the diagonal, and the nearest cut of A is 1.68 from the upper strap
-cut. Neither Metal2 nor Via1 limits any point of A, A_N, Y or Y_N.
+The only Metal2 in the cell is a strap on track 4 (x 1.92) that ties the tail source to
+the VSS rail through two Via1 cuts. Every Metal2 pad below lies at least 1.00 from it and
+every cut at least 1.10 from its cuts, so neither Metal2 nor Via1 limits any point of A
+or A_N, and the table gives only the Metal1 distances.
 
-At (2.88, 2.94) the X pads of Metal1 (x 2.735 to 3.025, y 2.835 to 3.045) come 0.165 from
-the Y_N wire that ends at x 2.57 (y 2.835 to 3.11), so Via1_XX and Via1_XY are out. The Y
-pad (x 2.775 to 2.985, y 2.795 to 3.085) keeps 0.205 from that wire and 0.245 from the
-stub of A_N at x 3.23, so Via1_YX and Via1_YY fit.
-
-At (2.88, 3.36) all four shapes fit. The X pad (y 3.255 to 3.465) is nearest to the
-corner of the same Y_N wire at (2.57, 3.11), 0.220 away on the diagonal, and keeps 0.23
-from the Y_N stem at x 2.505 and from A_N at x 3.255. The Y pad (y 3.215 to 3.505) keeps
-0.230 from that corner and 0.251 from the corner of the Y_N piece at (2.59, 3.675). A
-therefore has two legal points of its own, as the check finds before the pair rule. The
-table lists each shape at the two candidates with the nearest shape of each layer.
-
-.. list-table:: Candidates of A, distances in um
+.. list-table:: Candidates of A and A_N, nearest Metal1 of another net in um
    :header-rows: 1
 
    * - point
-     - shape
-     - nearest other Metal1
-     - nearest Metal2
-     - nearest Via1 cut
-     - verdict
-   * - (2.88, 2.94)
-     - Via1_XX
-     - 0.165, Y_N
-     - 1.60
-     - 1.68
-     - fails M1.b
-   * - (2.88, 2.94)
-     - Via1_XY
-     - 0.165, Y_N
-     - 1.58
-     - 1.68
-     - fails M1.b
-   * - (2.88, 2.94)
-     - Via1_YX
-     - 0.205, Y_N
-     - 1.60
-     - 1.68
-     - fits
-   * - (2.88, 2.94)
-     - Via1_YY
-     - 0.205, Y_N
-     - 1.58
-     - 1.68
-     - fits
-   * - (2.88, 3.36)
-     - Via1_XX
-     - 0.220, Y_N
-     - 1.99
-     - 2.06
-     - fits
-   * - (2.88, 3.36)
-     - Via1_XY
-     - 0.220, Y_N
-     - 1.96
-     - 2.06
-     - fits
-   * - (2.88, 3.36)
-     - Via1_YX
-     - 0.230, Y_N
-     - 1.99
-     - 2.06
-     - fits
-   * - (2.88, 3.36)
-     - Via1_YY
-     - 0.230, Y_N
-     - 1.96
-     - 2.06
-     - fits
+     - wide pads (Via1_XX, Via1_XY)
+     - tall pads (Via1_YX, Via1_YY)
+     - legal
+   * - A (2.88, 2.94)
+     - 0.180, drain strip of in (Y_N), ending at x 2.555
+     - 0.220, the same strip
+     - yes
+   * - A (2.88, 3.36)
+     - 0.230, the A_N bar
+     - 0.244, the corner of the same strip at (2.555, 3.11)
+     - yes
+   * - A_N (3.36, 2.52), lower end
+     - 0.180, source strip of in_n (S), from x 3.685, y 2.415 to 2.625
+     - 0.170, drain of MNtail (S), y 1.93 to 2.205
+     - yes, wide pads
+   * - A_N (3.36, 2.94)
+     - 0.180, drain strip of in_n (Y), from x 3.685
+     - 0.220, the same strip
+     - yes
+   * - A_N (3.36, 3.36)
+     - 0.230, the A bar
+     - 0.244, the corner of the same strip at (3.685, 3.11)
+     - yes
+   * - A_N (3.36, 3.78), upper end
+     - 0.210, routed Y wire on track 10, y 4.095 to 4.305
+     - 0.170, the same wire
+     - yes, wide pads
 
-The pair rule moves these points to Metal2 track 7 (x 3.36) of A_N. The point at y 2.94
-needs A_N at y 3.36 and 2.52, and the point at y 3.36 needs A_N at y 3.78 and 2.94. The
-A_N bar runs from y 2.415 to 3.885, so a cut on track 6 or 9 has only 0.01 of bar past it
-and the Y pad sticks out 0.04 beyond the bar end. The two middle points of A_N are legal
-for the same reasons as those of A, mirrored about the pair (0.165 from the Y wire at
-x 3.67 for the X pad at y 2.94, and at least 0.205 for every other pad).
+Both end tracks of A_N keep their wide pads clear. At the lower end the tall pad was
+never offered, because the drain of MNtail, a fixed shape, comes 0.170 from it; at the
+upper end the routing model chose the wide pad and ran Y on track 10, 0.170 from where
+the tall pad would be. The wide pad at the lower end comes exactly M1.b from the source
+strip of in_n, because the placement kept the strip that far from the reserved pad;
+before the repair the strip was 0.015 nearer. A shape fits at M1.b exactly, so the lower
+end is legal.
 
-.. list-table:: The end tracks of A_N
-   :header-rows: 1
-
-   * - point
-     - needed by
-     - Y pad (Via1_YX, Via1_YY)
-     - X pad (Via1_XX, Via1_XY)
-   * - (3.36, 2.52)
-     - (2.88, 2.94) in an FS row
-     - y 2.375 to 2.665, 0.17 above the tail wire at x 1.29 to 4.95, y 1.93 to 2.205
-     - x 3.215 to 3.505, 0.165 from the tail wire at x 3.67 to 5.63, y 2.415 to 2.625
-   * - (3.36, 3.78)
-     - (2.88, 3.36) in an N row
-     - y 3.635 to 3.925, 0.17 below the Y wire at x 2.775 to 3.885, y 4.095 to 4.305
-     - x 3.215 to 3.505, 0.145 from the Y piece at x 3.65 to 3.945, y 3.675 to 3.885
-
-Both end points of A_N fail M1.b with every shape, so neither point of A has its copy in
-both rows and A counts no point. A_N keeps its two middle points (y 2.94 and 3.36), which
-matches the report.
-
-Y fails in the same way. Its LEF rect (x 2.775 to 2.985, y 4.935 to 5.565) holds tracks 12
-(y 5.04) and 13 (y 5.46) on Metal2 track 6. The Y_N polygon wraps round the Y bar, with a
-stem from x 2.355 to 2.565 on its left and a wire from y 5.775 to 5.985 above it. At
-(2.88, 5.46) the X pads come 0.17 from the stem and the Y pad (y 5.315 to 5.605) comes 0.17
-from the wire above, so no shape fits. At (2.88, 5.04) the X pads are again 0.17 from the
-stem, but the Y pad keeps 0.21 from it and the point is legal.
-
-That point needs Y_N at (3.36, 5.46) in an N row, which is legal, and at (3.36, 4.62) in an
-FS row. The latter is the lower end track of the Y_N bar (y 4.515 to 5.985). Its Y pad
-(y 4.475 to 4.765) comes 0.17 above the Y wire that tops out at y 4.305, and its X pad
-(x 3.215 to 3.505) comes 0.17 from the Y stem that starts at x 3.675, so Y counts no point.
-
-The drawn polygon of Y continues below the rect as a stem (y 4.305 to 4.935) down to the
-wire at y 4.095 to 4.305. Vias would fit there at (2.88, 4.20), (2.88, 4.62) and
-(3.36, 4.20), but these lie outside the LEF rect and do not count. Y_N keeps its points at
-y 5.04, 5.46 and 5.88 with the Y pad, which keeps 0.21 from the Y stem on each of them
-while the X pad comes 0.17 from it. That gives the three points of the report. The upper
-end track at y 5.88 survives because no Metal1 of another net lies within M1.b of the
-upper end of the Y_N bar.
+The pair rule then finds both points of A. The point at y 2.94 needs A_N at y 3.36 in an
+N row and at y 2.52 in an FS row, and the point at y 3.36 needs A_N at y 3.78 and 2.94.
+All four are legal, so A counts two points, as the report has it, and A_N counts all four
+of its tracks.
 
 Running the check
 -----------------

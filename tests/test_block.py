@@ -12,7 +12,7 @@ LIBRARIES = [ROOT / "lib" / "weft_tt.lib", ROOT / "lib" / "weft_ss.lib"]
 
 # the cells between the VDD straps at 95.04 and 109.44 um on the rail at y = 15.12 um,
 # with their centres as doc/block.rst gives them
-HAND_CELLS = {"stage4": 95.76, "stage5": 100.08, "stage6": 108.72, "stage7": 109.20}
+HAND_CELLS = {"stage4": 96.24, "stage5": 99.12, "stage6": 107.76, "stage7": 109.20}
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +29,7 @@ def test_worst_rail_matches_the_hand_sum(block):
             f"{name} has moved; redo the hand calculation in doc/block.rst"
 
     # each cell's share to the strap at 109.44 um, by the lever rule
-    hand = (0.1008 * 0.72 + 0.2027 * 5.04 + 0.1008 * 13.68 + 0.2027 * 14.16) / 14.4
+    hand = (0.1008 * 1.20 + 0.2027 * 4.08 + 0.1008 * 12.72 + 0.2027 * 14.16) / 14.4
 
     currents = rail_current.cell_currents(LIBRARIES)
     results = rail_current.evaluate(block, currents, str(BLOCK))

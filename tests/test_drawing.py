@@ -4,7 +4,7 @@ pieces, and the wires the router refuses beside fixed shapes."""
 import pytest
 
 from weft.layout.build import _bridges, _corner_fills, _notch_fills, _widened
-from weft.layout.route import Item, _runs_beside, distance
+from weft.layout.route import Item, _narrow_bridge, _runs_beside, distance
 
 SPACE = 180
 WIDTH = 160
@@ -99,3 +99,30 @@ def test_wire_running_beside_a_fixed_shape_is_refused():
     bar = (0, 0, 210, 1000)
     assert _runs_beside(Item("Metal1", "wire", (300, 0, 510, 500)), [bar], SPACE)
     assert not _runs_beside(Item("Metal1", "node", (300, 0, 510, 210)), [bar], SPACE)
+
+
+@pytest.mark.parametrize("x1, refused", [(845, True), (840, False)])
+def test_node_facing_a_fixed_shape_over_less_than_the_width_is_refused(x1, refused):
+    # a node 0.145 above the end of a strip that ends at x = 1000: facing it over 0.155,
+    # one step under M1.a, or over 0.16
+    strip = (0, 0, 1000, 275)
+    node = Item("Metal1", "node", (x1, 420, x1 + 210, 630))
+    assert _narrow_bridge(node, [strip], SPACE, WIDTH) is refused
+
+
+@pytest.mark.parametrize("box, refused", [
+    # beside a pin bar, facing it over 0.155 and 0.16 of its height
+    ((300, 845, 510, 1055), True),
+    ((300, 840, 510, 1050), False),
+    # facing it over 0.155 but a whole M1.b away, and touching it
+    ((390, 845, 600, 1055), False),
+    ((210, 845, 420, 1055), False),
+])
+def test_node_beside_a_bar_end(box, refused):
+    bar = (0, 0, 210, 1000)
+    assert _narrow_bridge(Item("Metal1", "node", box), [bar], SPACE, WIDTH) is refused
+
+
+def test_a_wire_is_left_to_the_rule_for_wires():
+    strip = (0, 0, 1000, 275)
+    assert not _narrow_bridge(Item("Metal1", "wire", (845, 420, 1055, 630)), [strip], SPACE, WIDTH)

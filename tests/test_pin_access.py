@@ -207,19 +207,18 @@ def test_committed_report_is_current():
         "reports/pin_access.txt writes it"
 
 
-# every cell of the library against the limit; a cell below it is a listed miss
+# every cell of the library against the limit
 
-@pytest.mark.parametrize("cell", [
-    pytest.param("weft_buf_1", marks=pytest.mark.xfail(
-        strict=True, reason="miss:pin-access:weft_buf_1 in signoff/pending")),
-    "weft_buf_2",
-    pytest.param("weft_m2c", marks=pytest.mark.xfail(
-        strict=True, reason="miss:pin-access:weft_m2c in signoff/pending")),
-    pytest.param("weft_c2m", marks=pytest.mark.xfail(
-        strict=True, reason="miss:pin-access:weft_c2m in signoff/pending")),
-    pytest.param("weft_latch_ms", marks=pytest.mark.xfail(
-        strict=True, reason="miss:pin-access:weft_latch_ms in signoff/pending")),
-])
+SIGNAL_CELLS = ["weft_buf_1", "weft_buf_2", "weft_m2c", "weft_c2m", "weft_latch_ms"]
+
+
+def test_every_cell_with_a_signal_pin_is_listed():
+    if not GDS_DIR.is_dir():
+        pytest.fail(f"{GDS_DIR} is missing; make library writes it")
+    assert sorted({row.cell for row in check_library(GDS_DIR, LEF)}) == sorted(SIGNAL_CELLS)
+
+
+@pytest.mark.parametrize("cell", SIGNAL_CELLS)
 def test_library_meets_the_limit(cell):
     if not GDS_DIR.is_dir():
         pytest.fail(f"{GDS_DIR} is missing; make library writes it")

@@ -34,14 +34,14 @@ module weft_latch_ms (
     assign Q_N = ~IQ;
 
     specify
-        (D => Q) = (0.1139, 0.0815);
-        (D_N => Q) = (0.1139, 0.0815);
-        (posedge CK => (Q : D)) = (0.1264, 0.1457);
-        (negedge CK_N => (Q : D)) = (0.1264, 0.1457);
-        (D => Q_N) = (0.1116, 0.0882);
-        (D_N => Q_N) = (0.1116, 0.0882);
-        (posedge CK => (Q_N : D)) = (0.1177, 0.1469);
-        (negedge CK_N => (Q_N : D)) = (0.1177, 0.1469);
+        (D => Q) = (0.1135, 0.0812);
+        (D_N => Q) = (0.1135, 0.0812);
+        (posedge CK => (Q : D)) = (0.1312, 0.1408);
+        (negedge CK_N => (Q : D)) = (0.1312, 0.1408);
+        (D => Q_N) = (0.1117, 0.0877);
+        (D_N => Q_N) = (0.1117, 0.0877);
+        (posedge CK => (Q_N : D)) = (0.1213, 0.1408);
+        (negedge CK_N => (Q_N : D)) = (0.1213, 0.1408);
     endspecify
 endmodule
 `endcelldefine

@@ -21,8 +21,8 @@ module weft_m2c (
     assign Y = A;
 
     specify
-        (A => Y) = (0.1846, 0.0999);
-        (A_N => Y) = (0.1846, 0.0999);
+        (A => Y) = (0.1739, 0.0946);
+        (A_N => Y) = (0.1739, 0.0946);
     endspecify
 endmodule
 `endcelldefine

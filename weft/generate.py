@@ -1,6 +1,7 @@
 """Builds every cell: GDS under build/gds, and the LEF view under build/lef.
 
-`python3 -m weft.generate [--no-views] [CELL ...]` prints the solver time of each cell;
+`python3 -m weft.generate [--no-views] [CELL ...]` prints the solver time of each cell,
+summed over every width tried, and the widths at which no routing was found;
 --no-views writes the GDS alone. The Verilog views are written after characterisation, from the
 Liberty (weft.views.verilog). The committed views in lef/ and verilog/ are copies of the built
 ones, made with `make views`.
@@ -46,9 +47,13 @@ def main(argv=None):
         built.drawing.write(gds_dir / f"{name}.gds")
         if cell.devices:
             solver_times[name] = built.place_seconds + built.route_seconds
-            print(f"solver: {name}: {built.sites} sites, placement {built.place_status} "
-                  f"in {built.place_seconds:.1f} s, routing {built.route_status} "
-                  f"in {built.route_seconds:.1f} s")
+            grown = ""
+            if built.sites > built.least_sites:
+                tried = [str(sites) for sites in range(built.least_sites, built.sites)]
+                grown = f" (no routing found at {' or '.join(tried)})"
+            print(f"solver: {name}: {built.sites} sites{grown}, placement "
+                  f"{built.place_status} in {built.place_seconds:.1f} s, routing "
+                  f"{built.route_status} in {built.route_seconds:.1f} s")
         else:
             print(f"solver: {name}: {built.sites} sites, no devices")
         print(f"built: {name} in {time.process_time() - start:.1f} s")

@@ -1,5 +1,6 @@
 """One cell from description to GDS: place, route and draw."""
 
+import time
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -8,7 +9,7 @@ from weft import template
 from weft.layout import footprint as fp
 from weft.layout.gds import Drawing, draw_template
 from weft.layout.place import SolverError, place
-from weft.layout.route import distance, fixed_shapes, route
+from weft.layout.route import distance, fixed_shapes, reserved_shapes, route
 from weft.rules import default as default_rules
 
 # a cell that routes nowhere at its least width is tried this many sites wider
@@ -26,6 +27,8 @@ class Built:
     route_status: str = ""
     placement: object = None
     routing: object = None
+    # the least width the placement found, before any width that did not route
+    least_sites: int = 0
 
 
 def _bridges(boxes, space):
@@ -80,7 +83,8 @@ def draw(cell, placement, routing, rules):
     for placed in placement.items:
         shapes, terminals = placed.shapes()
         for layer, x1, y1, x2, y2, net in shapes:
-            drawing.box(layer, x1 / 1000, y1 / 1000, x2 / 1000, y2 / 1000)
+            if layer != fp.RESERVED:
+                drawing.box(layer, x1 / 1000, y1 / 1000, x2 / 1000, y2 / 1000)
         for net, kind, box in terminals:
             if kind == "pin":
                 drawing.pin(net, "Metal1", tuple(v / 1000 for v in box))
@@ -98,9 +102,13 @@ def draw(cell, placement, routing, rules):
     spacing = {"Metal1": fp.nm(rules["M1.b"]), "Metal2": fp.nm(rules["M2.b"])}
     least_width = {"Metal1": fp.nm(rules["M1.a"]), "Metal2": fp.nm(rules["M2.a"])}
 
+    # the fills keep their spacing from the via pads that the router kept clear
+    reserved = routing.reserved if routing else reserved_shapes(placement)
+
     def others(net, layer):
-        return [box for (owner, other_layer), group in by_net.items()
-                if owner != net and other_layer == layer for box in group]
+        kept = [box for owner, box in reserved if owner != net] if layer == "Metal1" else []
+        return kept + [box for (owner, other_layer), group in by_net.items()
+                       if owner != net and other_layer == layer for box in group]
 
     def add(net, layer, box):
         drawing.box(layer, *(v / 1000 for v in box))
@@ -190,7 +198,9 @@ def build(cell, rules=None, max_sites=None):
         return Built(cell.name, cell.sites, drawing)
 
     placement = place(cell, rules, max_sites=max_sites)
+    least = placement.sites
     total_place = placement.seconds
+    total_route = 0.0
     last = None
     for extra in range(WIDER_TRIES + 1):
         if extra:
@@ -198,12 +208,17 @@ def build(cell, rules=None, max_sites=None):
                 break
             placement = place(cell, rules, max_sites=max_sites, min_sites=placement.sites + 1)
             total_place += placement.seconds
+        last_width = extra == WIDER_TRIES or (max_sites is not None
+                                              and placement.sites + 1 > max_sites)
+        start = time.process_time()
         try:
-            routing = route(cell, placement, rules)
+            routing = route(cell, placement, rules, last_width)
         except SolverError as error:
+            total_route += time.process_time() - start
             last = error
             continue
+        total_route += time.process_time() - start
         drawing = draw(cell, placement, routing, rules)
-        return Built(cell.name, placement.sites, drawing, total_place, routing.seconds,
-                     placement.status, routing.status, placement, routing)
+        return Built(cell.name, placement.sites, drawing, total_place, total_route,
+                     placement.status, routing.status, placement, routing, least)
     raise last or SolverError(f"{cell.name}: no width up to {max_sites} sites routes")

@@ -6,7 +6,9 @@ pin pair and the single pin. A footprint's y positions are fixed by its band, so
 Metal1 track, and the placement model only moves footprints along x and mirrors them.
 
 Shapes are (layer, x1, y1, x2, y2, net) in integer nm. A net of None marks a shape that
-carries no routed net (implants, markers, poly).
+carries no routed net (implants, markers, poly). A shape on RESERVED is Metal1 that a
+footprint keeps for a via pad of its own net without drawing it: the placement keeps
+other footprints' Metal1 and the router other nets' Metal1 at least M1.b from it.
 """
 
 from dataclasses import dataclass, field
@@ -15,6 +17,8 @@ from weft import template
 from weft.rules import default as default_rules
 
 NM = 1000
+# the layer of reserved, undrawn Metal1
+RESERVED = "Metal1 reserved"
 
 
 def nm(value):
@@ -44,7 +48,9 @@ class Footprint:
         self.terminals.append((net, kind, (x1, y1, x2, y2)))
 
     def extent(self, layers=None):
-        boxes = [s[1:5] for s in self.shapes if layers is None or s[0] in layers]
+        """Bounding box of the drawn shapes, or of the given layers' shapes."""
+        boxes = [s[1:5] for s in self.shapes
+                 if (s[0] != RESERVED if layers is None else s[0] in layers)]
         if not boxes:
             return None
         return (min(b[0] for b in boxes), min(b[1] for b in boxes),
@@ -359,8 +365,18 @@ def single_pin(name, low, high):
     return footprint
 
 
-def pin_pair(pair):
-    """The two Metal1 bars of a differential pin pair, with column 0 at x = 0."""
+def pin_pair(pair, rules=None):
+    """The two Metal1 bars of a differential pin pair, with column 0 at x = 0.
+
+    A block router reaches a true pin in pair mode only where its copy lands on the
+    complement, one track above the true pin's end in a row of one orientation and one
+    below in the other, so the complement's end tracks must take a via. There every Via1
+    pad of Metal1 reaches past the bar, across its sides or beyond its end, so the
+    footprint reserves the wide pad of Via1_XX on each end track: V1.a plus V1.c1 at each
+    side across the bar, one wire wide along it, like the router's own pads. The router
+    may keep the tall pad clear instead (route.reserved_pads).
+    """
+    rules = rules or default_rules()
     footprint = Footprint(f"pins {pair.true}", "pins")
     half = nm(template.M1_WIRE) // 2
     pitch = nm(template.M2_PITCH)
@@ -370,4 +386,9 @@ def pin_pair(pair):
     ):
         x = column * pitch
         footprint.terminal(net, "pin", x - half, track(low) - half, x + half, track(high) + half)
+    endcap = nm(rules["V1.a"]) // 2 + nm(rules["V1.c1"])
+    x = pitch
+    for end in pair.complement_span():
+        y = track(end)
+        footprint.add(RESERVED, x - endcap, y - half, x + endcap, y + half, pair.complement)
     return footprint

@@ -55,6 +55,8 @@ def spacing_table(rules):
         ("NWell", "Activ"): "NW.d",
         # no kit rule; keeps every rppd body over the substrate that its bn terminal names
         ("NWell", "PolyRes"): "NW.d",
+        # a via pad that a pin reserves keeps M1.b from other Metal1
+        ("Metal1", fp.RESERVED): "M1.b",
     }
     table = {}
     for layer, rule in same.items():
@@ -135,7 +137,7 @@ def footprints(cell, rules):
             if edge not in EDGE_COLUMN:
                 raise SolverError(f"{cell.name}: pin pair {true} has no edge {edge}")
             pair = template.PinPair(true, complement, 0, low, low + 1)
-            pins.append((fp.pin_pair(pair), edge))
+            pins.append((fp.pin_pair(pair, rules), edge))
             paired |= {true, complement}
         elif true in ports and complement in ports:
             try:
@@ -143,7 +145,7 @@ def footprints(cell, rules):
             except StopIteration:
                 raise SolverError(f"{cell.name}: more pin pairs than pin tracks") from None
             pair = template.PinPair(true, complement, 0, low, high)
-            pins.append((fp.pin_pair(pair), None))
+            pins.append((fp.pin_pair(pair, rules), None))
             paired |= {true, complement}
     # a pin with no complement spans the tracks of a true pin, so that other nets can
     # still cross its column above and below it

@@ -10,7 +10,9 @@ are mirror images outside a zone around the axis, hold no piece that floats, and
 same Metal2 length and via count. A pair that must cross the axis therefore crosses inside
 the zone, on two different Metal1 tracks, and comes out with the same layers on both nets.
 Vias land on the free tracks, on the rails and on the VBN track, and each net keeps to the
-columns round its terminals.
+columns round its terminals. Metal1 of other nets keeps M1.b from a via pad on each end
+track of a complement pin bar, so that a block router can land a pin pair's copy there in
+rows of both orientations.
 
 A cell with no differential pair and many nets (weft_bias) is too large for one model
 within the limit, so a cheapest-path search routes it a net at a time on the same grid and
@@ -40,7 +42,7 @@ WINDOW_MARGIN = 2000
 # by a maze search instead of the model
 SEQUENTIAL_NETS = 6
 # deterministic time of the narrow first pass and of the whole model after it
-FIRST_PASS_LIMIT = DETERMINISTIC_LIMIT / 4
+FIRST_PASS_LIMIT = DETERMINISTIC_LIMIT * 3 / 20
 SECOND_PASS_LIMIT = DETERMINISTIC_LIMIT * 3 / 10
 
 
@@ -62,6 +64,8 @@ class Routing:
     wires: dict = field(default_factory=dict)
     status: str = ""
     seconds: float = 0.0
+    # (net, box) of the via pad kept clear on each reserved end
+    reserved: list = field(default_factory=list)
 
 
 def distance(a, b):
@@ -211,6 +215,52 @@ def fixed_shapes(placement, width, rules):
     return shapes
 
 
+def reserved_shapes(placement):
+    """(net, box) of the Metal1 that the footprints reserve and do not draw."""
+    return [(net, (x1, y1, x2, y2)) for placed in placement.items
+            for layer, x1, y1, x2, y2, net in placed.shapes()[0] if layer == fp.RESERVED]
+
+
+@dataclass
+class ReservedPad:
+    """The via pads that may be kept clear on one reserved end of a complement bar, and
+    the grid's Metal1 objects closer than M1.b to each."""
+    net: str
+    wide: tuple
+    tall: tuple
+    near_wide: list
+    near_tall: list
+
+
+def reserved_pads(reserved, groups, grid, rules):
+    """A pin reserves the wide Metal1 pad of Via1_XX on each end track of a complement bar
+    (footprint.pin_pair), and Metal1 of other nets keeps M1.b from it. Where the tall pad
+    of Via1_YX, which reaches past the bar's end instead, keeps M1.b from every fixed
+    shape of another net too, the routing model may keep that one clear instead, and
+    chooses for each end; tall is None where it may not. The maze search keeps the wide
+    pad."""
+    space = fp.nm(rules["M1.b"])
+    endcap = fp.nm(rules["V1.a"]) // 2 + fp.nm(rules["V1.c1"])
+    half = fp.nm(template.M1_WIRE) // 2
+    pads = []
+    for net, wide in reserved:
+        x, y = (wide[0] + wide[2]) // 2, (wide[1] + wide[3]) // 2
+        tall = (x - half, y - endcap, x + half, y + endcap)
+        if any(owner != net and distance(tall, box) < space
+               for owner, boxes in groups for box in boxes):
+            tall = None
+        near_wide, near_tall = [], []
+        for index, item in enumerate(grid.items):
+            if item.layer != "Metal1":
+                continue
+            if distance(item.box, wide) < space:
+                near_wide.append(index)
+            if tall is not None and distance(item.box, tall) < space:
+                near_tall.append(index)
+        pads.append(ReservedPad(net, wide, tall, near_wide, near_tall))
+    return pads
+
+
 def _runs_beside(item, boxes, space):
     """Whether a Metal1 wire runs alongside a fixed shape closer than the spacing without
     touching it. The drawing would bridge such a gap for one net, and the bridged metal is
@@ -228,6 +278,25 @@ def _runs_beside(item, boxes, space):
             along = min(y2, by2) - max(y1, by1)
             gap = max(bx1 - x2, x1 - bx2)
         if along > 0 and 0 < gap < space:
+            return True
+    return False
+
+
+def _narrow_bridge(item, boxes, space, least_width):
+    """Whether a Metal1 node or pad lies closer than the spacing to a fixed shape without
+    touching it, facing it across the gap over less than the least width. The drawing
+    would bridge the gap for one net with metal that narrow, so no net may hold it."""
+    if item.kind == "wire":
+        return False
+    x1, y1, x2, y2 = item.box
+    for bx1, by1, bx2, by2 in boxes:
+        across_x = min(x2, bx2) - max(x1, bx1)
+        across_y = min(y2, by2) - max(y1, by1)
+        gap_y = max(by1 - y2, y1 - by2)
+        gap_x = max(bx1 - x2, x1 - bx2)
+        if 0 < across_x < least_width and 0 < gap_y < space:
+            return True
+        if 0 < across_y < least_width and 0 < gap_x < space:
             return True
     return False
 
@@ -277,13 +346,16 @@ def components(shapes, space=0):
     return groups
 
 
-def route(cell, placement, rules=None):
+def route(cell, placement, rules=None, last_width=True):
+    """Routes a placed cell. A cell that is not at the last width the build will try gives
+    up on a width as soon as the model's first pass finds no routing (see _two_passes)."""
     rules = rules or default_rules()
     width = placement.sites * fp.nm(template.SITE_WIDTH)
     shapes = fixed_shapes(placement, width, rules)
 
     extra = []
     bars = []
+    reserved = reserved_shapes(placement)
     for placed in placement.items:
         _, terminals = placed.shapes()
         for net, kind, box in terminals:
@@ -304,6 +376,7 @@ def route(cell, placement, rules=None):
     nets = list(dict.fromkeys(nets))
     wide_space = fp.nm(rules["M1.e"])
     space = fp.nm(rules["M1.b"])
+    least_width = fp.nm(rules["M1.a"])
 
     # which net may hold each Metal1 object, and which terminal group it belongs to
     fixed_boxes = [box for _, boxes in groups for box in boxes]
@@ -327,12 +400,22 @@ def route(cell, placement, rules=None):
                     owners.add(net)
         if item.kind.startswith("rail"):
             owners = {item.kind.split()[1]}
-        if len(owners) > 1 or _runs_beside(item, fixed_boxes, space):
+        if len(owners) > 1 or _runs_beside(item, fixed_boxes, space) \
+                or _narrow_bridge(item, fixed_boxes, space, least_width):
             blocked = True
         if blocked:
             allowed[index] = set()
         elif owners:
             allowed[index] = owners & set(nets)
+    pads = reserved_pads(reserved, groups, grid, rules)
+
+    def keep_clear(table, net, indices):
+        for index in indices:
+            table[index] = table.get(index, set(nets)) & {net}
+
+    for pad in pads:
+        if pad.tall is None:
+            keep_clear(allowed, pad.net, pad.near_wide)
     # Metal2 on a rail's row reaches past the cell's edge, where the row across the rail
     # and a block's supply straps put their own rail vias, so only the rail's net may
     # hold it
@@ -382,6 +465,11 @@ def route(cell, placement, rules=None):
     # pins on one side of the axis, so its nets cannot mirror each other.
     mirrored = [tuple(pair) for pair in cell.net_pairs if tuple(pair) not in cell.edge_ports]
 
+    # the maze search keeps every wide pad clear
+    maze_allowed = dict(allowed)
+    for pad in pads:
+        keep_clear(maze_allowed, pad.net, pad.near_wide)
+
     conflicts = grid.conflicts()
     near = {}
     for a, b in conflicts:
@@ -389,8 +477,9 @@ def route(cell, placement, rules=None):
         near.setdefault(b, []).append(a)
 
     def free_for(net, index, taken):
-        """Whether a net may hold an object, given what other nets have taken."""
-        if index in allowed and net not in allowed[index]:
+        """Whether a net may hold an object in the maze search, given what other nets
+        have taken."""
+        if index in maze_allowed and net not in maze_allowed[index]:
             return False
         item = grid.items[index]
         low, high = window[net]
@@ -432,6 +521,20 @@ def route(cell, placement, rules=None):
                 others = [use[(other, b)] for other in route_nets if other != net and (other, b) in use]
                 if others:
                     model.Add(use[(net, a)] + sum(others) <= 1)
+
+        # the wide or the tall pad of each reserved end stays clear of other nets
+        wide_kept = []
+        for number, pad in enumerate(pads):
+            if pad.tall is None:
+                wide_kept.append(1)
+                continue
+            pick = model.NewBoolVar(f"wide_pad_{number}")
+            wide_kept.append(pick)
+            for indices, keep in ((pad.near_wide, pick), (pad.near_tall, pick.Not())):
+                for index in indices:
+                    for net in route_nets:
+                        if net != pad.net and (net, index) in use:
+                            model.AddImplication(keep, use[(net, index)].Not())
 
         # wires need their end nodes, vias their two pads and some metal beside them
         incident = {}
@@ -583,11 +686,11 @@ def route(cell, placement, rules=None):
                 cost.append(VIA_COST * var)
         model.Minimize(sum(cost))
 
-        return model, use
+        return model, use, wide_kept
 
     paired_nets = [net for pair in mirrored for net in pair if set(pair) <= set(nets)]
     if paired_nets or len(nets) < SEQUENTIAL_NETS:
-        model, use = build_model(nets)
+        model, use, wide_kept = build_model(nets)
         outside = [var for (net, index), var in use.items()
                    if grid.items[index].box[2] < span[net][0]
                    or grid.items[index].box[0] > span[net][1]]
@@ -603,18 +706,22 @@ def route(cell, placement, rules=None):
             maze_seconds = time.process_time() - start
         if hint is not None:
             held = [(var, 1 if key in hint else 0) for key, var in use.items()]
-            solver, name, seconds = _two_passes(model, outside, f"{cell.name}: routing", held)
+            solver, name, seconds = _two_passes(model, outside, f"{cell.name}: routing", held,
+                                                last_width)
             seconds += maze_seconds
         else:
-            solver, name, seconds = _two_passes(model, outside, f"{cell.name}: routing")
+            solver, name, seconds = _two_passes(model, outside, f"{cell.name}: routing",
+                                                last_width=last_width)
         chosen = {key for key, var in use.items() if solver.Value(var)}
+        kept = [(pad.net, pad.wide if isinstance(pick, int) or solver.Value(pick) else pad.tall)
+                for pad, pick in zip(pads, wide_kept)]
     else:
         start = time.process_time()
         chosen = _maze(grid, groups, group_of, nets, window, free_for, cell.name)
         name, seconds = "MAZE", time.process_time() - start
+        kept = [(pad.net, pad.wide) for pad in pads]
 
-
-    result = Routing(cell.name, status=name, seconds=seconds)
+    result = Routing(cell.name, status=name, seconds=seconds, reserved=kept)
     for net, index in sorted(chosen):
         item = grid.items[index]
         result.wires.setdefault(net, []).append((item.layer, item.kind, item.box))
@@ -634,15 +741,18 @@ def route(cell, placement, rules=None):
     return result
 
 
-def _two_passes(model, outside, what, held=None):
+def _two_passes(model, outside, what, held=None, last_width=True):
     """Solves the routing model in two passes. The first holds unused every object that
     lies outside the span of its net's terminals and searches guided by the LP relaxation,
     which finds a good routing of weft_buf_2 within a tenth of its limit, where the default
     search spends minutes on poor ones. That routing is the hint for the whole model, whose
     default search then proves it optimal or improves on it. When the first pass finds
-    nothing, the second searches LP-guided as well, and only the second may stop the build.
-    Given held objects and their values (a maze routing), the first pass completes that
-    routing instead, which is a matter of finding its flows."""
+    nothing at a width that is not the last one the build tries, the width is given up
+    on and the build goes on one site wider: in the library's builds so far the whole
+    model never found a routing where the first pass had found none (Solver time, section
+    Widths). At the last width the second searches LP-guided as well, and only the second
+    may stop the build. Given held objects and their values (a maze routing), the first
+    pass completes that routing instead, which is a matter of finding its flows."""
     narrow = model.Clone()
     if held is None:
         for var in outside:
@@ -650,7 +760,9 @@ def _two_passes(model, outside, what, held=None):
     else:
         for var, value in held:
             narrow.Add(narrow.GetBoolVarFromProtoIndex(var.Index()) == value)
-    solver, solved, _, first = run(narrow, FIRST_PASS_LIMIT, cp_model.LP_SEARCH)
+    solver, solved, name, first = run(narrow, FIRST_PASS_LIMIT, cp_model.LP_SEARCH)
+    if not solved and not last_width:
+        raise SolverError(f"{what} model's first pass ended {name}")
 
     branching = cp_model.LP_SEARCH
     if solved:
