@@ -150,7 +150,10 @@ and new width; the buffers kept theirs.
      - 156.04
 
 The reasons, from ``python3 -m weft.generate`` on this machine and from runs of the same
-models with the router's pad rule taken out:
+models with the router's pad rule taken out. These runs were made with the first pass at
+5 units and before the router refused nodes that leave a bridge narrower than M1.a (Solver
+time, sections Routing and Times); the build as committed grows the same three cells to
+the same widths.
 
 - weft_m2c. The placement keeps the input pair's tail strip M1.b from the reserved pad on
   the lower end of A_N, where it had come 0.165 from it. At 29 sites the routing model
