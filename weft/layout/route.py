@@ -261,6 +261,13 @@ def reserved_pads(reserved, groups, grid, rules):
     return pads
 
 
+def _facing(a, b):
+    """How two boxes face each other: (overlap along x, gap in y) for a box above or below
+    the other, and (overlap along y, gap in x) for one beside it."""
+    return ((min(a[2], b[2]) - max(a[0], b[0]), max(b[1] - a[3], a[1] - b[3])),
+            (min(a[3], b[3]) - max(a[1], b[1]), max(b[0] - a[2], a[0] - b[2])))
+
+
 def _runs_beside(item, boxes, space):
     """Whether a Metal1 wire runs alongside a fixed shape closer than the spacing without
     touching it. The drawing would bridge such a gap for one net, and the bridged metal is
@@ -270,13 +277,9 @@ def _runs_beside(item, boxes, space):
         return False
     x1, y1, x2, y2 = item.box
     horizontal = x2 - x1 > y2 - y1
-    for bx1, by1, bx2, by2 in boxes:
-        if horizontal:
-            along = min(x2, bx2) - max(x1, bx1)
-            gap = max(by1 - y2, y1 - by2)
-        else:
-            along = min(y2, by2) - max(y1, by1)
-            gap = max(bx1 - x2, x1 - bx2)
+    for box in boxes:
+        above, beside = _facing(item.box, box)
+        along, gap = above if horizontal else beside
         if along > 0 and 0 < gap < space:
             return True
     return False
@@ -288,17 +291,8 @@ def _narrow_bridge(item, boxes, space, least_width):
     would bridge the gap for one net with metal that narrow, so no net may hold it."""
     if item.kind == "wire":
         return False
-    x1, y1, x2, y2 = item.box
-    for bx1, by1, bx2, by2 in boxes:
-        across_x = min(x2, bx2) - max(x1, bx1)
-        across_y = min(y2, by2) - max(y1, by1)
-        gap_y = max(by1 - y2, y1 - by2)
-        gap_x = max(bx1 - x2, x1 - bx2)
-        if 0 < across_x < least_width and 0 < gap_y < space:
-            return True
-        if 0 < across_y < least_width and 0 < gap_x < space:
-            return True
-    return False
+    return any(0 < along < least_width and 0 < gap < space
+               for box in boxes for along, gap in _facing(item.box, box))
 
 
 def _channel_columns(placement, rules):
