@@ -15,7 +15,7 @@ export PDK = ihp-sg13g2
 BLOCK_WORK := $(BUILD)/orfs
 BLOCK_RUN := ihp-sg13g2/weft_block/base
 
-.PHONY: library block check clean deps views pictures template-check rule-test
+.PHONY: library block check clean deps views pictures template-check rule-test fault-catches
 
 # the Python packages the library is built with, from the registry
 deps:
@@ -77,7 +77,17 @@ check: template-check rule-test
 	@start=$$(date +%s); status=0; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.out || status=$$?; \
 	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory fault-catches; \
 	exit $$status
+
+# how each planted fault was caught: signoff's fault items, and the flop's schematic bench
+# on the Q and Q_N swap
+fault-catches:
+	@$(PYTHON) -c 'import json, sys; items = json.load(open(sys.argv[1]))["checks"]["faults"]["items"]; \
+	print("\n".join("fault %s: %s, %s" % (i["name"], i["status"], i["text"]) for i in items))' \
+		$(BUILD)/signoff/weft/report.json
+	@$(PYTHON) -m pytest -q -rA -p no:cacheprovider tests/test_dff_ms_schematic.py \
+		-k swapped | grep -E "^(PASSED|FAILED|ERROR)" | sed "s/^/fault q_qn_swap, schematic bench: /"
 
 # copies the built LEF, Verilog and Liberty over the committed ones, after a change that moves them
 views:
@@ -91,6 +101,8 @@ pictures:
 	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_buf_1.gds -rd out=doc/weft_buf_1.png
 	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_latch_ms.gds -rd out=doc/weft_latch_ms.png \
 		-rd width=1400 -rd height=600
+	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/gds/weft_dff_ms.gds -rd out=doc/weft_dff_ms.png \
+		-rd width=2400 -rd height=520
 	klayout -zz -r doc/picture.py -rd gds=$(BUILD)/block/weft_block.gds -rd out=doc/weft_block.png \
 		-rd width=1600 -rd height=480
 

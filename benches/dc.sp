@@ -1,4 +1,4 @@
-weft_buf_1, weft_buf_2, weft_c2m and weft_latch_ms swing, buffers' tail current, VBN from weft_bias
+weft_buf_1, weft_buf_2, weft_c2m, weft_latch_ms and weft_dff_ms swing, buffers' tail current, VBN from weft_bias
 
 * the bias cell has a supply of its own, so each buffer's source carries its tail alone
 vdd vdd 0 {vdd}
@@ -35,6 +35,16 @@ xlatch_d low high low high q_latch_d qn_latch_d vdd vss vbn weft_latch_ms
 .ic v(q_latch_a)={vdd} v(qn_latch_a)={vdd - vdd/3} v(q_latch_b)={vdd - vdd/3} v(qn_latch_b)={vdd}
 .ic v(q_latch_c)={vdd} v(qn_latch_c)={vdd - vdd/3} v(q_latch_d)={vdd - vdd/3} v(qn_latch_d)={vdd}
 
+* weft_dff_ms with CLK low, where the slave holds Q on its own cross-coupled pair and the
+* master follows D. Q is high in the first copy of each pair and low in the second, and D
+* is against the value held in the first pair and with it in the second.
+xdff_ms_a low high low high q_dff_ms_a qn_dff_ms_a vdd vss vbn weft_dff_ms
+xdff_ms_b high low low high q_dff_ms_b qn_dff_ms_b vdd vss vbn weft_dff_ms
+xdff_ms_c high low low high q_dff_ms_c qn_dff_ms_c vdd vss vbn weft_dff_ms
+xdff_ms_d low high low high q_dff_ms_d qn_dff_ms_d vdd vss vbn weft_dff_ms
+.ic v(q_dff_ms_a)={vdd} v(qn_dff_ms_a)={vdd - vdd/3} v(q_dff_ms_b)={vdd - vdd/3} v(qn_dff_ms_b)={vdd}
+.ic v(q_dff_ms_c)={vdd} v(qn_dff_ms_c)={vdd - vdd/3} v(q_dff_ms_d)={vdd - vdd/3} v(qn_dff_ms_d)={vdd}
+
 .control
 op
 * swing of each output between the two input states, as a share of VDD / 3
@@ -61,7 +71,7 @@ print buf_2_tail_ua
 let buf_2_tail_ua = -1e6 * i(v2b)
 print buf_2_tail_ua
 
-* the latch's swing, read at the end of the transient
+* the swing of the latch and the flop, read at the end of the transient
 tran 10p 5n
 let end = length(time) - 1
 let third = v(vdd)[end] / 3
@@ -73,5 +83,13 @@ let latch_swing_pct = 100 * (v(q_latch_c)[end] - v(q_latch_d)[end]) / third
 print latch_swing_pct
 let latch_swing_pct = 100 * (v(qn_latch_d)[end] - v(qn_latch_c)[end]) / third
 print latch_swing_pct
+let dff_ms_swing_pct = 100 * (v(q_dff_ms_a)[end] - v(q_dff_ms_b)[end]) / third
+print dff_ms_swing_pct
+let dff_ms_swing_pct = 100 * (v(qn_dff_ms_b)[end] - v(qn_dff_ms_a)[end]) / third
+print dff_ms_swing_pct
+let dff_ms_swing_pct = 100 * (v(q_dff_ms_c)[end] - v(q_dff_ms_d)[end]) / third
+print dff_ms_swing_pct
+let dff_ms_swing_pct = 100 * (v(qn_dff_ms_d)[end] - v(qn_dff_ms_c)[end]) / third
+print dff_ms_swing_pct
 .endc
 .end

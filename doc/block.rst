@@ -4,19 +4,21 @@ The library's routed block
 weft_block takes a CMOS input through weft_c2m into an MCML pair and passes it down four
 buffers (weft_buf_1 and weft_buf_2 in turn) into weft_latch_ms, whose clock pair comes from
 a second CMOS input through another weft_c2m. Four more buffers carry the latch's output to
-weft_m2c, which turns it back into a CMOS output, all on one weft_bias. It is placed and routed by OpenROAD-flow-scripts from
-our LEF, Liberty and GDS. It is the block that ``signoff run`` judges in its routed check,
-so it holds every row cell of the library: the converters, the buffers, the latch and the
-bias cell from the netlist, weft_tap from the tap script and the three fill cells from the filler
-step. A new row cell goes into
+weft_dff_ms, whose clock pair is the same clock driven again by a weft_buf_2, as the study
+drives every MCML flop. The flop's output goes to weft_m2c, which turns it back into a
+CMOS output, all on one weft_bias. The block is placed and routed by
+OpenROAD-flow-scripts from our LEF, Liberty and GDS. It is the block that ``signoff run``
+judges in its routed check, so it holds every row cell of the library: the converters,
+the buffers, the latch, the flop and the bias cell from the netlist, weft_tap from the tap
+script and the three fill cells from the filler step. A new row cell goes into
 flow/weft_block.v when it lands.
 
 .. image:: weft_block.png
 
 The picture is the block's GDS (``make pictures``). The orange columns are the Metal4
 supply straps, the narrow ones beside the tap columns are the VBN straps, and the rows'
-Metal1 rails run across. The bias cell sits in the top row, and the converters and the
-buffer chain fill the two rows below it.
+Metal1 rails run across. The bias cell and the flop sit in the top row, and the
+converters, the latch and the buffers fill the three rows below it.
 
 Flow
 ----
@@ -36,7 +38,7 @@ depends on the cells.
        instance and net is marked do-not-touch, because the flow's buffer removal would
        take a weft_buf for a plain buffer and its dead-logic pass would drop weft_bias
    * - floorplan
-     - three rows of 240 WeftSite sites, with the core origin on the Metal2 grid and one
+     - four rows of 240 WeftSite sites, with the core origin on the Metal2 grid and one
        row height up, as the floorplan requires
    * - tracks
      - flow/tracks.tcl, with Metal2 and Metal4 at an x pitch of 0.48 um and Metal1,
@@ -51,8 +53,9 @@ depends on the cells.
      - the detailed placer may not mirror a cell left to right (the cells have SYMMETRY X
        only), so its mirroring pass is left out
    * - repair and clock tree
-     - left out, because the library has no single-input buffer, and the latch's clock comes
-       from a port through weft_c2m with no clock tree
+     - left out, because the library has no single-input buffer, and the clocks of the
+       latch and the flop come from a port through weft_c2m and weft_buf_2 with no clock
+       tree
    * - routing
      - Metal2 to Metal5
    * - fill
@@ -80,9 +83,8 @@ Figures
 
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
-(weft.checks.rail_current). These are from ``make block`` on the cells of the commit
-that reserved the pin pairs' via pads (Pin access, section Reserved via pads), on two
-cores, with another solver run beside it.
+(weft.checks.rail_current). These are from ``make block`` on the cells of the commit that
+added weft_dff_ms, on two cores, with a characterisation run beside it.
 
 .. list-table::
    :header-rows: 1
@@ -90,23 +92,23 @@ cores, with another solver run beside it.
    * - figure
      - value
    * - run time
-     - 40 s
+     - 34 s
    * - routing violations
      - 0
    * - wire length
-     - 332 um
+     - 455 um
    * - utilisation
-     - 55.7%
+     - 54.4%
    * - instances
-     - 13 logic, converter, latch and bias cells, 9 taps, and 95 fill cells (9 of them
-       VBN strap sites)
+     - 15 logic, converter, latch, flop and bias cells, 12 taps, and 125 fill cells (12
+       of them VBN strap sites)
    * - worst rail current
-     - 0.590 mA per um, VDD at y = 15.12 um beside the strap at x = 109.44 um
+     - 0.344 mA per um, VSS at y = 22.68 um beside the strap at x = 102.24 um
    * - via cuts at every junction
      - 3 on each level
 
-signoff's routed check passes on this block, with 204 devices matched in LVS (``make check``
-on the commit that reserved the pin pairs' via pads).
+signoff's routed check passes on this block, with 246 devices matched in LVS (``make check``
+on the commit that added weft_dff_ms).
 
 Rail current
 ------------
@@ -118,9 +120,9 @@ cell's centre, and splits it between the two neighbouring straps of the rail's n
 the lever rule. The largest current sits right beside a strap, and it is divided by the
 rail width and held to the kit's 1 mA per um of Metal1.
 
-By hand, for the worst point of the run above: the VDD rail at y = 15.12 um serves rows 0
-and 1, and its straps stand at x = 95.04 um and 109.44 um (14.4 um apart). The worst end
-is the strap at 109.44 um, fed from its left. Four cells with a current have their centres
+By hand, for the worst point of the run above: the VSS rail at y = 22.68 um serves rows 1
+and 2, and its straps stand at x = 102.24 um and 116.64 um (14.4 um apart). The worst end
+is the strap at 102.24 um, fed from its right. Two cells with a current have their centres
 between the two straps, and the rest is fill.
 
 .. list-table::
@@ -129,28 +131,18 @@ between the two straps, and the rest is fill.
    * - cell
      - centre (um)
      - current (uA)
-     - share to x = 109.44 um
+     - share to x = 102.24 um
      - current (uA)
-   * - stage4, weft_buf_1
-     - 96.24
-     - 100.8
-     - 1.20 / 14.4
-     - 8.4
-   * - stage5, weft_buf_2
-     - 99.12
+   * - drive, weft_buf_2
+     - 102.96
      - 202.7
-     - 4.08 / 14.4
-     - 57.4
-   * - stage6, weft_buf_1
-     - 107.76
-     - 100.8
-     - 12.72 / 14.4
-     - 89.0
-   * - stage7, weft_buf_2
-     - 109.20
-     - 202.7
-     - 14.16 / 14.4
-     - 199.3
+     - 13.68 / 14.4
+     - 192.6
+   * - leave, weft_m2c
+     - 114.48
+     - 91.1
+     - 2.16 / 14.4
+     - 13.7
 
-The sum is 354.2 uA, or 0.590 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 206.3 uA, or 0.344 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

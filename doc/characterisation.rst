@@ -185,6 +185,34 @@ The latch needs 67 runs a corner besides its searches, which took 69 (tt) and 70
 more in the same run. The whole characterisation took 62 s at tt and 61 s at ss there, on
 two workers, against about 28 s a corner before the latch.
 
+Flops
+-----
+
+A cell whose description names a flop (weft_dff_ms, ``flop = {"clocked_on": "CLK",
+"next_state": "D"}``) is characterised with the latch's code, the clock pair in the
+enable's place. Its Liberty entry has an ``ff (IQ, IQN)`` group with clocked_on CLK and
+next_state D, Q and Q_N have the functions IQ and IQN, and CLK and CLK_N are clock pins.
+The entry holds the clock-to-Q arcs (rising_edge on CLK, falling_edge on CLK_N, 6 by 5),
+setup_rising and hold_rising on CLK and setup_falling and hold_falling on CLK_N (2 by 2,
+the same tables on both pins), and eight leakage states, each stored value with each D and
+with CLK low and high.
+
+The master is open while CLK is low, where the operating point of the flop is unique, so
+every transient starts there and the flop first takes a known value on a quick clock edge.
+A clock-to-Q deck then reopens the master, turns D over and clocks it through at the
+table's transition. Setup and hold both judge the captured value on Q and Q_N, which must
+take it within clock-to-Q pushed out by 10% and keep it. A setup trial turns D over before
+the edge. A hold trial turns it over early and back again after the edge. The data must
+cross the master before it closes, so each setup search starts later than the latch's
+estimate by the flop's clock-to-Q at a quick clock edge. The decks also start VBN at
+0.55 V, because from the outputs alone the operating point of the extracted flop at ss
+meets a singular matrix inside weft_bias.
+
+The flop needs 39 runs a corner besides about 68 runs of its searches. In the library build
+of the commit that added the flop, characterisation took 118 s at tt and 121 s at ss on
+two workers, against 62 s and 61 s before. Its figures are in The master-slave flop
+weft_dff_ms, section Timing and current.
+
 Swing and tail current
 ----------------------
 

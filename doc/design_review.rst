@@ -215,10 +215,11 @@ now.
      - A slice is routed to a port contract with fixed edge ports and free
        through-tracks, and the slave is the master's mirror.
      - weft.checks.slice_contract (make template-check) and
-       tests/test_slice_contract.py hold the latch's edge ports and its
-       through-track; the composed flop as a solver test case waits in the
-       pending row review3:4, and release-0.2:slice:through-tracks says that
-       the latch keeps one through-track, not two
+       tests/test_slice_contract.py hold the slices' edge ports, through-track
+       and feed, and tests/test_flop_solver.py holds the composed weft_dff_ms,
+       whose routing fails when the master's through-track is taken. The
+       slave is not mirrored, and CK_N of the slice reaches its edge on a feed
+       instead (The master-slave flop weft_dff_ms, section Layout)
    * - R3-5. The placement objective cannot make every spacing bind
      - Placement sees only the spacings of the footprints' outer layers, and
        width moves in whole sites, so dropping most rules changes nothing.

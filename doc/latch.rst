@@ -62,7 +62,7 @@ a band of its own above the input pair and the latch is 43 sites (156.0 um2). It
 sites (152.4 um2) until the pin pairs reserved a via pad on the end tracks of their
 complement bars (Pin access, section Cells that grew).
 
-The latch is also the slice that weft_dff_ms will be composed of, so its pins sit on fixed
+The latch is also the slice that weft_dff_ms is composed of, so its pins sit on fixed
 edge ports and it keeps Metal1 track 4 free from edge to edge for the nets of a composed
 flop. The ports are on the Metal2 tracks next to the edge, the true pin first.
 
@@ -89,7 +89,9 @@ flop. The ports are on the Metal2 tracks next to the edge, the true pin first.
 ``make template-check`` runs weft.checks.slice_contract, which reads the drawn GDS and
 fails when a pin bar is not where the table puts it or any Metal1 comes within M1.b of the
 through-track. A second through-track (track 6) left no route for CK in any pin placement
-we tried, so whether one track serves the composed flop stays open in signoff/pending.
+we tried. One track serves the flop, where CLK_N crosses the master on it, and the flop's
+slice also carries CK_N to a feed on its right edge (The master-slave flop weft_dff_ms,
+section Layout).
 
 Three changes to placement and routing were needed. The first two are switched on in the
 latch's description and off in every other cell, and the third holds for every cell:

@@ -52,9 +52,9 @@ building included, and the line names each width where no routing was found.
 Times
 -----
 
-From ``python3 -m weft.generate`` in the ``make library`` run of the commit that reserved
-the pin pairs' via pads, on this machine with nothing else running, with the first pass at
-3 units and the second at 6:
+From ``python3 -m weft.generate`` in the library build of the commit that added
+weft_dff_ms, on this machine with nothing else running, with the first pass at 3 units
+and the second at 6:
 
 .. list-table::
    :header-rows: 1
@@ -66,15 +66,15 @@ the pin pairs' via pads, on this machine with nothing else running, with the fir
    * - weft_buf_1
      - 13
      - OPTIMAL, 0.0 s
-     - OPTIMAL, 11.9 s
+     - OPTIMAL, 13.3 s
    * - weft_buf_2
      - 23
      - OPTIMAL, 0.0 s
-     - FEASIBLE, 24.5 s
+     - FEASIBLE, 26.8 s
    * - weft_bias
      - 105
-     - OPTIMAL, 1.3 s
-     - maze, 2.5 s
+     - OPTIMAL, 1.4 s
+     - maze, 1.9 s
    * - weft_tap
      - 4
      - OPTIMAL, 0.0 s
@@ -82,19 +82,32 @@ the pin pairs' via pads, on this machine with nothing else running, with the fir
    * - weft_m2c
      - 31 (29 and 30 tried)
      - OPTIMAL, 0.2 s
-     - FEASIBLE, 34.3 s
+     - FEASIBLE, 38.1 s
    * - weft_c2m
      - 21 (20 tried)
      - OPTIMAL, 0.1 s
-     - FEASIBLE, 34.4 s
+     - FEASIBLE, 42.5 s
    * - weft_latch_ms
      - 43 (42 tried)
-     - OPTIMAL, 3.5 s
-     - maze, 1.8 s
+     - OPTIMAL, 4.1 s
+     - maze, 1.9 s
+   * - the slice of weft_dff_ms
+     - 43
+     - OPTIMAL, 0.9 s
+     - maze, 1.9 s
+   * - weft_dff_ms, between its slices
+     - 86
+     - none
+     - OPTIMAL, 9.8 s
 
 Each time is the sum over the widths tried, and a routing time includes building the
-model. The whole generation took 116 s. The latch has no pair on the axis, so it is
-routed by the maze search alone (The CML latch weft_latch_ms, section Layout).
+model. The whole generation took 145 s. The latch has no pair on the axis, so it is
+routed by the maze search alone (The CML latch weft_latch_ms, section Layout). The flop is
+composed of two copies of one slice, which is built once, and its own model routes only
+the four nets between them with the maze search's routing as its hint (The master-slave
+flop weft_dff_ms, section Layout). The router files the fixed shapes in buckets and looks
+only at those near each grid object. On the same busy machine that took the flop's routing
+from 32.3 s to 14.7 s, and every other cell's GDS came out byte for byte the same.
 weft_m2c and weft_c2m are the slowest, since each also spends a first pass at every width
 that did not route.
 

@@ -1,16 +1,18 @@
 // The library's routed block: CMOS inputs turned into MCML pairs, a buffer chain into a
-// latch and out of it on one bias, and the pair turned back into a CMOS output, using every
-// row cell. VDD, VSS and VBN are joined by the flow's global connections, as the Liberty
-// gives them as supply pins.
+// latch, out of it into a flop clocked from a weft_buf_2 driver, all on one bias, and the
+// pair turned back into a CMOS output, using every row cell. VDD, VSS and VBN are joined by
+// the flow's global connections, as the Liberty gives them as supply pins.
 module weft_block (A, CK, Y);
   input A;
   input CK;
   output Y;
 
-  wire [9:0] p;
-  wire [9:0] n;
+  wire [10:0] p;
+  wire [10:0] n;
   wire clock;
   wire clock_n;
+  wire clk;
+  wire clk_n;
 
   weft_bias bias ();
 
@@ -28,5 +30,10 @@ module weft_block (A, CK, Y);
   weft_buf_2 stage5 (.A(p[6]), .A_N(n[6]), .Y(p[7]), .Y_N(n[7]));
   weft_buf_1 stage6 (.A(p[7]), .A_N(n[7]), .Y(p[8]), .Y_N(n[8]));
   weft_buf_2 stage7 (.A(p[8]), .A_N(n[8]), .Y(p[9]), .Y_N(n[9]));
-  weft_m2c   leave  (.A(p[9]), .A_N(n[9]), .Y(Y));
+
+  weft_buf_2  drive   (.A(clock), .A_N(clock_n), .Y(clk), .Y_N(clk_n));
+  weft_dff_ms capture (.D(p[9]), .D_N(n[9]), .CLK(clk), .CLK_N(clk_n),
+                       .Q(p[10]), .Q_N(n[10]));
+
+  weft_m2c   leave  (.A(p[10]), .A_N(n[10]), .Y(Y));
 endmodule

@@ -7,6 +7,7 @@ import pytest
 
 from weft.cells import CELLS
 from weft.layout.build import build
+from weft.layout.compose import compose
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,7 +16,8 @@ class Library(dict):
     """Each cell placed and routed on first use, then kept."""
 
     def __missing__(self, name):
-        built = build(CELLS[name])
+        cell = CELLS[name]
+        built = compose(cell) if cell.slices else build(cell)
         self[name] = built
         return built
 

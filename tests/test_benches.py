@@ -70,7 +70,7 @@ def test_a_bias_that_never_rises_cannot_pass(tmp_path):
 
 def test_tail_current_against_the_swing_over_the_load(tmp_path):
     cells = [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_buf_2", "weft_c2m",
-                                          "weft_latch_ms")]
+                                          "weft_latch_ms", "weft_dff_ms")]
     figures = run_bench(tmp_path, "dc", cells, {"vdd": 1.2})
     for name, printed in (("weft_buf_1", "buf_1_tail_ua"), ("weft_buf_2", "buf_2_tail_ua")):
         current = CELLS[name].tail_current
@@ -88,4 +88,8 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
     # the holding latch steers its whole tail into one load, as a buffer does
     assert len(figures["latch_swing_pct"]) == 4
     for value in figures["latch_swing_pct"]:
+        assert value == pytest.approx(100, abs=10)
+    # and so does the flop's slave, holding with CLK low
+    assert len(figures["dff_ms_swing_pct"]) == 4
+    for value in figures["dff_ms_swing_pct"]:
         assert value == pytest.approx(100, abs=10)

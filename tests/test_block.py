@@ -12,7 +12,7 @@ LIBRARIES = [ROOT / "lib" / "weft_tt.lib", ROOT / "lib" / "weft_ss.lib"]
 
 # the cells between the VDD straps at 95.04 and 109.44 um on the rail at y = 15.12 um,
 # with their centres as doc/block.rst gives them
-HAND_CELLS = {"stage4": 96.24, "stage5": 99.12, "stage6": 107.76, "stage7": 109.20}
+HAND_CELLS = {"drive": 102.96, "leave": 114.48}
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +28,13 @@ def test_worst_rail_matches_the_hand_sum(block):
         assert centres[name] == pytest.approx(centre, abs=1e-3), \
             f"{name} has moved; redo the hand calculation in doc/block.rst"
 
-    # each cell's share to the strap at 109.44 um, by the lever rule
-    hand = (0.1008 * 1.20 + 0.2027 * 4.08 + 0.1008 * 12.72 + 0.2027 * 14.16) / 14.4
+    # each cell's share to the strap at 102.24 um, by the lever rule
+    hand = (0.2027 * 13.68 + 0.0911 * 2.16) / 14.4
 
     currents = rail_current.cell_currents(LIBRARIES)
     results = rail_current.evaluate(block, currents, str(BLOCK))
     worst = max(results, key=lambda result: result.density)
-    assert (worst.net, worst.y, worst.x, worst.side) == ("VDD", pytest.approx(15.12), pytest.approx(109.44), "left")
+    assert (worst.net, worst.y, worst.x, worst.side) == ("VSS", pytest.approx(22.68), pytest.approx(102.24), "right")
     assert worst.current == pytest.approx(hand, rel=0.002)
     assert worst.density == pytest.approx(hand / 0.6, rel=0.002)
 

@@ -76,6 +76,12 @@ def threshold_of(vdd=1.2):
     return low + (vdd - low) * decks.DELAY_PCT / 100
 
 
+def nominal_of(delay):
+    """The same nominal delay of every output, at every level and point."""
+    return {(level, data_row, clock_row): {"Q": delay, "Q_N": delay}
+            for level in (0, 1) for data_row in range(POINTS) for clock_row in range(POINTS)}
+
+
 def flat(value):
     return [[value] * SIZE[1] for _ in range(SIZE[0])]
 
@@ -204,7 +210,7 @@ def test_opening_deck_closes_turns_and_opens(built):
 @pytest.mark.parametrize("kind, offset", [("setup", 35 * PS), ("setup", -12 * PS),
                                           ("hold", 20 * PS), ("hold", -15 * PS)])
 def test_trial_places_the_data_at_its_offset(built, kind, offset):
-    nominal = {(edge, 0, output): 30 * PS for edge in decks.EDGES for output in ("Q", "Q_N")}
+    nominal = nominal_of(30 * PS)
     sources, end, _, lines, figures, _ = built.trial(kind, "rise", 0, 1, offset, nominal)
     data_points, clock_points = points_of(sources["D"][4:-1]), points_of(sources["CK"][4:-1])
     data, = crossings(data_points, threshold_of())
@@ -245,7 +251,7 @@ def test_held_state_is_read_before_the_end(built):
 
 def judged(built, kind, values):
     """The figures and verdict of a trial of D rising, given the values of its figures."""
-    nominal = {(edge, 0, output): 30 * PS for edge in decks.EDGES for output in ("Q", "Q_N")}
+    nominal = nominal_of(30 * PS)
     *_, figures, judge = built.trial(kind, "rise", 0, 0, 50 * PS, nominal)
     return figures, judge(dict(zip(figures, values)))
 
@@ -275,7 +281,7 @@ def test_hold_allows_a_held_output_half_the_band(built, move, works):
                                          ("setup_garbled.out", "rise_q_n_pushed = "
                                                                "'9.9.1e-01' is no number")])
 def test_trial_figure_missing_or_garbled_fails(built, case, words):
-    nominal = {(edge, 0, output): 30 * PS for edge in decks.EDGES for output in ("Q", "Q_N")}
+    nominal = nominal_of(30 * PS)
     *_, figures, _ = built.trial("setup", "rise", 0, 0, 50 * PS, nominal)
     with pytest.raises(ngspice.SimulationError, match=re.escape(words)):
         ngspice.read_figures((CASES / case).read_text(), figures, "setup trial")
@@ -371,6 +377,25 @@ def test_entry_of_a_latch(built, monkeypatch, tmp_path):
     code, complaints, output = opensta(path, tmp_path)
     assert code == 0 and not complaints, complaints
     assert "CELLS 1" in output
+
+
+def test_latch_nominal_is_the_transparent_delay(built):
+    # Q's rise and Q_N's fall at 0.11 ns and the other edges at 0.12 ns, plus each row's
+    # transition in ps
+    def made(value):
+        return [[value + tables.TRANSITIONS[row] / 1000 for _ in tables.LOADS]
+                for row in range(SIZE[0])]
+    delays = {("data", "Q"): {"rise": made(0.11), "fall": made(0.12)},
+              ("data", "Q_N"): {"rise": made(0.12), "fall": made(0.11)},
+              ("enable", "Q"): {"rise": made(0.5), "fall": made(0.5)},
+              ("enable", "Q_N"): {"rise": made(0.5), "fall": made(0.5)}}
+    for data_row, transition in enumerate(tables.CONSTRAINT_TRANSITIONS):
+        rising = built.nominal(delays, 1, data_row, 1 - data_row)
+        assert rising == pytest.approx({"Q": (0.11 + transition / 1000) * 1e-9,
+                                        "Q_N": (0.11 + transition / 1000) * 1e-9})
+        falling = built.nominal(delays, 0, data_row, 1 - data_row)
+        assert falling == pytest.approx({"Q": (0.12 + transition / 1000) * 1e-9,
+                                         "Q_N": (0.12 + transition / 1000) * 1e-9})
 
 
 def test_complement_constraint_swaps_the_edges(built):

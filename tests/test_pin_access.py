@@ -209,7 +209,7 @@ def test_committed_report_is_current():
 
 # every cell of the library against the limit
 
-SIGNAL_CELLS = ["weft_buf_1", "weft_buf_2", "weft_m2c", "weft_c2m", "weft_latch_ms"]
+SIGNAL_CELLS = ["weft_buf_1", "weft_buf_2", "weft_m2c", "weft_c2m", "weft_latch_ms", "weft_dff_ms"]
 
 
 def test_every_cell_with_a_signal_pin_is_listed():

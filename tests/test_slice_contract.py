@@ -107,3 +107,61 @@ def test_garbled_gds_fails(tmp_path):
 def test_a_cell_with_no_edge_ports_is_no_slice():
     with pytest.raises(ContractError, match="no slice"):
         check(GDS, "weft_buf_1")
+
+
+SLICE = "weft_latch_ms_slice"
+SLICE_GDS = ROOT / "build" / "slices" / f"{SLICE}.gds"
+
+
+@pytest.fixture
+def slice_drawn():
+    if not SLICE_GDS.is_file():
+        pytest.fail(f"{SLICE_GDS} is missing; make library writes it")
+    layout = kdb.Layout()
+    layout.read(str(SLICE_GDS))
+    return layout
+
+
+def cut_metal(layout, name, box):
+    shapes = layout.cell(name).shapes(layout.layer(8, 0))
+    metal = kdb.Region(shapes) - kdb.Region(kdb.Box(*box))
+    shapes.clear()
+    shapes.insert(metal)
+
+
+def feed_stub():
+    from weft.checks.slice_contract import describe, expected_feeds
+    layout = kdb.Layout()
+    layout.read(str(SLICE_GDS))
+    width = layout.cell(SLICE).bbox_per_layer(layout.layer(189, 0)).width()
+    sites = width // int(round(template.SITE_WIDTH * 1000))
+    return expected_feeds(describe(SLICE), sites, default_rules())["CK_N"]
+
+
+def test_drawn_flop_slice_keeps_its_contract():
+    assert check(SLICE_GDS, SLICE) == []
+
+
+def test_the_flop_slice_feeds_ck_n_to_its_right_edge():
+    x1, _, x2, _ = feed_stub()
+    layout = kdb.Layout()
+    layout.read(str(SLICE_GDS))
+    assert x2 < layout.cell(SLICE).bbox_per_layer(layout.layer(189, 0)).right
+    assert x2 - x1 > int(round(template.M2_PITCH * 1000)) // 2
+
+
+def test_a_feed_cut_one_grid_step_short_fails(slice_drawn, tmp_path):
+    x1, y1, x2, y2 = feed_stub()
+    cut_metal(slice_drawn, SLICE, (x2 - 5, y1 - 100, x2 + 100, y2 + 100))
+    path = tmp_path / f"{SLICE}.gds"
+    slice_drawn.write(str(path))
+    findings = check(path, SLICE)
+    assert len(findings) == 1 and "feed CK_N" in findings[0]
+
+
+def test_metal_past_the_feed_end_passes(slice_drawn, tmp_path):
+    x1, y1, x2, y2 = feed_stub()
+    cut_metal(slice_drawn, SLICE, (x2, y1 - 100, x2 + 100, y2 + 100))
+    path = tmp_path / f"{SLICE}.gds"
+    slice_drawn.write(str(path))
+    assert check(path, SLICE) == []

@@ -39,6 +39,21 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Slice:
+    """One slice of a composed cell: a cell description placed and routed on its own,
+    and the composed cell's net on each of its nets. Nets it does not name are the slice's
+    own and take its role as a prefix."""
+    role: str
+    cell: object
+    nets: dict
+
+    def net(self, name):
+        if name is None or name in SUPPLY_NAMES:
+            return name
+        return self.nets.get(name, f"{self.role}_{name}")
+
+
+@dataclass(frozen=True)
 class Pin:
     name: str
     direction: str
@@ -74,6 +89,13 @@ class Cell:
     edge_ports: dict = field(default_factory=dict)
     # Metal1 tracks that the cell's own routing leaves free from edge to edge
     through_tracks: tuple = ()
+    # the slices of a composed cell, left to right
+    slices: list = field(default_factory=list)
+    # a flip-flop's Liberty ff group, {"clocked_on": pin, "next_state": pin}
+    flop: dict = field(default_factory=dict)
+    # {net: (edge, track)} of a Metal1 stub that carries a net to a side edge, where the
+    # cell that a slice is composed into picks it up
+    edge_feeds: dict = field(default_factory=dict)
     # Metal1 of two footprints is kept a routing channel apart, one wire and its spacing
     # on both sides, so that a wire can run down between any two devices
     channels: bool = False
@@ -107,3 +129,4 @@ SUPPLY_PINS = [
     Pin("VSS", "INOUT", "GROUND"),
     Pin("VBN", "INPUT", "ANALOG"),
 ]
+SUPPLY_NAMES = {pin.name for pin in SUPPLY_PINS}

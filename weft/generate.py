@@ -1,10 +1,11 @@
 """Builds every cell: GDS under build/gds, and the LEF view under build/lef.
 
 `python3 -m weft.generate [--no-views] [CELL ...]` prints the solver time of each cell,
-summed over every width tried, and the widths at which no routing was found;
---no-views writes the GDS alone. The Verilog views are written after characterisation, from the
-Liberty (weft.views.verilog). The committed views in lef/ and verilog/ are copies of the built
-ones, made with `make views`.
+summed over every width tried, and the widths at which no routing was found. A composed
+cell's line is followed by those of its slices, whose GDS goes under build/slices.
+--no-views writes the GDS alone. The Verilog views are written after characterisation,
+from the Liberty (weft.views.verilog). The committed views in lef/ and verilog/ are copies
+of the built ones, made with `make views`.
 """
 
 import sys
@@ -14,6 +15,7 @@ from pathlib import Path
 from weft.cells import CELLS, get
 from weft.checks.schematic import SchematicError, agree
 from weft.layout.build import build
+from weft.layout.compose import compose
 from weft.layout.place import SolverError
 from weft.views.lef import LefError, write_lef
 
@@ -40,12 +42,22 @@ def main(argv=None):
             return 1
         start = time.process_time()
         try:
-            built = build(cell)
+            built = compose(cell) if cell.slices else build(cell)
         except SolverError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         built.drawing.write(gds_dir / f"{name}.gds")
-        if cell.devices:
+        for part in built.parts:
+            part.drawing.write(build_dir / "slices" / f"{part.name}.gds")
+            print(f"solver: {name}: slice {part.name}: {part.sites} sites, placement "
+                  f"{part.place_status} in {part.place_seconds:.1f} s, routing "
+                  f"{part.route_status} in {part.route_seconds:.1f} s")
+        if cell.slices:
+            solver_times[name] = sum(part.place_seconds + part.route_seconds
+                                     for part in built.parts) + built.route_seconds
+            print(f"solver: {name}: {built.sites} sites of {len(cell.slices)} slices, routing "
+                  f"between them {built.route_status} in {built.route_seconds:.1f} s")
+        elif cell.devices:
             solver_times[name] = built.place_seconds + built.route_seconds
             grown = ""
             if built.sites > built.least_sites:

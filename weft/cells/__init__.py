@@ -1,9 +1,9 @@
 """Cell descriptions, one module a cell family."""
 
-from weft.cells import bias, buffer, converter, latch, tapfill
+from weft.cells import bias, buffer, converter, flop, latch, tapfill
 
 CELLS = {}
-for family in (buffer, bias, tapfill, converter, latch):
+for family in (buffer, bias, tapfill, converter, latch, flop):
     for cell in family.cells():
         CELLS[cell.name] = cell
 

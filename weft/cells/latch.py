@@ -36,6 +36,8 @@ SLICE_PORTS = {("D", "D_N"): ("left", 13), ("CK", "CK_N"): ("left", 8),
                ("Q", "Q_N"): ("right", 10)}
 # Metal1 tracks that no net of the slice may use, for the nets of a composed flop
 THROUGH_TRACKS = (4,)
+# In weft_dff_ms CK_N of the master is CLK, and it reaches the slave's CK pin on this feed
+SLICE_FEEDS = {"CK_N": ("right", 6)}
 
 
 def latch():
@@ -91,6 +93,15 @@ def latch():
         channels=True,
         free_orientation=True,
     )
+
+
+def latch_slice():
+    """The latch as the slice of weft_dff_ms: the library's latch with its CK_N carried to
+    a feed on the right edge, where the slave's clock pins sit in the flop."""
+    cell = latch()
+    cell.name = "weft_latch_ms_slice"
+    cell.edge_feeds = dict(SLICE_FEEDS)
+    return cell
 
 
 def cells():

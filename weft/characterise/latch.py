@@ -5,7 +5,8 @@ is unique, and reaches a held state through a closing edge. The transparent arcs
 combinational decks of the data pair with the enable pair high. The opening arcs close the
 latch on one value, turn the data over while it holds and open it at the table's transition.
 Setup and hold against the closing edge are found by bisection at 2 by 2 points of data and
-clock transition, with every search that is under way sharing one batch of runs.
+clock transition, with every search that is under way sharing one batch of runs. The flop's
+build extends this one, with its own decks for the clock edge, the states and the trials.
 """
 
 import itertools
@@ -48,20 +49,26 @@ class Pairs(NamedTuple):
     enable: tuple
 
 
-def pairs(cell):
-    """The data and enable groups; raises DeckError for a latch with any other input."""
+def input_pairs(cell, kind, group, roles):
+    """The data and clock groups that the roles (data, clock) of a latch or ff group name by
+    their true pins; raises DeckError for a cell with any other input."""
     groups = logic.input_groups(cell)
-    found = {}
-    for role in ("data", "enable"):
-        matches = [group for group in groups if group[0] == cell.latch.get(role)]
+    found = []
+    for role in roles:
+        matches = [pair for pair in groups if pair[0] == group.get(role)]
         if len(matches) != 1 or len(matches[0]) != 2:
-            raise decks.DeckError(f"{cell.name}: the latch's {role} {cell.latch.get(role)!r} "
+            raise decks.DeckError(f"{cell.name}: the {kind}'s {role} {group.get(role)!r} "
                                   "is not the true pin of an input pair")
-        found[role] = matches[0]
+        found.append(matches[0])
     if len(groups) != 2:
-        raise decks.DeckError(f"{cell.name}: a latch may have only its data and enable pairs "
-                              f"as inputs, not {' '.join(group[0] for group in groups)}")
-    return Pairs(found["data"], found["enable"])
+        raise decks.DeckError(f"{cell.name}: a {kind} may have only its {roles[0]} and "
+                              f"{roles[1]} pairs as inputs, not "
+                              f"{' '.join(pair[0] for pair in groups)}")
+    return Pairs(*found)
+
+
+def pairs(cell):
+    return input_pairs(cell, "latch", cell.latch, ("data", "enable"))
 
 
 def expected(cell, output, levels_now, stored=None):
@@ -71,6 +78,20 @@ def expected(cell, output, levels_now, stored=None):
     if "IQ" not in known:
         known = known | {"IQ": stored, "IQN": 1 - stored}
     return logic.evaluate(logic.parse(cell.function[output]), known)
+
+
+def pushed_measures(stem, net, at, settled):
+    """(lines, figures) that read an output at the pushed-out time and once settled."""
+    return ([f"meas tran {stem}_pushed find v({net}) at={at:.6g}",
+             f"meas tran {stem}_end find v({net}) at={settled:.6g}"],
+            [f"{stem}_pushed", f"{stem}_end"])
+
+
+def on_side(found, stem, level, threshold):
+    """Whether an output is on its level's side of the threshold at the pushed-out time and
+    once settled."""
+    return all((found[f"{stem}_{mark}"] > threshold) == bool(level)
+               for mark in ("pushed", "end"))
 
 
 def hand_search(name, data_transition, clock_transition):
@@ -84,11 +105,16 @@ class LatchBuild:
     """The runs, searches and Liberty entry of one latch at one corner. build is the corner's
     CornerBuild, whose folders, corner and level check the runs use."""
 
+    # the enable level at which the data reaches the outputs, and the edge of the enable's
+    # true pin that setup and hold are taken against
+    OPEN = 1
+    CLOSING = "falling"
+
     def __init__(self, build, cell):
         self.build, self.cell = build, cell
         self.corner = build.corner
         self.bench = decks.Bench(cell, self.corner, build.netlists)
-        self.pairs = pairs(cell)
+        self.pairs = self.input_pairs()
         self.resistance = self.corner.vdd * decks.SWING_SHARE / cell.tail_current
         self.outputs = logic.outputs(cell)
         self.search_runs = 0
@@ -117,35 +143,35 @@ class LatchBuild:
     def stored_level(self, output, stored):
         return expected(self.cell, output, self.levels(stored, 0), stored)
 
+    def input_pairs(self):
+        return pairs(self.cell)
+
+    def group(self):
+        """The Liberty entry's sequential group."""
+        return {"latch": (self.cell.latch["enable"], self.cell.latch["data"])}
+
     # the runs that need no search
 
     def runs(self):
-        """(runs, readers) of the transparent and opening arcs, the static states and the
-        input charge."""
+        """(runs, readers) of the arcs at every table point, the static states and the input
+        charge."""
         runs, readers = [], []
         for row, column in itertools.product(range(len(tables.TRANSITIONS)),
                                              range(len(tables.LOADS))):
             transition = tables.TRANSITIONS[row] * 1e-9
             load = tables.LOADS[column] * 1e-15
             point = tables.point_name(row, column)
-            deck, figures, references, switching = self.bench.edge(
-                self.pairs.data, (1,), transition, load, self.resistance, self.neutral())
-            runs.append(self.run(f"{self.pairs.data[0]}_t{row}_l{column}", deck, figures,
-                                 f"{self.pairs.data[0]} edges, {point}"))
-            readers.append(("data", (row, column), references, switching))
-            deck, figures, references, switching = self.opening(transition, load)
-            runs.append(self.run(f"{self.pairs.enable[0]}_t{row}_l{column}", deck, figures,
-                                 f"{self.pairs.enable[0]} opening, {point}"))
-            readers.append(("enable", (row, column), references, switching))
+            for kind, words, made in self.point_decks(transition, load):
+                deck, figures, references, switching = made
+                pin = getattr(self.pairs, kind)[0]
+                runs.append(self.run(f"{pin}_t{row}_l{column}", deck, figures,
+                                     f"{pin} {words}, {point}"))
+                readers.append((kind, (row, column), references, switching))
         for data, enable, stored in self.states():
             now = self.levels(data, enable)
-            if enable:
-                volts = {output: self.bench.volts(output, expected(self.cell, output, now))
-                         for output in self.outputs}
-                deck, figures = self.bench.static(now, volts)
-            else:
-                deck, figures = self.holding(data, stored)
-            name = f"static_{data}{enable}{'' if enable else stored}"
+            deck, figures = self.state_deck(data, enable, stored)
+            holds = logic.state(self.cell, now) == now
+            name = f"static_{data}{enable}{stored if holds else ''}"
             runs.append(self.run(name, deck, figures, f"static {self.state_when(now, stored)}"))
             readers.append(("static", (now, stored), None, None))
         deck, figures = self.charge()
@@ -153,24 +179,49 @@ class LatchBuild:
         readers.append(("charge", None, None, None))
         return runs, readers
 
+    def point_decks(self, transition, load):
+        """(kind, words, (deck, figures, references, switching)) of the runs at one table
+        point: the data's edges with the latch open, and its opening."""
+        edges = self.bench.edge(self.pairs.data, (1,), transition, load, self.resistance,
+                                self.neutral())
+        return [("data", "edges", edges), ("enable", "opening", self.opening(transition, load))]
+
     def states(self):
         """(data, enable, stored) of every legal state: open with each data level, and
         holding each value with each data level."""
         found = [(data, 1, data) for data in (0, 1)]
         return found + [(data, 0, stored) for stored in (0, 1) for data in (0, 1)]
 
+    def state_deck(self, data, enable, stored):
+        """An open latch at its operating point, a held one through holding()."""
+        if not enable:
+            return self.holding(data, stored)
+        now = self.levels(data, enable)
+        volts = {output: self.bench.volts(output, expected(self.cell, output, now))
+                 for output in self.outputs}
+        return self.bench.static(now, volts)
+
     def holding(self, data, stored):
         """The deck of a held state. The operating point of a holding latch has two stable
         solutions, and ngspice can reach the other one whatever the nodeset says, so the
         latch is closed on the stored value in a transient and read once it has settled."""
         close = decks.LEAD + decks.ramp_time(decks.QUICK)
-        turn = close + self.wait(tables.LOADS[0] * 1e-15)
-        edges = [(self.pairs.enable, close, decks.QUICK)]
-        if data != stored:
+        title = (f"static current, {self.pairs.data[0]}={data} held "
+                 f"{self.pairs.enable[0]}=0 on {stored}")
+        return self.settled_deck(title, self.levels(stored, 1),
+                                 [(self.pairs.enable, close, decks.QUICK)], data)
+
+    def settled_deck(self, title, start, edges, data):
+        """The deck of a state reached in a transient: the edges (group, reference,
+        transition) from the start levels, then the data turned over if it differs from its
+        level in the state, read once the cell has settled."""
+        turn = max(reference for _, reference, _ in edges) + self.wait(tables.LOADS[0] * 1e-15)
+        edges = list(edges)
+        if data != start[self.pairs.data[0]]:
             edges.append((self.pairs.data, turn, decks.QUICK))
         settled = turn + self.wait(tables.LOADS[0] * 1e-15)
         end = settled + decks.LEAD
-        sources = self.bench.waveforms(self.levels(stored, 1), edges)
+        sources = self.bench.waveforms(start, edges)
         lines = [f"meas tran supply_end find i(vvdd) at={settled:.6g}",
                  "let supply_current = -supply_end", "print supply_current"]
         figures = ["supply_current"]
@@ -178,8 +229,6 @@ class LatchBuild:
             net = decks.node(output)
             lines.append(f"meas tran out_{net} find v({net}) at={settled:.6g}")
             figures.append(f"out_{net}")
-        title = (f"static current, {self.pairs.data[0]}={data} held "
-                 f"{self.pairs.enable[0]}=0 on {stored}")
         deck = self.bench.transients(title, tables.LOADS[0] * 1e-15,
                                      [(sources, end, end / 50, lines)], self.neutral())
         return deck, tuple(figures)
@@ -197,21 +246,32 @@ class LatchBuild:
         data, enable = self.pairs
         close = decks.LEAD + decks.ramp_time(decks.QUICK)
         turn = close + self.wait(load)
-        length = decks.ramp_time(transition)
-        reference = turn + self.wait(load) + length * decks.DELAY_PCT / 100
-        end = reference + length + self.wait(load)
+        reference = (turn + self.wait(load)
+                     + decks.ramp_time(transition) * decks.DELAY_PCT / 100)
+
+        def edges(value):
+            return self.levels(1 - value, 1), [(enable, close, decks.QUICK),
+                                               (data, turn, decks.QUICK),
+                                               (enable, reference, transition)]
+
+        return self.edge_deck(f"{enable[0]} opening", transition, load, reference, edges)
+
+    def edge_deck(self, words, transition, load, reference, edges):
+        """The deck of an enable edge at the reference time that carries the data to the
+        outputs, once towards each data level. edges(value) gives the start levels and the
+        edges of the transient whose data ends at that value. Returns (deck, figures,
+        {data edge: reference}, {(data edge, output): output edge}), as Bench.edge does."""
+        end = reference + decks.ramp_time(transition) + self.wait(load)
         step = end / 50
         plans, figures, references, switching = [], [], {}, {}
         for value in (1, 0):
             label = decks.EDGES[1 - value]
-            start = self.levels(1 - value, 1)
-            sources = self.bench.waveforms(start, [(enable, close, decks.QUICK),
-                                                   (data, turn, decks.QUICK),
-                                                   (enable, reference, transition)])
+            start, moves = edges(value)
+            sources = self.bench.waveforms(start, moves)
             after = self.levels(value, 1)
             measured = []
             for output in self.outputs:
-                edge = decks.EDGES[1 - expected(self.cell, output, after)]
+                edge = decks.EDGES[1 - expected(self.cell, output, after, value)]
                 switching[label, output] = edge
                 for mark, pct in (("mid", decks.DELAY_PCT), ("low", decks.LOWER_PCT),
                                   ("high", decks.UPPER_PCT)):
@@ -221,20 +281,21 @@ class LatchBuild:
                     figures.append(name)
             references[label] = reference
             plans.append((sources, end, step, measured))
-        title = (f"{enable[0]} opening towards D high and low, transition "
+        title = (f"{words} towards {self.pairs.data[0]} high and low, transition "
                  f"{transition * 1e9:.4g} ns, load {load * 1e15:.4g} fF")
         deck = self.bench.transients(title, load, plans, self.neutral())
         return deck, tuple(figures), references, switching
 
     def charge(self):
-        """One transient in which the data pair rises and falls with the latch open, and then
-        the enable pair falls and rises, each edge a SPACE apart. It prints the charge that
-        each pin's source gives over each of its own edges, less its standing current."""
+        """One transient in which the data pair rises and falls with the enable at OPEN, and
+        then the enable pair turns over and back, each edge a SPACE apart. It prints the
+        charge that each pin's source gives over each of its own edges, less its standing
+        current."""
         data, enable = self.pairs
         first = decks.LEAD + decks.ramp_time(decks.QUICK)
         order = [data, data, enable, enable]
         references = [first + index * SPACE for index in range(len(order))]
-        start = self.levels(0, 1)
+        start = self.levels(0, self.OPEN)
         sources = self.bench.waveforms(start, [(group, reference, decks.QUICK)
                                                for group, reference in zip(order, references)])
         end = references[-1] + SPACE
@@ -296,9 +357,9 @@ class LatchBuild:
         return delays, slews, leakage, inputs
 
     def arcs(self, delays, slews):
-        """The transparent arcs from the data pair and the opening arcs from the enable pair,
-        the complement of each with its true pin's tables."""
-        data, enable = self.pairs
+        """The transparent arcs from the data pair, then those of edge_arcs(); the complement
+        of each pin has its true pin's tables."""
+        data = self.pairs.data
         found = []
         for output in self.outputs:
             after = self.levels(1, 1)
@@ -307,6 +368,12 @@ class LatchBuild:
             tables_of = (delays["data", output], slews["data", output])
             found.append(tables.Arc(output, data[0], sense, *tables_of))
             found.append(tables.Arc(output, data[1], tables.flip(sense), *tables_of))
+        return found + self.edge_arcs(delays, slews)
+
+    def edge_arcs(self, delays, slews):
+        """The arcs of the enable pair's edges that carry the data to the outputs."""
+        enable = self.pairs.enable
+        found = []
         for output in self.outputs:
             tables_of = (delays["enable", output], slews["enable", output])
             found.append(tables.Arc(output, enable[0], "non_unate", *tables_of,
@@ -319,11 +386,12 @@ class LatchBuild:
 
     def searches(self, delays):
         """A Search for every constraint, data edge and point, keyed (kind, data edge, data
-        row, clock row), with the nominal delays that a setup pushes out."""
+        row, clock row), and the nominal delays that the trials push out, keyed (data level
+        that gets through, data row, clock row)."""
         found, nominal = {}, {}
+        points = range(len(tables.CONSTRAINT_TRANSITIONS))
         for kind, edge in itertools.product(KINDS, decks.EDGES):
-            for data_row, clock_row in itertools.product(
-                    range(len(tables.CONSTRAINT_TRANSITIONS)), repeat=2):
+            for data_row, clock_row in itertools.product(points, repeat=2):
                 data_transition = tables.CONSTRAINT_TRANSITIONS[data_row]
                 clock_transition = tables.CONSTRAINT_TRANSITIONS[clock_row]
                 name = (f"{self.cell.name} at {self.corner.name}, {kind} of {edge} "
@@ -331,14 +399,25 @@ class LatchBuild:
                         f"{self.pairs.enable[0]} {clock_transition:g} ns")
                 found[kind, edge, data_row, clock_row] = hand_search(
                     name, data_transition * 1e-9, clock_transition * 1e-9)
-                if kind == "setup":
-                    row = tables.TRANSITIONS.index(data_transition)
-                    after = self.levels(1 if edge == "rise" else 0, 1)
-                    for output in self.outputs:
-                        output_edge = decks.EDGES[1 - expected(self.cell, output, after)]
-                        value = delays["data", output][output_edge][row][CONSTRAINT_COLUMN]
-                        nominal[edge, data_row, output] = value * 1e-9
+        for level, data_row, clock_row in itertools.product((0, 1), points, points):
+            nominal[level, data_row, clock_row] = self.nominal(delays, level, data_row,
+                                                               clock_row)
         return found, nominal
+
+    def nominal(self, delays, level, data_row, clock_row):
+        """{output: seconds} of the delays from the data at the constraint's data
+        transition, taken while the latch is open, that a setup trial pushes out."""
+        row = tables.TRANSITIONS.index(tables.CONSTRAINT_TRANSITIONS[data_row])
+        return self.settled_delays(delays, "data", level, row)
+
+    def settled_delays(self, delays, kind, level, row):
+        """{output: seconds} of the delays of one kind of arc at a table row and the
+        constraints' load, towards the data level."""
+        found = {}
+        for output in self.outputs:
+            edge = decks.EDGES[1 - expected(self.cell, output, self.levels(level, 1), level)]
+            found[output] = delays[kind, output][edge][row][CONSTRAINT_COLUMN] * 1e-9
+        return found
 
     def trial(self, kind, edge, data_row, clock_row, offset, nominal):
         """(sources, end, step, measures, figures, judge) of one trial transient. judge takes
@@ -367,11 +446,11 @@ class LatchBuild:
             stem = f"{edge}_{net}"
             if kind == "setup":
                 new = expected(self.cell, output, self.levels(1 - start_data, 1))
-                delay = nominal[edge, data_row, output]
+                delay = nominal[1 - start_data, data_row, clock_row][output]
                 at = turn + delay + PUSH_OUT * abs(delay)
-                lines += [f"meas tran {stem}_pushed find v({net}) at={at:.6g}",
-                          f"meas tran {stem}_end find v({net}) at={settled:.6g}"]
-                figures += [f"{stem}_pushed", f"{stem}_end"]
+                measured, names = pushed_measures(stem, net, at, settled)
+                lines += measured
+                figures += names
                 checks.append((stem, new))
             else:
                 old = expected(self.cell, output, start)
@@ -385,9 +464,8 @@ class LatchBuild:
         def judge(found):
             for stem, level in checks:
                 if kind == "setup":
-                    for mark in ("pushed", "end"):
-                        if (found[f"{stem}_{mark}"] > threshold) != bool(level):
-                            return False
+                    if not on_side(found, stem, level, threshold):
+                        return False
                 elif abs(found[f"{stem}_far"] - found[f"{stem}_start"]) > allowed:
                     return False
             return True
@@ -444,7 +522,8 @@ class LatchBuild:
             values[kind, edge] = [[searches[kind, edge, data_row, clock_row].result * 1e9
                                    for clock_row in range(size)] for data_row in range(size)]
         data, enable = self.pairs
-        closing = {enable[0]: "falling", enable[1]: "rising"}
+        opposite = {"falling": "rising", "rising": "falling"}
+        closing = {enable[0]: self.CLOSING, enable[1]: opposite[self.CLOSING]}
         found = []
         for clock in enable:
             for kind in KINDS:
@@ -465,5 +544,4 @@ class LatchBuild:
         ordered = {pin: inputs[pin] for pin in [*self.pairs.data, *self.pairs.enable]}
         return liberty.Entry(self.cell.name, area, liberty.supplies(self.cell), ordered,
                              functions, arcs, leakage, sum(leakage.values()) / len(leakage),
-                             latch=(self.cell.latch["enable"], self.cell.latch["data"]),
-                             clocks=self.pairs.enable, constraints=constraints)
+                             clocks=self.pairs.enable, constraints=constraints, **self.group())

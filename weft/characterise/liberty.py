@@ -19,8 +19,8 @@ class LibertyError(Exception):
 @dataclass
 class Entry:
     """What the Liberty says of one cell. Pins are (name, direction); capacitances in fF,
-    power in uW, keyed by the when string of an input state. A latch is (enable, data), and
-    its clock pins and constraints go with it."""
+    power in uW, keyed by the when string of an input state. A latch is (enable, data) and a
+    flop (clocked_on, next_state), and the clock pins and constraints go with either."""
 
     name: str
     area: float
@@ -31,6 +31,7 @@ class Entry:
     leakage: dict = field(default_factory=dict)
     cell_leakage: float = None
     latch: tuple = None
+    flop: tuple = None
     clocks: tuple = ()
     constraints: list = field(default_factory=list)
 
@@ -115,6 +116,10 @@ def cell_lines(entry):
         enable, data = entry.latch
         lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}";',
                   f'      data_in : "{data}";', "    }"]
+    if entry.flop:
+        clocked_on, next_state = entry.flop
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clocked_on}";',
+                  f'      next_state : "{next_state}";', "    }"]
     return lines + ["  }"]
 
 

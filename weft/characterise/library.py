@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from weft.cells import get
-from weft.characterise import decks, latch, liberty, logic, ngspice, search, tables
+from weft.characterise import decks, flop, latch, liberty, logic, ngspice, search, tables
 from weft.characterise.liberty import supplies
 from weft.characterise.logic import when
 from weft.characterise.corners import ROOT, CornerError
@@ -119,20 +119,28 @@ class CornerBuild:
                                         f"{volts:.4g} V with {when(levels)}, where its "
                                         f"function gives {wanted}")
 
+    def sequential(self, cell):
+        """The LatchBuild or FlopBuild of a sequential cell, None for any other."""
+        if cell.latch:
+            return latch.LatchBuild(self, cell)
+        if cell.flop:
+            return flop.FlopBuild(self, cell)
+        return None
+
     def build(self, names, areas):
-        """(Liberty text, number of runs). A latch's searches run after the other runs, since
-        each setup search pushes out a delay of its transparent tables."""
+        """(Liberty text, number of runs). The searches of a latch or flop run after the
+        other runs, since each pushes out a delay of its own tables."""
         bias_deck, bias_figures = decks.bias_deck(self.corner, self.netlists)
         runs = [ngspice.Run(self.folder(decks.BIAS_CELL, "static"), bias_deck, bias_figures,
                             f"{decks.BIAS_CELL} at {self.corner.name}, static")]
-        plans = {}
+        plans, sequentials = {}, {}
         for name in names:
             if name not in areas:
                 raise CharacteriseError(f"{name} has no MACRO in the LEF")
             cell = get(name)
-            if cell.latch:
-                sequential = latch.LatchBuild(self, cell)
-                plans[name] = (*sequential.runs(), sequential)
+            sequential = self.sequential(cell)
+            if sequential:
+                plans[name], sequentials[name] = sequential.runs(), sequential
                 runs += plans[name][0]
             elif cell.function:
                 plans[name] = self.logic_runs(cell)
@@ -143,9 +151,9 @@ class CornerBuild:
         entries, searched = [], 0
         for name in names:
             cell = get(name)
-            if name in plans and cell.latch:
+            if name in sequentials:
                 count = len(plans[name][0])
-                sequential = plans[name][2]
+                sequential = sequentials[name]
                 began = time.monotonic()
                 entries.append(sequential.entry(areas[name], plans[name][1],
                                                 figures[at:at + count]))

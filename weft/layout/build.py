@@ -1,7 +1,7 @@
 """One cell from description to GDS: place, route and draw."""
 
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
@@ -29,6 +29,8 @@ class Built:
     routing: object = None
     # the least width the placement found, before any width that did not route
     least_sites: int = 0
+    # a composed cell's slices, each as built on its own
+    parts: list = field(default_factory=list)
 
 
 def _bridges(boxes, space):
@@ -113,6 +115,7 @@ def draw(cell, placement, routing, rules):
     def add(net, layer, box):
         drawing.box(layer, *(v / 1000 for v in box))
         by_net[(net, layer)].append(box)
+        drawing.fills.append((net, layer, box))
 
     for (net, layer), boxes in by_net.items():
         for box in _bridges(boxes, spacing[layer]):

@@ -365,6 +365,15 @@ def single_pin(name, low, high):
     return footprint
 
 
+def feed(name, track_index, length):
+    """A Metal1 stub of one net on a track, from x = 0 to the given length, that a slice
+    leaves at its side edge for the cell it is composed into."""
+    footprint = Footprint(f"feed {name}", "feed")
+    half = nm(template.M1_WIRE) // 2
+    footprint.terminal(name, "feed", 0, track(track_index) - half, length, track(track_index) + half)
+    return footprint
+
+
 def pin_pair(pair, rules=None):
     """The two Metal1 bars of a differential pin pair, with column 0 at x = 0.
 

@@ -18,6 +18,9 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.name = name
         self._layers = {}
+        # (net, layer, box in nm) of the metal that the drawing adds for the rules of one
+        # net, so that a cell composed of this one can carry it with its net
+        self.fills = []
 
     def layer(self, name):
         if name not in self._layers:

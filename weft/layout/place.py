@@ -247,6 +247,19 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
         else:
             model.Add(x == (sites - EDGE_COLUMN[edge]) * site - half_bar)
         items.append((footprint, False, x))
+    # A feed runs from the Metal2 track next to its edge to the edge's Metal1 margin
+    pitch = fp.nm(template.M2_PITCH)
+    margin = margins.get("Metal1", 0)
+    for net, (edge, track) in cell.edge_feeds.items():
+        if edge not in EDGE_COLUMN:
+            raise SolverError(f"{cell.name}: feed {net} has no edge {edge}")
+        footprint = fp.feed(net, track, pitch + half_bar * GRID - margin)
+        x = model.NewIntVar(0, span, f"x_{footprint.name}")
+        if edge == "left":
+            model.Add(x * GRID == margin)
+        else:
+            model.Add(x == (sites - 1) * site - half_bar)
+        items.append((footprint, False, x))
     # a single pin takes any Metal2 track
     for footprint in singles:
         track = model.NewIntVar(1, limit - 1, f"column_{footprint.name}")

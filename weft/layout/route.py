@@ -340,6 +340,63 @@ def components(shapes, space=0):
     return groups
 
 
+class _Buckets:
+    """Boxes filed in square buckets, so that a query reads only the boxes near one box.
+    A query returns them in the order they were given."""
+
+    SIZE = 2000
+
+    def __init__(self, entries):
+        self.entries = entries
+        self.buckets = {}
+        for number, (_, box) in enumerate(entries):
+            for key in self._keys(box, 0):
+                self.buckets.setdefault(key, []).append(number)
+
+    def _keys(self, box, reach):
+        size = self.SIZE
+        for x in range((box[0] - reach) // size, (box[2] + reach) // size + 1):
+            for y in range((box[1] - reach) // size, (box[3] + reach) // size + 1):
+                yield x, y
+
+    def near(self, box, reach):
+        """The entries whose boxes may lie within reach of a box."""
+        found = set()
+        for key in self._keys(box, reach):
+            found.update(self.buckets.get(key, ()))
+        return [self.entries[number] for number in sorted(found)]
+
+
+def _joined_above(groups, above):
+    """The Metal1 groups with those of one net merged where its fixed Via1 and Metal2 join
+    them (the routed wires of a slice)."""
+    if not above:
+        return groups
+    parent = list(range(len(groups)))
+
+    def find(number):
+        while parent[number] != number:
+            parent[number] = parent[parent[number]]
+            number = parent[number]
+        return number
+
+    for net in sorted({owner for _, owner, _ in above if owner is not None}):
+        metal2 = [box for layer, owner, box in above if owner == net and layer == "Metal2"]
+        pieces = components([(net, box) for box in metal2])
+        for _, boxes in pieces:
+            joined = [number for number, (owner, group) in enumerate(groups) if owner == net
+                      and any(_touches(via, box) for layer, other, via in above
+                              if other == net and layer == "Via1"
+                              and any(_touches(via, piece) for piece in boxes)
+                              for box in group)]
+            for number in joined[1:]:
+                parent[find(number)] = find(joined[0])
+    merged = {}
+    for number, (net, boxes) in enumerate(groups):
+        merged.setdefault(find(number), (net, []))[1].extend(boxes)
+    return list(merged.values())
+
+
 def route(cell, placement, rules=None, last_width=True):
     """Routes a placed cell. A cell that is not at the last width the build will try gives
     up on a width as soon as the model's first pass finds no routing (see _two_passes)."""
@@ -361,7 +418,11 @@ def route(cell, placement, rules=None, last_width=True):
         extra += _channel_columns(placement, rules)
     grid = Grid(width, placement.axis, extra, rules)
 
-    groups = components(shapes, fp.nm(rules["M1.b"]))
+    # Metal2 and Via1 that the footprints bring with them (the routed wires of a slice)
+    above = {"Metal2": fp.nm(rules["M2.b"]), "Via1": fp.nm(rules["V1.b"])}
+    fixed_above = [(layer, net, (x1, y1, x2, y2)) for placed in placement.items
+                   for layer, x1, y1, x2, y2, net in placed.shapes()[0] if layer in above]
+    groups = _joined_above(components(shapes, fp.nm(rules["M1.b"])), fixed_above)
     counts = {}
     for net, _ in groups:
         counts[net] = counts.get(net, 0) + 1
@@ -373,7 +434,9 @@ def route(cell, placement, rules=None, last_width=True):
     least_width = fp.nm(rules["M1.a"])
 
     # which net may hold each Metal1 object, and which terminal group it belongs to
-    fixed_boxes = [box for _, boxes in groups for box in boxes]
+    fixed = _Buckets([((number, net), box) for number, (net, boxes) in enumerate(groups)
+                      for box in boxes])
+    reach = max(wide_space, space)
     allowed = {}
     group_of = {}
     for index, item in enumerate(grid.items):
@@ -381,21 +444,22 @@ def route(cell, placement, rules=None, last_width=True):
             continue
         owners = set()
         blocked = False
-        for number, (net, boxes) in enumerate(groups):
-            for box in boxes:
-                rail = min(box[2] - box[0], box[3] - box[1]) > fp.nm(0.3)
-                limit = wide_space if rail else space
-                if _touches(item.box, box):
-                    owners.add(net)
-                    # a rail pad belongs to its rail, whatever else it touches
-                    if item.kind != "wire" and item.kind in ("node", "pad", f"rail {net}"):
-                        group_of[index] = number
-                elif distance(item.box, box) < limit:
-                    owners.add(net)
+        near_boxes = fixed.near(item.box, reach)
+        for (number, net), box in near_boxes:
+            rail = min(box[2] - box[0], box[3] - box[1]) > fp.nm(0.3)
+            limit = wide_space if rail else space
+            if _touches(item.box, box):
+                owners.add(net)
+                # a rail pad belongs to its rail, whatever else it touches
+                if item.kind != "wire" and item.kind in ("node", "pad", f"rail {net}"):
+                    group_of[index] = number
+            elif distance(item.box, box) < limit:
+                owners.add(net)
         if item.kind.startswith("rail"):
             owners = {item.kind.split()[1]}
-        if len(owners) > 1 or _runs_beside(item, fixed_boxes, space) \
-                or _narrow_bridge(item, fixed_boxes, space, least_width):
+        boxes = [box for _, box in near_boxes]
+        if len(owners) > 1 or _runs_beside(item, boxes, space) \
+                or _narrow_bridge(item, boxes, space, least_width):
             blocked = True
         if blocked:
             allowed[index] = set()
@@ -442,6 +506,18 @@ def route(cell, placement, rules=None, last_width=True):
             if item.layer == "Metal1" and distance(item.box, keep) < space:
                 allowed[index] = set()
 
+    # fixed Metal2 and Via1 keep their layer's spacing from other nets' Metal2 and Via1
+    for index, item in enumerate(grid.items):
+        if item.layer not in above:
+            continue
+        for layer, net, box in fixed_above:
+            if layer != item.layer or distance(item.box, box) >= above[layer]:
+                continue
+            if net in nets and _touches(item.box, box):
+                allowed[index] = allowed.get(index, {net}) & {net}
+            else:
+                allowed[index] = set()
+
     # each net keeps to the columns round its terminals; rails and the VBN track, which
     # run from edge to edge, set no bounds
     span = {}
@@ -457,7 +533,8 @@ def route(cell, placement, rules=None, last_width=True):
 
     # Pairs on the axis column are routed as mirror images. A pair on edge ports has both
     # pins on one side of the axis, so its nets cannot mirror each other.
-    mirrored = [tuple(pair) for pair in cell.net_pairs if tuple(pair) not in cell.edge_ports]
+    mirrored = [tuple(pair) for pair in cell.net_pairs if tuple(pair) not in cell.edge_ports
+                and not cell.slices]
 
     # the maze search keeps every wide pad clear
     maze_allowed = dict(allowed)

@@ -3,7 +3,8 @@
 A cell whose description has a function ({"Y": "A", "Y_N": "!A"}) gets verilog/CELL.v: one
 `assign` per output and a specify block whose path delays are one entry of the Liberty's
 cell_rise and cell_fall tables. A latch stores IQ in an `always @*` block that assigns it only
-while the enable of the Liberty's latch group is high, and its outputs are functions of IQ. The
+while the enable of the Liberty's latch group is high, and a flop stores it on the rising edge
+of the pin that its ff group is clocked on. The outputs of either are functions of IQ. The
 kit's sg13g2_stdcell.v has no supply ports at all, so VDD, VSS and VBN appear only when
 USE_POWER_PINS is defined, as the usual `ifdef guard does it. Cells with no function (tap,
 fill, bias) get no Verilog.
@@ -43,10 +44,12 @@ class VerilogError(Exception):
 @dataclass
 class Timing:
     """What the Verilog takes from one cell of a Liberty: (rise, fall, timing type) of each
-    (input, output) path, and the latch group as (enable, data)."""
+    (input, output) path, the latch group as (enable, data) and the ff group as (clocked_on,
+    next_state)."""
 
     paths: dict = field(default_factory=dict)
     latch: tuple = None
+    flop: tuple = None
 
 
 def is_supply(pin):
@@ -55,9 +58,9 @@ def is_supply(pin):
 
 def expression(cell, output, text):
     """A function expression as Verilog: pin names, 0/1, ! or ~, &, |, ^ and parentheses. A
-    latch's IQ and IQN are its stored value and its inverse."""
+    latch's or flop's IQ and IQN are its stored value and its inverse."""
     inputs = {pin.name for pin in cell.pins if not is_supply(pin) and pin.direction != "OUTPUT"}
-    if cell.latch:
+    if cell.latch or cell.flop:
         inputs |= set(STATE)
     out, at = [], 0
     text = text.strip()
@@ -112,6 +115,9 @@ def read_library(path):
             if cell.all("latch"):
                 group = cell.one("latch")
                 timing.latch = (group.attributes["enable"], group.attributes["data_in"])
+            if cell.all("ff"):
+                group = cell.one("ff")
+                timing.flop = (group.attributes["clocked_on"], group.attributes["next_state"])
             found[cell.names[0]] = timing
     except (OSError, LibertyError, KeyError, IndexError, ValueError) as error:
         raise VerilogError(f"cannot take delays from {path}: {error}") from error
@@ -156,8 +162,27 @@ def latch_lines(cell, latch):
             f"            {STATE[0]} = {data};", ""]
 
 
+def flop_lines(cell, flop):
+    """IQ, taken from the data on the rising edge of the clock pin that the Liberty's ff group
+    names, which must be the description's."""
+    if flop is None:
+        raise VerilogError(f"{cell.name}: the Liberty has no ff group")
+    wanted = (cell.flop["clocked_on"], cell.flop["next_state"])
+    if tuple(flop) != wanted:
+        raise VerilogError(f"{cell.name}: the Liberty's ff group is clocked on {flop[0]} with "
+                           f"next state {flop[1]}, the description on {wanted[0]} with "
+                           f"{wanted[1]}")
+    inputs = [pin.name for pin in cell.pins if pin.direction == "INPUT" and not is_supply(pin)]
+    if flop[0] not in inputs:
+        raise VerilogError(f"{cell.name}: the flop is clocked on {flop[0]!r}, which is not an "
+                           "input pin")
+    data = expression(cell, "IQ", flop[1])
+    return [f"    reg {STATE[0]};", "", f"    always @(posedge {flop[0]})",
+            f"        {STATE[0]} <= {data};", ""]
+
+
 def verilog_text(cell, timing, source):
-    """The model of a cell with a function, with the delays and latch of its Timing; source
+    """The model of a cell with a function, with the delays, latch and ff of its Timing; source
     says which Liberty entry the delays are."""
     if not cell.function:
         raise VerilogError(f"{cell.name} has no function, so it has no Verilog model")
@@ -196,9 +221,14 @@ def verilog_text(cell, timing, source):
     lines.append("")
     if cell.latch:
         lines += latch_lines(cell, timing.latch)
+        data = cell.latch["data"]
+    elif cell.flop:
+        lines += flop_lines(cell, timing.flop)
+        data = cell.flop["next_state"]
+    else:
+        data = None
     for name in outputs:
         lines.append(f"    assign {name} = {expression(cell, name, cell.function[name])};")
-    data = cell.latch.get("data") if cell.latch else None
     lines += [""] + specify_lines(cell, timing.paths, data)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
