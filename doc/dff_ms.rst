@@ -50,9 +50,10 @@ after its latch.
 Layout
 ------
 
-The flop is composed of two slices, as the architecture asks for cells larger than one
-latch (Cells). The latch is placed and routed once as a slice of 43 sites, and the flop
-sets two copies side by side, the master on the left. Its own routing model then joins
+The flop is composed of two slices, as WEFT architecture asks for cells larger than one
+latch (section Cells). The latch's description, with one more terminal described below, is
+placed and routed once as a slice of 43 sites, and the flop sets two copies of it side by
+side, the master on the left. Its own routing model then joins
 only the four nets that still fall apart, with the slices' shapes standing as fixed
 metal. The flop is 86 sites wide (312.1 um2).
 
@@ -68,19 +69,20 @@ the other:
 - The slice used in the flop is the library's latch with one more terminal, a feed that
   carries CK_N on Metal1 track 6 to a stub at its right edge. The slice's own router
   routes CK_N to it. In the master CK_N is CLK, so CLK crosses the master inside the
-  slice and leaves the feed straight into the slave's CK pin.
+  slice and leaves the feed on track 6 into the slave's CK wiring at the seam.
 - CLK_N runs on the master's through-track, Metal1 track 4, which the slice keeps free of
   its own metal from edge to edge. It joins the slave's CK_N pin at the seam and the
   master's CK wiring at the flop's left end.
 - M leaves the master's Q bar on Metal2 past the end of the longer Q_N bar and reaches the
   slave's D bar on track 13, and M_N runs on track 12.
 
-A feed for CK as well left the slice's D or CK unroutable at every width up to 45 sites,
-for feeds on tracks 6 to 8, and so did a second through-track on track 5, 6, 10, 15 or
-16. The slave is therefore placed as drawn, not as the master's mirror as the plan
-proposed (Cells, and design review R3-4). A mirrored slave would turn its Q edge towards
-the master's Q edge, because the latch's D and CK share one edge, and the master's Q pair
-would then have to cross the whole slave.
+The slave is placed as drawn, not as the master's mirror that WEFT architecture (section
+Cells) and design review R3-4 propose. Because the latch's D and CK share one edge, a
+mirrored slave would turn its Q edge towards the master's Q edge, and the master's Q pair
+would then have to cross the whole slave. Carrying both clock nets inside the slice did
+not work either. A feed for CK as well left one of the slice's nets (D, CK or SD) without
+a route at every width up to 45 sites, for feeds on tracks 6 to 8, and so did a second
+through-track on track 5, 6, 10, 15 or 16 (S, CK or D).
 
 The flop's pins are the slices' own bars where they fit the pin template: the master's D
 pair, the slave's CK pair (CLK and CLK_N) and the slave's Q pair. The master's clock bars
@@ -91,7 +93,8 @@ points in the pin-access report (Pin access).
 through-track and its feed, and tests/test_flop_solver.py holds the composed flop as the
 solver's test case for composed cells. There, Metal1 of another net laid along the
 master's through-track leaves the flop's routing infeasible, so a slice that takes its
-own through-track fails the build, and the same metal across the slave changes nothing.
+own through-track fails the build, while the same metal across the slave leaves CLK_N on
+its track.
 
 ``python3 -m weft.generate`` prints the slice's and the flop's solver times on lines of
 their own. In the library build of the commit that added the flop, the slice was placed

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from weft import template
-from weft.checks.slice_contract import ContractError, check, main
+from weft.checks.slice_contract import ContractError, check, describe, expected_feeds, main
 from weft.rules import default as default_rules
 
 from conftest import ROOT
@@ -16,13 +16,17 @@ HALF = int(round(template.M1_WIRE * 1000)) // 2
 TRACK = 4
 
 
+def read_layout(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make library writes it")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
 @pytest.fixture
 def drawn():
-    if not GDS.is_file():
-        pytest.fail(f"{GDS} is missing; make library writes it")
-    layout = kdb.Layout()
-    layout.read(str(GDS))
-    return layout
+    return read_layout(GDS)
 
 
 def write(layout, tmp_path):
@@ -115,11 +119,7 @@ SLICE_GDS = ROOT / "build" / "slices" / f"{SLICE}.gds"
 
 @pytest.fixture
 def slice_drawn():
-    if not SLICE_GDS.is_file():
-        pytest.fail(f"{SLICE_GDS} is missing; make library writes it")
-    layout = kdb.Layout()
-    layout.read(str(SLICE_GDS))
-    return layout
+    return read_layout(SLICE_GDS)
 
 
 def cut_metal(layout, name, box):
@@ -130,9 +130,7 @@ def cut_metal(layout, name, box):
 
 
 def feed_stub():
-    from weft.checks.slice_contract import describe, expected_feeds
-    layout = kdb.Layout()
-    layout.read(str(SLICE_GDS))
+    layout = read_layout(SLICE_GDS)
     width = layout.cell(SLICE).bbox_per_layer(layout.layer(189, 0)).width()
     sites = width // int(round(template.SITE_WIDTH * 1000))
     return expected_feeds(describe(SLICE), sites, default_rules())["CK_N"]
@@ -144,8 +142,7 @@ def test_drawn_flop_slice_keeps_its_contract():
 
 def test_the_flop_slice_feeds_ck_n_to_its_right_edge():
     x1, _, x2, _ = feed_stub()
-    layout = kdb.Layout()
-    layout.read(str(SLICE_GDS))
+    layout = read_layout(SLICE_GDS)
     assert x2 < layout.cell(SLICE).bbox_per_layer(layout.layer(189, 0)).right
     assert x2 - x1 > int(round(template.M2_PITCH * 1000)) // 2
 

@@ -88,7 +88,5 @@ def compose(cell, rules=None):
     routing = route(cell, placement, rules)
     seconds = time.process_time() - start
     drawing = draw(cell, placement, routing, rules)
-    result = Built(cell.name, sites, drawing, 0.0, seconds, placement.status, routing.status,
-                   placement, routing, sites)
-    result.parts = list(built.values())
-    return result
+    return Built(cell.name, sites, drawing, 0.0, seconds, placement.status, routing.status,
+                 placement, routing, sites, parts=list(built.values()))

@@ -2,7 +2,7 @@
 
 The footprints are an sg13_lv_nmos drawn with horizontal gates, one finger above the
 other, an sg13_lv_pmos hanging from the VDD rail, a folded rppd of vertical segments, the
-pin pair and the single pin. A footprint's y positions are fixed by its band, so every terminal lands on a
+pin pair, the single pin and a slice's feed. A footprint's y positions are fixed by its band, so every terminal lands on a
 Metal1 track, and the placement model only moves footprints along x and mirrors them.
 
 Shapes are (layer, x1, y1, x2, y2, net) in integer nm. A net of None marks a shape that

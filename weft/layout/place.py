@@ -8,9 +8,9 @@ no partner are centred on it. Footprints may not overlap once they are grown by 
 rule table's spacing between their layers. The objective is the width in sites first,
 then the spread of each net's terminals.
 
-A slice (weft_latch_ms) puts its pin pairs on fixed edge ports instead, keeps a routing
-channel between the Metal1 of any two devices, and may mirror each device on its own so
-that its gate pad faces its pin.
+A slice (weft_latch_ms) puts its pin pairs on fixed edge ports instead, and its feeds on
+stubs at their edge, keeps a routing channel between the Metal1 of any two devices, and
+may mirror each device on its own so that its gate pad faces its pin.
 """
 
 import time
@@ -247,7 +247,7 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
         else:
             model.Add(x == (sites - EDGE_COLUMN[edge]) * site - half_bar)
         items.append((footprint, False, x))
-    # A feed runs from the Metal2 track next to its edge to the edge's Metal1 margin
+    # a feed from the Metal2 track next to its edge to the edge's Metal1 margin
     pitch = fp.nm(template.M2_PITCH)
     margin = margins.get("Metal1", 0)
     for net, (edge, track) in cell.edge_feeds.items():

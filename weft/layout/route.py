@@ -14,6 +14,10 @@ columns round its terminals. Metal1 of other nets keeps M1.b from a via pad on e
 track of a complement pin bar, so that a block router can land a pin pair's copy there in
 rows of both orientations.
 
+A composed cell (weft_dff_ms) routes only the nets between its slices. The slices' own
+wires stand as fixed shapes, their Metal2 and Via1 join the pieces of a net and keep other
+nets at their layer's spacing, and no pair is mirrored.
+
 A cell with no differential pair and many nets (weft_bias) is too large for one model
 within the limit, so a cheapest-path search routes it a net at a time on the same grid and
 under the same spacing rules, with the nets reordered when one finds no path. In a cell
@@ -382,13 +386,11 @@ def _joined_above(groups, above):
 
     for net in sorted({owner for _, owner, _ in above if owner is not None}):
         metal2 = [box for layer, owner, box in above if owner == net and layer == "Metal2"]
-        pieces = components([(net, box) for box in metal2])
-        for _, boxes in pieces:
+        vias = [box for layer, owner, box in above if owner == net and layer == "Via1"]
+        for _, pieces in components([(net, box) for box in metal2]):
+            landed = [via for via in vias if any(_touches(via, piece) for piece in pieces)]
             joined = [number for number, (owner, group) in enumerate(groups) if owner == net
-                      and any(_touches(via, box) for layer, other, via in above
-                              if other == net and layer == "Via1"
-                              and any(_touches(via, piece) for piece in boxes)
-                              for box in group)]
+                      and any(_touches(via, box) for via in landed for box in group)]
             for number in joined[1:]:
                 parent[find(number)] = find(joined[0])
     merged = {}
