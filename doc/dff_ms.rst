@@ -52,8 +52,8 @@ Layout
 
 The flop is composed of two slices, as WEFT architecture asks for cells larger than one
 latch (section Cells). The latch's description, with one more terminal described below, is
-placed and routed once as a slice of 43 sites, and the flop sets two copies of it side by
-side, the master on the left. Its own routing model then joins
+placed and routed once as a slice of 43 sites (42 gave no routing, as for the library's
+latch), and the flop sets two copies of it side by side, the master on the left. Its own routing model then joins
 only the four nets that still fall apart, with the slices' shapes standing as fixed
 metal. The flop is 86 sites wide (312.1 um2).
 

@@ -92,7 +92,7 @@ and the second at 6:
      - OPTIMAL, 4.1 s
      - maze, 1.9 s
    * - the slice of weft_dff_ms
-     - 43
+     - 43 (42 tried)
      - OPTIMAL, 0.9 s
      - maze, 1.9 s
    * - weft_dff_ms, between its slices

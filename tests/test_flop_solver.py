@@ -7,6 +7,7 @@ import pytest
 from weft import template
 from weft.cells import CELLS
 from weft.cells.latch import THROUGH_TRACKS
+from weft.generate import solver_lines
 from weft.layout import footprint as fp
 from weft.layout.compose import SliceItem, compose
 from weft.layout.place import SolverError
@@ -104,3 +105,24 @@ def test_slice_items_rename_the_slices_own_nets(built):
     nets = {shape[-1] for shape in master.drawn} | {shape[-1] for shape in slave.drawn}
     assert {"master_SD", "slave_SD", "M", "M_N"} <= nets
     assert not {"SD", "SH", "S", "CK"} & nets
+
+
+def test_generate_prints_the_slice_beside_the_flop(built):
+    (part,) = built.parts
+    lines, seconds = solver_lines(NAME, CELLS[NAME], built)
+    assert lines[0].startswith(f"solver: {NAME}: slice weft_latch_ms_slice: {part.sites} sites")
+    assert f"placement {part.place_status} in {part.place_seconds:.1f} s" in lines[0]
+    assert lines[1] == (f"solver: {NAME}: {built.sites} sites of 2 slices, routing between "
+                        f"them {built.route_status} in {built.route_seconds:.1f} s")
+    assert seconds == pytest.approx(part.place_seconds + part.route_seconds
+                                    + built.route_seconds)
+
+
+@pytest.mark.parametrize("least, note", [(43, ""), (42, " (no routing found at 42)"),
+                                         (41, " (no routing found at 41 or 42)")])
+def test_a_grown_slice_names_the_widths_it_gave_up(built, least, note):
+    (part,) = built.parts
+    grown = dataclasses.replace(part, sites=43, least_sites=least)
+    composed = dataclasses.replace(built, parts=[grown])
+    lines, _ = solver_lines(NAME, CELLS[NAME], composed)
+    assert lines[0].startswith(f"solver: {NAME}: slice weft_latch_ms_slice: 43 sites{note}, ")

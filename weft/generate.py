@@ -25,6 +25,31 @@ ROOT = Path(__file__).resolve().parent.parent
 SOLVER_TARGET = 60.0
 
 
+def _line(label, built):
+    grown = ""
+    if built.sites > built.least_sites:
+        tried = [str(sites) for sites in range(built.least_sites, built.sites)]
+        grown = f" (no routing found at {' or '.join(tried)})"
+    return (f"solver: {label}: {built.sites} sites{grown}, placement {built.place_status} in "
+            f"{built.place_seconds:.1f} s, routing {built.route_status} in "
+            f"{built.route_seconds:.1f} s")
+
+
+def solver_lines(name, cell, built):
+    """The lines printed for one built cell, and its solver time, None for a cell with no
+    devices. A composed cell's time is its slices' and its own routing's."""
+    if cell.slices:
+        lines = [_line(f"{name}: slice {part.name}", part) for part in built.parts]
+        lines.append(f"solver: {name}: {built.sites} sites of {len(cell.slices)} slices, "
+                     f"routing between them {built.route_status} in "
+                     f"{built.route_seconds:.1f} s")
+        seconds = sum(part.place_seconds + part.route_seconds for part in built.parts)
+        return lines, seconds + built.route_seconds
+    if cell.devices:
+        return [_line(name, built)], built.place_seconds + built.route_seconds
+    return [f"solver: {name}: {built.sites} sites, no devices"], None
+
+
 def main(argv=None):
     args = list(argv if argv is not None else sys.argv[1:])
     views = "--no-views" not in args
@@ -49,25 +74,10 @@ def main(argv=None):
         built.drawing.write(gds_dir / f"{name}.gds")
         for part in built.parts:
             part.drawing.write(build_dir / "slices" / f"{part.name}.gds")
-            print(f"solver: {name}: slice {part.name}: {part.sites} sites, placement "
-                  f"{part.place_status} in {part.place_seconds:.1f} s, routing "
-                  f"{part.route_status} in {part.route_seconds:.1f} s")
-        if cell.slices:
-            solver_times[name] = sum(part.place_seconds + part.route_seconds
-                                     for part in built.parts) + built.route_seconds
-            print(f"solver: {name}: {built.sites} sites of {len(cell.slices)} slices, routing "
-                  f"between them {built.route_status} in {built.route_seconds:.1f} s")
-        elif cell.devices:
-            solver_times[name] = built.place_seconds + built.route_seconds
-            grown = ""
-            if built.sites > built.least_sites:
-                tried = [str(sites) for sites in range(built.least_sites, built.sites)]
-                grown = f" (no routing found at {' or '.join(tried)})"
-            print(f"solver: {name}: {built.sites} sites{grown}, placement "
-                  f"{built.place_status} in {built.place_seconds:.1f} s, routing "
-                  f"{built.route_status} in {built.route_seconds:.1f} s")
-        else:
-            print(f"solver: {name}: {built.sites} sites, no devices")
+        lines, seconds = solver_lines(name, cell, built)
+        print("\n".join(lines))
+        if seconds is not None:
+            solver_times[name] = seconds
         print(f"built: {name} in {time.process_time() - start:.1f} s")
 
     slow = {name: seconds for name, seconds in solver_times.items() if seconds > SOLVER_TARGET}
