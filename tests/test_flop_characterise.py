@@ -13,9 +13,10 @@ from weft.characterise.search import Search, SearchError
 from weft.circuit import SUPPLY_PINS, Cell, Pin
 
 from test_characterise import opensta
-from test_latch_characterise import (PS, POINTS, SIZE, crossings, fake_batches, latch_cell,
-                                     made_up_figures, points_of, pwl_of, run_search,
-                                     stub_netlists, threshold_of)
+from test_latch_characterise import (PS, POINTS, SIZE, crossings, fake_batches,
+                                     held_on_the_wrong_side, latch_cell, made_up_figures,
+                                     points_of, pwl_of, run_search, stub_netlists,
+                                     threshold_of)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flop"
@@ -322,12 +323,7 @@ def test_search_that_never_brackets_names_the_flop(built, monkeypatch):
 
 
 def test_held_output_on_the_wrong_side_fails(built):
-    runs, readers = built.runs()
-    figures = made_up_figures(built, runs, readers)
-    held = [index for index, reader in enumerate(readers)
-            if reader[0] == "static" and reader[1][0]["CLK"] == 1]
-    figures[held[0]]["out_q"], figures[held[0]]["out_q_n"] = (figures[held[0]]["out_q_n"],
-                                                              figures[held[0]]["out_q"])
+    readers, figures = held_on_the_wrong_side(built, "CLK", 1)
     with pytest.raises(CharacteriseError, match="Q is"):
         built.tables_of(readers, figures)
 

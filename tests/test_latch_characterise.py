@@ -414,13 +414,20 @@ def test_complement_constraint_swaps_the_edges(built):
     assert true.values["rise"][0][0] < true.values["fall"][0][0]
 
 
-def test_held_output_on_the_wrong_side_fails(built):
+def held_on_the_wrong_side(built, clock, level):
+    """Made-up figures of every run, with Q and Q_N exchanged in the first static state
+    that has the clock pin at the level."""
     runs, readers = built.runs()
     figures = made_up_figures(built, runs, readers)
     held = [index for index, reader in enumerate(readers)
-            if reader[0] == "static" and reader[1][0]["CK"] == 0]
+            if reader[0] == "static" and reader[1][0][clock] == level]
     figures[held[0]]["out_q"], figures[held[0]]["out_q_n"] = (figures[held[0]]["out_q_n"],
                                                               figures[held[0]]["out_q"])
+    return readers, figures
+
+
+def test_held_output_on_the_wrong_side_fails(built):
+    readers, figures = held_on_the_wrong_side(built, "CK", 0)
     with pytest.raises(CharacteriseError, match="Q is"):
         built.tables_of(readers, figures)
 
