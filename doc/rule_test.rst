@@ -8,6 +8,33 @@ value and one that misses it by one manufacturing grid step (0.005 um), and it r
 kit's run_drc.py on both. The check is weft.checks.rule_test and it runs with
 ``python3 -m weft.checks.rule_test``.
 
+The table and its reader
+------------------------
+
+Each entry of the table gives the kit's rule name, its value, the layers it binds and its
+section in the SG13G2 layout rules. Values are lengths in um, except the five area rules
+(Act.d, Gat.e, pSD.k, M1.d and M2.d), whose entries say ``unit = "um2"``. The reader in
+``weft/rules.py`` refuses a table that the generator could not draw from, so a bad value
+stops the build with the rule's name and the file instead of reaching KLayout or a cell:
+
+- a value that is missing, not a number, zero or negative
+- a length that is not a multiple of the table's grid (0.005 um), or an area that is not
+  a multiple of the grid's square (0.000025 um2)
+- a rule or layer that the devices, the router or the views read and the table lacks
+
+Act.d, at 0.122 um2, is a multiple of the square but not of the grid, which is why the
+reader must know which values are areas.
+
+M1.c, the Metal1 enclosure of Cont, is 0 in the kit, so its entry carries
+``may_be_zero = true``. No other entry may be zero.
+
+``python3 -m weft.generate`` reports such a table or an unknown cell on one line and exits
+with status 2 before it builds anything, and ``python3 -m weft.characterise`` does the same
+for a cell of signoff/weft.toml that WEFT does not describe or an unknown corner. With
+``--rules FILE`` the generator reads another table, which is how tests/test_commands.py
+runs it on bad copies of the committed one. tests/test_rules.py holds the reader to each
+refusal, with a value just past and just inside each limit.
+
 What it draws
 -------------
 

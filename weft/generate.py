@@ -1,22 +1,27 @@
 """Builds every cell: GDS under build/gds, and the LEF view under build/lef.
 
-`python3 -m weft.generate [--no-views] [CELL ...]` prints the solver time of each cell,
-summed over every width tried, and the widths at which no routing was found. A composed
-cell's line is followed by those of its slices, whose GDS goes under build/slices.
---no-views writes the GDS alone. The Verilog views are written after characterisation,
+`python3 -m weft.generate [--no-views] [--rules TABLE] [CELL ...]` prints the solver time of
+each cell, summed over every width tried, and the widths at which no routing was found. A
+composed cell's line is followed by those of its slices, whose GDS goes under build/slices.
+--no-views writes the GDS alone, and --rules reads another rule table than
+rules/sg13g2.toml. An unknown cell or a rule table that cannot be drawn from is reported on
+one line with exit status 2, before any cell is built. The Verilog views are written after characterisation,
 from the Liberty (weft.views.verilog). The committed views in lef/ and verilog/ are copies
 of the built ones, made with `make views`.
 """
 
+import argparse
 import sys
 import time
 from pathlib import Path
 
+from weft import rules
 from weft.cells import CELLS, get
 from weft.checks.schematic import SchematicError, agree
 from weft.layout.build import build
 from weft.layout.compose import compose
 from weft.layout.place import SolverError
+from weft.rules import RuleError
 from weft.views.lef import LefError, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,27 +55,40 @@ def solver_lines(name, cell, built):
     return [f"solver: {name}: {built.sites} sites, no devices"], None
 
 
+def _error(message, status):
+    print(f"error: {message}", file=sys.stderr)
+    return status
+
+
 def main(argv=None):
-    args = list(argv if argv is not None else sys.argv[1:])
-    views = "--no-views" not in args
-    names = [arg for arg in args if arg != "--no-views"] or list(CELLS)
+    parser = argparse.ArgumentParser(prog="python3 -m weft.generate")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every cell)")
+    parser.add_argument("--no-views", dest="views", action="store_false",
+                        help="write the GDS alone")
+    parser.add_argument("--rules", default=rules.TABLE, help="the rule table")
+    args = parser.parse_args(argv)
     build_dir = ROOT / "build"
     gds_dir = build_dir / "gds"
 
+    # an unknown cell or a bad rule table stops the run before any cell is built
+    try:
+        cells = {name: get(name) for name in args.cells or list(CELLS)}
+        rules.use(args.rules)
+    except KeyError as error:
+        return _error(error.args[0], 2)
+    except RuleError as error:
+        return _error(error, 2)
+
     solver_times = {}
-    for name in names:
-        cell = get(name)
-        try:
-            agree(cell, ROOT / "cells" / f"{name}.cdl")
-        except SchematicError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
+    for name, cell in cells.items():
         start = time.process_time()
         try:
+            agree(cell, ROOT / "cells" / f"{name}.cdl")
             built = compose(cell) if cell.slices else build(cell)
-        except SolverError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
+        except (SchematicError, SolverError) as error:
+            return _error(error, 1)
+        except RuleError as error:
+            return _error(error, 2)
         built.drawing.write(gds_dir / f"{name}.gds")
         for part in built.parts:
             part.drawing.write(build_dir / "slices" / f"{part.name}.gds")
@@ -87,13 +105,14 @@ def main(argv=None):
     elif solver_times:
         print(f"solver: every cell under the target of {SOLVER_TARGET:g} s")
 
-    if not views:
+    if not args.views:
         return 0
     try:
         write_lef([CELLS[name] for name in CELLS], gds_dir, build_dir / "lef" / "weft.lef")
     except LefError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        return _error(error, 1)
+    except RuleError as error:
+        return _error(error, 2)
     return 0
 
 

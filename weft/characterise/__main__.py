@@ -1,4 +1,7 @@
-"""python3 -m weft.characterise [CORNER ...] writes build/lib/weft_CORNER.lib for each corner."""
+"""python3 -m weft.characterise [CORNER ...] writes build/lib/weft_CORNER.lib for each corner.
+
+An unknown corner, or a cell of the configuration that WEFT does not describe, is reported
+on one line with exit status 2 before anything is simulated."""
 
 import argparse
 import sys
@@ -6,8 +9,8 @@ from pathlib import Path
 
 from weft.characterise import decks
 from weft.characterise.corners import ROOT, read_corners
-from weft.characterise.library import (CONFIG, ERRORS, CharacteriseError, CornerBuild, lef_areas,
-                                       library_cells)
+from weft.characterise.library import (CONFIG, ERRORS, CharacteriseError, CornerBuild,
+                                       UnknownName, lef_areas, library_cells)
 
 
 def main(argv=None):
@@ -23,8 +26,8 @@ def main(argv=None):
         corners = read_corners()
         unknown = [name for name in args.corners if name not in corners]
         if unknown:
-            raise CharacteriseError(f"no corner {' '.join(unknown)}; the limits give "
-                                    f"{' '.join(corners)}")
+            raise UnknownName(f"no corner {' '.join(unknown)}; the limits give "
+                              f"{' '.join(corners)}")
         names = library_cells(args.config)
         areas = lef_areas(args.lef)
         netlists = decks.Netlists(Path(args.extracted))
@@ -37,6 +40,9 @@ def main(argv=None):
             for note in build.notes:
                 print(f"characterise: {name}: {note}")
             print(f"characterise: {name}: {count} runs, wrote {path}")
+    except UnknownName as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     except (CharacteriseError, KeyError, *ERRORS) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

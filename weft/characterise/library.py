@@ -21,11 +21,24 @@ class CharacteriseError(Exception):
     pass
 
 
+class UnknownName(CharacteriseError):
+    """A corner or cell that the run names and the project does not have."""
+
+
 def library_cells(config):
+    """The cells that [library] of the configuration lists; raises UnknownName for a cell
+    that WEFT does not describe."""
     try:
         cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"cannot read [library] cells of {config}: {error}") from error
+    if not isinstance(cells, list) or not all(isinstance(name, str) for name in cells):
+        raise CharacteriseError(f"[library] cells of {config} is not a list of cell names")
+    for name in cells:
+        try:
+            get(name)
+        except KeyError as error:
+            raise UnknownName(f"{config}: {error.args[0]}") from None
     return list(cells)
 
 
