@@ -152,6 +152,7 @@ def test_missing_table(tmp_path):
     (LAYERS.replace("[8, 0]", "[8]") + '\n[rule]\n', "layer Metal1 .* not \\[GDS layer"),
     (LAYERS.replace("[8, 0]", '[8, "0"]') + '\n[rule]\n', "layer Metal1 .* not \\[GDS layer"),
     (b"grid = 0.005\n\xff\n", "cannot be read"),
+    ("grid = 0.005\nlayers = 3\nrule = 3\n", "layers and rule must be tables"),
 ])
 def test_garbled_table(tmp_path, text, reason):
     path = tmp_path / "rules.toml"
