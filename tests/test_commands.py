@@ -11,6 +11,8 @@ import pytest
 from weft.characterise.__main__ import main as characterise
 from weft.rules import TABLE
 
+from test_rules import changed
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -28,17 +30,6 @@ def one_line(text):
     return lines[0]
 
 
-def table(tmp_path, name, old, new):
-    """A copy of the committed rule table with one line of one rule's entry replaced."""
-    text = TABLE.read_text()
-    start = text.index(f'[rule."{name}"]\n')
-    end = text.index("\n[", start + 1)
-    assert old in text[start:end], (name, old)
-    path = tmp_path / "rules.toml"
-    path.write_text(text[:start] + text[start:end].replace(old, new, 1) + text[end:])
-    return path
-
-
 # the generator
 
 @pytest.mark.parametrize("cell, name, old, new, reason", [
@@ -48,7 +39,7 @@ def table(tmp_path, name, old, new):
     ("weft_buf_1", "Cnt.b", "value = 0.18", 'value = "wide"', "Cnt.b .* is not a number"),
 ])
 def test_generate_refuses_a_bad_rule(tmp_path, cell, name, old, new, reason):
-    path = table(tmp_path, name, old, new)
+    path = changed(tmp_path, name, old, new)
     status, output, errors = command("weft.generate", "--no-views", "--rules", str(path), cell)
     assert status == 2
     line = one_line(errors)

@@ -5,9 +5,9 @@ each cell, summed over every width tried, and the widths at which no routing was
 composed cell's line is followed by those of its slices, whose GDS goes under build/slices.
 --no-views writes the GDS alone, and --rules reads another rule table than
 rules/sg13g2.toml. An unknown cell or a rule table that cannot be drawn from is reported on
-one line with exit status 2, before any cell is built. The Verilog views are written after characterisation,
-from the Liberty (weft.views.verilog). The committed views in lef/ and verilog/ are copies
-of the built ones, made with `make views`.
+one line with exit status 2, before any cell is built. The Verilog views are written after
+characterisation, from the Liberty (weft.views.verilog). The committed views in lef/ and
+verilog/ are copies of the built ones, made with `make views`.
 """
 
 import argparse
