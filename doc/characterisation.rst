@@ -213,6 +213,19 @@ of the commit that added the flop, characterisation took 118 s at tt and 121 s a
 two workers, against 62 s and 61 s before. Its figures are in The master-slave flop
 weft_dff_ms, section Timing and current.
 
+A flop may instead take one full-swing clock pin, as the dynamic flop weft_dff_dyn does
+(The dynamic flop weft_dff_dyn). That pin is driven alone from 0 V to VDD, and the entry
+then holds rising_edge, setup_rising and hold_rising on it alone. Its phases are made by
+inverters inside the cell, which close the master at about the time they open the slave,
+so each hold search starts at the faster output's clock-to-Q and each setup search at
+minus that. The load resistance of the output swing is taken from the tail of the slice
+that drives Q, which is 100 uA in both flops. A stage that holds leaves its nodes
+floating, and ngspice's first operating point then meets a singular matrix, so the decks of
+a dynamic flop set ``noopiter`` and go straight to gmin stepping, which reaches the same
+point. The entry of a dynamic flop also carries ``weft_min_clock_frequency_mhz``, declared
+by ``define`` in the library header, from LOWEST_CLOCK_MHZ in weft/characterise/flop.py.
+weft_dff_dyn is not in the library yet, so neither Liberty file holds it.
+
 Swing and tail current
 ----------------------
 

@@ -1,6 +1,7 @@
 """The benches of the specification rows, run as signoff runs them, on stand-ins and on the
 extracted cells, with hand figures beside them."""
 
+import math
 import os
 import re
 import shutil
@@ -11,15 +12,55 @@ import pytest
 
 from weft.cells import CELLS
 from weft.cells.buffer import SWING
+from weft.cells.latch import CURRENT
+from weft.characterise.corners import read_corners
+from weft.characterise.ngspice import ERROR, FAILED
+from weft.checks.schematic import parse, simulated
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)\s*$", re.M)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+DYNAMIC = ROOT / "cells" / "weft_dff_dyn.cdl"
 
 
-def run_bench(tmp_path, bench, cells, params, corner=("tt", "typ", 25)):
+class BenchError(Exception):
+    pass
+
+
+def read_figures(text, may_fail=()):
+    """Every figure in a bench's output, by name, in order. An ngspice error, a failed
+    measure not in may_fail, or a value that is no finite number raises BenchError."""
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise BenchError(f"ngspice reports {line.strip()[:160]!r}")
+    for names in FAILED.findall(text):
+        name = next(name for name in names if name)
+        if name not in may_fail:
+            raise BenchError(f"the measure {name} failed")
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"cannot read {name} = {value}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} = {value} is no number")
+        figures.setdefault(name, []).append(number)
+    return figures
+
+
+def values(figures, name, count):
+    """The values of one figure, which the bench prints exactly count times."""
+    found = figures.get(name, [])
+    if len(found) != count:
+        raise BenchError(f"{len(found)} values of {name}, the bench prints {count}")
+    return found
+
+
+def run_bench(tmp_path, bench, cells, params, corner=("tt", "typ", 25), may_fail=()):
     """Runs a bench deck with the kit's models, the given cell netlists and parameters;
-    returns every figure it printed, by name, in order."""
+    returns every figure it printed, by name, in order. The measures that may fail are the
+    bench's may_fail in signoff/weft.toml."""
     process, resistors, temperature = corner
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     lines = [deck[0],
@@ -40,10 +81,7 @@ def run_bench(tmp_path, bench, cells, params, corner=("tt", "typ", 25)):
                             text=True, timeout=600,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures.setdefault(name, []).append(float(value))
-    return figures
+    return read_figures(result.stdout, may_fail)
 
 
 def extracted(name):
@@ -53,17 +91,34 @@ def extracted(name):
     return path
 
 
+def schematic_stand_in(path, folder):
+    """A hand schematic as a stand-in for its extracted cell, each kit MOSFET written as the
+    subcircuit instance that the kit's ngspice models are."""
+    stand_in = Path(folder) / f"{path.stem}.sp"
+    stand_in.write_text(simulated([path]))
+    return stand_in
+
+
+def at_corner(name):
+    """The parameters and the model corner of run_bench at a corner of the limits."""
+    corner = read_corners()[name]
+    return {"vdd": corner.vdd}, (corner.process, corner.res, corner.temp)
+
+
 def test_settle_of_a_single_pole_against_its_time_constant(tmp_path):
     # 0.45 VDD through 20 kohm into 5 pF: 100 ns a time constant, and 1% of the step is
     # left ln(100) time constants after the 10 ns ramp, less the half ramp it lags by
-    figures = run_bench(tmp_path, "bias", [CASES / "slow_bias.sp"], {"vdd": 1.2, "cload": "5p"})
+    figures = run_bench(tmp_path, "bias", [CASES / "slow_bias.sp"], {"vdd": 1.2, "cload": "5p"},
+                        may_fail=("t_high",))
     hand = 10 + 100 * 4.605 - 5
     assert figures["settle_ns"][0] == pytest.approx(hand, rel=0.05)
     assert figures["overshoot_pct"][0] == pytest.approx(0, abs=0.5)
 
 
 def test_a_bias_that_never_rises_cannot_pass(tmp_path):
-    figures = run_bench(tmp_path, "bias", [CASES / "dead_bias.sp"], {"vdd": 1.2, "cload": "10f"})
+    # a bias that never rises crosses neither edge of its band
+    figures = run_bench(tmp_path, "bias", [CASES / "dead_bias.sp"], {"vdd": 1.2, "cload": "10f"},
+                        may_fail=("t_low", "t_high"))
     assert figures["settle_ns"][0] >= 1e6
     assert figures["overshoot_pct"][0] >= 1e6
 
@@ -93,3 +148,97 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
     assert len(figures["dff_ms_swing_pct"]) == 4
     for value in figures["dff_ms_swing_pct"]:
         assert value == pytest.approx(100, abs=10)
+
+
+# weft_dff_dyn, from its schematic
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_held_tail_is_off_with_the_clock_stopped(tmp_path, corner):
+    params, models = at_corner(corner)
+    cells = [extracted("weft_bias"), schematic_stand_in(DYNAMIC, tmp_path)]
+    figures = run_bench(tmp_path, "hold", cells, params, models)
+    for value in values(figures, "dff_dyn_tail_ua", 2):
+        assert 0 <= value < 1
+    # the replica on the transparent master carries VDD / 3 over the drawn load
+    hand = params["vdd"] / 3 / (SWING / CURRENT) * 1e6
+    [transparent] = values(figures, "dff_dyn_open_tail_ua", 1)
+    assert transparent == pytest.approx(hand, rel=0.2)
+
+
+def test_a_tail_switch_tied_on_draws_while_it_holds(tmp_path):
+    params, models = at_corner("tt")
+    cells = [extracted("weft_bias"), CASES / "dff_dyn_switch_on.sp"]
+    figures = run_bench(tmp_path, "hold", cells, params, models)
+    for value in values(figures, "dff_dyn_tail_ua", 2):
+        assert value > 10
+
+
+def test_the_planted_flop_is_the_schematic_but_for_its_clock_switches(tmp_path):
+    schematic = schematic_stand_in(DYNAMIC, tmp_path).read_text().splitlines()
+    planted = (CASES / "dff_dyn_switch_on.sp").read_text().splitlines()
+    parse(CASES / "dff_dyn_switch_on.sp")
+    assert len(planted) == len(schematic)
+    changed = [(old, new) for old, new in zip(schematic[1:], planted[1:]) if old != new]
+    gates = {"XMNmaster_clock": "CKC", "XMNslave_clock": "CKB"}
+    assert [old.split()[0] for old, _ in changed] == list(gates)
+    for old, new in changed:
+        words = old.split()
+        assert words[2] == gates[words[0]]
+        assert new.split() == words[:2] + ["VDD"] + words[3:]
+
+
+# the reader of the figures
+
+RIGHT = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 1543
+slave_held          =  6.649470e-10 from=  3.500000e-09 to=  4.002350e-09
+master_held         =  5.541268e-10 from=  6.500000e-09 to=  7.002500e-09
+master_open         =  1.034705e-04 from=  3.500000e-09 to=  4.002350e-09
+dff_dyn_tail_ua = 6.649470e-04
+dff_dyn_tail_ua = 5.541268e-04
+dff_dyn_open_tail_ua = 1.034705e+02
+"""
+
+
+def test_a_right_log_reads():
+    figures = read_figures(RIGHT)
+    assert values(figures, "dff_dyn_tail_ua", 2) == [6.649470e-04, 5.541268e-04]
+    assert values(figures, "dff_dyn_open_tail_ua", 1) == [1.034705e+02]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("dff_dyn_tail_ua = 5.541268e-04", "dff_dyn_tail_ua = nan", "is no number"),
+    ("dff_dyn_tail_ua = 5.541268e-04", "dff_dyn_tail_ua = -inf", "is no number"),
+    ("dff_dyn_tail_ua = 5.541268e-04", "dff_dyn_tail_ua = 5.54.1268e-04", "cannot read"),
+    ("dff_dyn_tail_ua = 5.541268e-04", "dff_dyn_tail_ua = *****", "cannot read"),
+    ("No. of Data Rows", "Error: no such vector slave_magnitude\nNo. of Data Rows",
+     "ngspice reports"),
+    ("slave_held          =  6.649470e-10 from=  3.500000e-09 to=  4.002350e-09",
+     " meas tran slave_held avg slave_magnitude from=3.5n to=4n failed!",
+     "the measure slave_held failed"),
+])
+def test_garbled_log_fails(old, new, reason):
+    assert old in RIGHT
+    with pytest.raises(BenchError, match=re.escape(reason)):
+        read_figures(RIGHT.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, name, count, reason", [
+    ("dff_dyn_tail_ua = 5.541268e-04\n", "", "dff_dyn_tail_ua", 2, "1 values of dff_dyn_tail_ua"),
+    ("dff_dyn_open_tail_ua = 1.034705e+02\n", "", "dff_dyn_open_tail_ua", 1,
+     "0 values of dff_dyn_open_tail_ua"),
+    ("dff_dyn_tail_ua = 5.541268e-04\n", "dff_dyn_tail_ua = 5.541268e-04\n" * 2,
+     "dff_dyn_tail_ua", 2, "3 values of dff_dyn_tail_ua"),
+])
+def test_a_missing_or_extra_value_fails(old, new, name, count, reason):
+    assert old in RIGHT
+    figures = read_figures(RIGHT.replace(old, new, 1))
+    with pytest.raises(BenchError, match=reason):
+        values(figures, name, count)
+
+
+def test_a_failed_measure_that_the_bench_expects_passes():
+    held = "slave_held          =  6.649470e-10 from=  3.500000e-09 to=  4.002350e-09"
+    text = RIGHT.replace(held, " meas tran slave_held avg slave_magnitude from=3.5n to=4n failed!")
+    assert "slave_held" not in read_figures(text, may_fail=("slave_held",))

@@ -11,7 +11,7 @@ import pytest
 
 from weft.characterise.corners import read_corners
 from weft.characterise.ngspice import ERROR, FAILED, spiceinit
-from weft.checks.schematic import SchematicError, parse
+from weft.checks.schematic import SchematicError, simulated
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dff_ms_schematic.sp"
@@ -29,15 +29,9 @@ class BenchError(Exception):
 def netlist(cell_dir, folder):
     """The flop and the bias cell from their schematics, each kit MOSFET written as the
     subcircuit instance that the kit's ngspice models are; a faulty schematic fails."""
-    lines = []
-    for name in ("weft_dff_ms", "weft_bias"):
-        path = Path(cell_dir) / f"{name}.cdl"
-        parse(path)
-        for line in path.read_text().splitlines():
-            line = line.strip()
-            lines.append("X" + line if line[:1] in ("M", "m") else line)
     path = Path(folder) / "cells.sp"
-    path.write_text("\n".join(lines) + "\n")
+    schematics = [Path(cell_dir) / f"{name}.cdl" for name in ("weft_dff_ms", "weft_bias")]
+    path.write_text(simulated(schematics))
     return path
 
 

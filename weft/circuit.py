@@ -52,6 +52,15 @@ class Slice:
             return name
         return self.nets.get(name, f"{self.role}_{name}")
 
+    def devices(self):
+        """The slice's devices as the composed cell holds them, each named after its role
+        and on the composed cell's nets."""
+        return [Device(f"{self.role}_{device.name}", device.kind,
+                       {terminal: self.net(net) for terminal, net in device.nets.items()},
+                       device.band, device.width, device.length, device.fingers,
+                       device.segments, device.resistance)
+                for device in self.cell.devices]
+
 
 @dataclass(frozen=True)
 class Pin:

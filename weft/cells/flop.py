@@ -9,18 +9,10 @@ through-track to the master's CK.
 """
 
 from weft.cells.latch import CURRENT, latch_slice
-from weft.circuit import SUPPLY_PINS, Cell, Device, Pin, Slice
+from weft.circuit import SUPPLY_PINS, Cell, Pin, Slice
 
 MASTER = {"D": "D", "D_N": "D_N", "CK": "CLK_N", "CK_N": "CLK", "Q": "M", "Q_N": "M_N"}
 SLAVE = {"D": "M", "D_N": "M_N", "CK": "CLK", "CK_N": "CLK_N", "Q": "Q", "Q_N": "Q_N"}
-
-
-def _devices(part):
-    return [Device(f"{part.role}_{device.name}", device.kind,
-                   {terminal: part.net(net) for terminal, net in device.nets.items()},
-                   device.band, device.width, device.length, device.fingers, device.segments,
-                   device.resistance)
-            for device in part.cell.devices]
 
 
 def dff_ms():
@@ -38,7 +30,7 @@ def dff_ms():
     return Cell(
         name="weft_dff_ms",
         pins=pins,
-        devices=[device for part in parts for device in _devices(part)],
+        devices=[device for part in parts for device in part.devices()],
         centred=False,
         net_pairs=[("D", "D_N"), ("CLK", "CLK_N"), ("Q", "Q_N")],
         flop={"clocked_on": "CLK", "next_state": "D"},

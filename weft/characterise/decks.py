@@ -33,6 +33,11 @@ SETTLE = 2e-9
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 EDGES = ("rise", "fall")
 
+# A dynamic cell's held nodes float at the operating point, hung between switches that are
+# off, and ngspice's first Newton solve there meets a singular matrix, which fails the run.
+# noopiter goes straight to gmin stepping, which reaches the same operating point.
+FLOATING_OPTIONS = "noopiter"
+
 
 class DeckError(Exception):
     pass
@@ -126,6 +131,7 @@ class Bench:
             raise DeckError(f"{cell.name}: the MCML input {' '.join(unpaired)} has no "
                             "complement, and only a full-swing input may be driven alone")
         self.rails = {pin.name: rails(pin, corner.vdd) for pin in cell.pins}
+        self.floating = False
 
     def head(self, title):
         includes = [f'.include "{self.netlists.path(name)}"'
@@ -138,6 +144,9 @@ class Bench:
                 *bias_lines(self.netlists),
                 f"vvdd vdd 0 {self.corner.vdd:g}",
                 "vvss vss 0 0"]
+
+    def options(self, words):
+        return f"{FLOATING_OPTIONS} {words}" if self.floating else words
 
     def volts(self, pin, level):
         return self.rails[pin][1 if level else 0]
@@ -190,7 +199,7 @@ class Bench:
         lines = self.head(title) + self.loads(load)
         if nodeset:
             lines.append(self.nodeset(nodeset))
-        control = [f".option {OPTIONS}", ".control"]
+        control = [f".option {self.options(OPTIONS)}", ".control"]
         for index, (sources, end, step, measured) in enumerate(plans):
             if index == 0:
                 lines += [f"v{node(pin)} {node(pin)} 0 {text}" for pin, text in sources.items()]
@@ -264,7 +273,8 @@ class Bench:
             lines.append(self.nodeset(nodeset))
         lines += [f"v{node(pin)} {node(pin)} 0 {self.volts(pin, level):.6g}"
                   for pin, level in levels.items()]
-        lines += [".option klu", ".control", "op", "let supply_current = -i(vvdd)",
+        lines += [f".option {self.options('klu')}", ".control", "op",
+                  "let supply_current = -i(vvdd)",
                   "print supply_current"]
         figures = ["supply_current"]
         for output in self.outputs:

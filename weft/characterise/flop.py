@@ -6,13 +6,61 @@ master is unique, and the flop first takes a known value on a quick clock edge. 
 arcs then reopen the master, turn the data over and clock it through at the table's
 transition. Setup and hold both push out clock-to-Q by 10%. A setup trial turns the data over
 before the clock edge, and a hold trial turns it over early and back after the edge.
+
+A flop may instead have one full-swing clock pin, as the dynamic flop weft_dff_dyn has, which
+is driven alone from rail to rail. A dynamic flop's entry also carries its lowest clock
+frequency.
 """
 
-from weft.characterise import decks, latch, tables
+import math
+
+from weft.characterise import decks, latch, logic, tables
 from weft.characterise.latch import CONSTRAINT_COLUMN, PUSH_OUT, expected
 
 # volts at which VBN starts, between weft_bias's 0.54 V at tt and 0.56 V at ss
 BIAS_START = 0.55
+
+# Lowest clock frequency in MHz of each flop that holds its state dynamically, {corner: MHz}
+# from a measurement of how long it keeps a held state. A flop listed with None has not been
+# measured, and its Liberty carries the placeholder with a comment that says so.
+LOWEST_CLOCK_MHZ = {"weft_dff_dyn": None}
+
+# The placeholder is the 1 GHz clock of the schematic runs that sized weft_dff_dyn. It says
+# nothing of its retention, and it is high so that no slower clock passes unnoticed.
+PLACEHOLDER_LOWEST_CLOCK_MHZ = 1000.0
+
+
+def output_current(cell):
+    """The tail current through the loads of the outputs, that of the slice which drives
+    them. A flop described without slices is taken as two latches of equal tails, as
+    weft_dff_ms is."""
+    if not cell.slices:
+        return cell.tail_current / 2
+    outputs = set(logic.outputs(cell))
+    drivers = [part.cell for part in cell.slices
+               if outputs & {part.net(pin) for pin in logic.outputs(part.cell)}]
+    if len(drivers) != 1 or drivers[0].tail_current <= 0:
+        raise decks.DeckError(f"{cell.name}: the outputs are not driven by one slice with a "
+                              "tail current")
+    return drivers[0].tail_current
+
+
+def lowest_clock(cell_name, corner_name, figures=None):
+    """(MHz, measured) of a dynamic flop at a corner from LOWEST_CLOCK_MHZ, None for a cell
+    that holds its state statically; raises DeckError for a figure that is missing or no
+    frequency."""
+    figures = LOWEST_CLOCK_MHZ if figures is None else figures
+    if cell_name not in figures:
+        return None
+    by_corner = figures[cell_name]
+    if by_corner is None:
+        return PLACEHOLDER_LOWEST_CLOCK_MHZ, False
+    value = by_corner.get(corner_name) if isinstance(by_corner, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not 0 < value < math.inf):
+        raise decks.DeckError(f"{cell_name}: the lowest clock frequency at {corner_name} is "
+                              f"{value!r}, not a figure in MHz")
+    return float(value), True
 
 
 class FlopBuild(latch.LatchBuild):
@@ -23,8 +71,12 @@ class FlopBuild(latch.LatchBuild):
 
     def __init__(self, build, cell):
         super().__init__(build, cell)
-        # the tail current is both latches', and the outputs hang on the slave's loads
-        self.resistance *= 2
+        # weft_dff_ms's tail current is both latches', and a dynamic flop's is one stage's
+        self.resistance = self.corner.vdd * decks.SWING_SHARE / output_current(cell)
+        self.lowest_clock = lowest_clock(cell.name, self.corner.name)
+
+        # a dynamic flop's held nodes float
+        self.bench.floating = self.lowest_clock is not None
 
     def neutral(self):
         """The latch's start with VBN near its level as well. From the outputs alone the
@@ -96,13 +148,23 @@ class FlopBuild(latch.LatchBuild):
         return self.settled_delays(delays, "enable", level, row)
 
     def searches(self, delays):
-        """The latch's searches, but each setup search starts later by the clock-to-Q of a
-        quick clock edge. The data must cross the master before it closes, which takes about
-        as long as the slave takes to pass it on."""
+        """The latch's searches, started from the flop's own clock-to-Q. With a clock pair
+        each setup search starts later by the clock-to-Q of a quick clock edge, because the
+        data must cross the master before it closes, which takes about as long as the slave
+        takes to pass it on. A full-swing clock closes the master through the inverters that
+        make its phases, at about the time they open the slave, so the hold search starts at
+        the faster output's clock-to-Q at the constraint's clock transition and the setup
+        search at minus that. This delay follows the clock's trip at half its swing, a third
+        of a ramp before the timing point, which is 0.5 ns at the slow clock edge."""
         found, nominal = super().searches(delays)
-        for (kind, edge, data_row, _), search in found.items():
-            if kind == "setup":
-                search.estimate += max(nominal[int(edge == "rise"), data_row, 0].values())
+        full_swing = latch.full_swing(self.cell, self.pairs.enable)
+        for (kind, edge, data_row, clock_row), search in found.items():
+            level = int(edge == "rise")
+            if full_swing:
+                closing = min(nominal[level, data_row, clock_row].values())
+                search.estimate = closing if kind == "hold" else -closing
+            elif kind == "setup":
+                search.estimate += max(nominal[level, data_row, 0].values())
         return found, nominal
 
     def trial(self, kind, edge, data_row, clock_row, offset, nominal):
@@ -150,3 +212,9 @@ class FlopBuild(latch.LatchBuild):
             return all(latch.on_side(found, stem, level, threshold) for stem, level in checks)
 
         return sources, end, end / 50, lines, figures, judge
+
+    def entry(self, area, readers, figures):
+        """The latch's entry with the lowest clock frequency of a dynamic flop."""
+        found = super().entry(area, readers, figures)
+        found.lowest_clock = self.lowest_clock
+        return found

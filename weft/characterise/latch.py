@@ -43,23 +43,32 @@ KINDS = ("setup", "hold")
 
 
 class Pairs(NamedTuple):
-    """The data and enable input groups of a latch, each (true pin, complement)."""
+    """The data and enable input groups of a latch or flop. The data is (true pin,
+    complement), and the enable either that or (full-swing pin,)."""
 
     data: tuple
     enable: tuple
 
 
+def full_swing(cell, group):
+    return len(group) == 1 and cell.pin(group[0]).swing == "cmos"
+
+
 def input_pairs(cell, kind, group, roles):
     """The data and clock groups that the roles (data, clock) of a latch or ff group name by
-    their true pins; raises DeckError for a cell with any other input."""
+    their true pins. The clock may also be a single full-swing pin, as weft_dff_dyn's CK is;
+    raises DeckError for a cell with any other input."""
     groups = logic.input_groups(cell)
     found = []
     for role in roles:
         matches = [pair for pair in groups if pair[0] == group.get(role)]
-        if len(matches) != 1 or len(matches[0]) != 2:
-            raise decks.DeckError(f"{cell.name}: the {kind}'s {role} {group.get(role)!r} "
-                                  "is not the true pin of an input pair")
-        found.append(matches[0])
+        if len(matches) == 1 and (len(matches[0]) == 2
+                                  or (role == roles[1] and full_swing(cell, matches[0]))):
+            found.append(matches[0])
+            continue
+        words = " or a full-swing input" if role == roles[1] else ""
+        raise decks.DeckError(f"{cell.name}: the {kind}'s {role} {group.get(role)!r} "
+                              f"is not the true pin of an input pair{words}")
     if len(groups) != 2:
         raise decks.DeckError(f"{cell.name}: a {kind} may have only its {roles[0]} and "
                               f"{roles[1]} pairs as inputs, not "
@@ -371,15 +380,14 @@ class LatchBuild:
         return found + self.edge_arcs(delays, slews)
 
     def edge_arcs(self, delays, slews):
-        """The arcs of the enable pair's edges that carry the data to the outputs."""
-        enable = self.pairs.enable
+        """The arcs of the enable's edges that carry the data to the outputs, from the rising
+        edge of its true pin and the falling edge of its complement where it has one."""
         found = []
         for output in self.outputs:
             tables_of = (delays["enable", output], slews["enable", output])
-            found.append(tables.Arc(output, enable[0], "non_unate", *tables_of,
-                                    timing_type="rising_edge"))
-            found.append(tables.Arc(output, enable[1], "non_unate", *tables_of,
-                                    timing_type="falling_edge"))
+            for pin, timing_type in zip(self.pairs.enable, ("rising_edge", "falling_edge")):
+                found.append(tables.Arc(output, pin, "non_unate", *tables_of,
+                                        timing_type=timing_type))
         return found
 
     # setup and hold
@@ -514,7 +522,7 @@ class LatchBuild:
         return self.constraint_tables(searches)
 
     def constraint_tables(self, searches):
-        """The constraints of both data pins against both enable pins from ended searches, the
+        """The constraints of both data pins against every enable pin from ended searches, the
         complement's with the data edges exchanged."""
         size = len(tables.CONSTRAINT_TRANSITIONS)
         values = {}
@@ -523,7 +531,7 @@ class LatchBuild:
                                    for clock_row in range(size)] for data_row in range(size)]
         data, enable = self.pairs
         opposite = {"falling": "rising", "rising": "falling"}
-        closing = {enable[0]: self.CLOSING, enable[1]: opposite[self.CLOSING]}
+        closing = dict(zip(enable, (self.CLOSING, opposite[self.CLOSING])))
         found = []
         for clock in enable:
             for kind in KINDS:

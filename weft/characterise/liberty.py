@@ -11,6 +11,9 @@ TEMPLATE = f"delay_{len(tables.TRANSITIONS)}x{len(tables.LOADS)}"
 CONSTRAINT_TEMPLATE = (f"constraint_{len(tables.CONSTRAINT_TRANSITIONS)}"
                        f"x{len(tables.CONSTRAINT_TRANSITIONS)}")
 
+# the cell attribute of a dynamic flop's lowest clock frequency, declared in the header
+LOWEST_CLOCK = "weft_min_clock_frequency_mhz"
+
 
 class LibertyError(Exception):
     pass
@@ -20,7 +23,8 @@ class LibertyError(Exception):
 class Entry:
     """What the Liberty says of one cell. Pins are (name, direction); capacitances in fF,
     power in uW, keyed by the when string of an input state. A latch is (enable, data) and a
-    flop (clocked_on, next_state), and the clock pins and constraints go with either."""
+    flop (clocked_on, next_state), and the clock pins and constraints go with either. A
+    dynamic flop's lowest clock is (MHz, whether it was measured)."""
 
     name: str
     area: float
@@ -34,6 +38,7 @@ class Entry:
     flop: tuple = None
     clocks: tuple = ()
     constraints: list = field(default_factory=list)
+    lowest_clock: tuple = None
 
 
 def supplies(cell):
@@ -120,6 +125,13 @@ def cell_lines(entry):
         clocked_on, next_state = entry.flop
         lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clocked_on}";',
                   f'      next_state : "{next_state}";', "    }"]
+    if entry.lowest_clock:
+        mhz, measured = entry.lowest_clock
+        source = ("from the measured retention of its held state" if measured else
+                  "a placeholder and not a measured figure, since the retention of its held "
+                  "state has not been measured")
+        lines += [f"    /* lowest clock frequency in MHz, {source} */",
+                  f"    {LOWEST_CLOCK} : {number(mhz)};"]
     return lines + ["  }"]
 
 
@@ -162,6 +174,8 @@ def library_text(corner, entries, bias_volts):
         f"    index_2 ({row(tables.LOADS)});",
         "  }",
     ]
+    if any(entry.lowest_clock for entry in entries):
+        lines.append(f"  define ({LOWEST_CLOCK}, cell, float);")
     if any(entry.constraints for entry in entries):
         lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
                   "    variable_1 : constrained_pin_transition;",

@@ -111,3 +111,15 @@ def agree(cell, path):
     if drawn != written:
         raise SchematicError(f"{path}: devices {written}, the cell draws {drawn}")
     return circuit
+
+
+def simulated(paths):
+    """The text of hand schematics as ngspice takes them, each kit MOSFET written as the
+    subcircuit instance that the kit's models are; a schematic that does not parse fails."""
+    lines = []
+    for path in paths:
+        parse(path)
+        for line in Path(path).read_text().splitlines():
+            line = line.strip()
+            lines.append("X" + line if line[:1] in ("M", "m") else line)
+    return "\n".join(lines) + "\n"
