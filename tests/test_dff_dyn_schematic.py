@@ -14,7 +14,8 @@ import pytest
 
 from weft.characterise.corners import read_corners
 from weft.characterise.ngspice import ERROR, FAILED, spiceinit
-from weft.checks.schematic import simulated
+
+from test_dff_ms_schematic import netlist as flop_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCH = ROOT / "benches" / "dff_dyn_switch_schematic.sp"
@@ -44,12 +45,7 @@ class BenchError(Exception):
 
 
 def netlist(cell_dir, folder):
-    """The flop and the bias cell from their schematics, each kit MOSFET written as the
-    subcircuit instance that the kit's ngspice models are; a faulty schematic fails."""
-    path = Path(folder) / "cells.sp"
-    schematics = [Path(cell_dir) / f"{name}.cdl" for name in ("weft_dff_dyn", "weft_bias")]
-    path.write_text(simulated(schematics))
-    return path
+    return flop_netlist(cell_dir, folder, "weft_dff_dyn")
 
 
 def run(folder, bench, corner, cells=None):

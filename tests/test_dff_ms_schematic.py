@@ -26,11 +26,11 @@ class BenchError(Exception):
     pass
 
 
-def netlist(cell_dir, folder):
+def netlist(cell_dir, folder, flop="weft_dff_ms"):
     """The flop and the bias cell from their schematics, each kit MOSFET written as the
     subcircuit instance that the kit's ngspice models are; a faulty schematic fails."""
     path = Path(folder) / "cells.sp"
-    schematics = [Path(cell_dir) / f"{name}.cdl" for name in ("weft_dff_ms", "weft_bias")]
+    schematics = [Path(cell_dir) / f"{name}.cdl" for name in (flop, "weft_bias")]
     path.write_text(simulated(schematics))
     return path
 
