@@ -1,4 +1,4 @@
-weft_buf_1, weft_buf_2, weft_c2m, weft_latch_ms and weft_dff_ms swing, buffers' tail current, VBN from weft_bias
+weft_buf_1, weft_buf_2, weft_c2m, weft_latch_ms, weft_dff_ms and weft_dff_dyn swing, buffers' tail current, VBN from weft_bias
 
 * the bias cell has a supply of its own, so each buffer's source carries its tail alone
 vdd vdd 0 {vdd}
@@ -44,6 +44,21 @@ xdff_ms_c high low low high q_dff_ms_c qn_dff_ms_c vdd vss vbn weft_dff_ms
 xdff_ms_d low high low high q_dff_ms_d qn_dff_ms_d vdd vss vbn weft_dff_ms
 .ic v(q_dff_ms_a)={vdd} v(qn_dff_ms_a)={vdd - vdd/3} v(q_dff_ms_b)={vdd - vdd/3} v(qn_dff_ms_b)={vdd}
 .ic v(q_dff_ms_c)={vdd} v(qn_dff_ms_c)={vdd - vdd/3} v(q_dff_ms_d)={vdd - vdd/3} v(qn_dff_ms_d)={vdd}
+
+* weft_dff_dyn at 1 GHz, on a supply and a bias cell of its own, so that its clock edges
+* reach neither VBN nor VDD of the cells above. D rises at 1.7 ns in the first copy and
+* falls in the second, and the rising edge of CK at 2.5 ns takes it in, so that Q is high in
+* the first copy and low in the second from then on.
+vdd_dyn vdd_dyn 0 {vdd}
+vbias_dyn vdd_bias_dyn 0 {vdd}
+xbias_dyn vdd_bias_dyn vss vbn_dyn weft_bias
+vck_dyn ck_dyn 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
+vd_dyn_a d_dyn_a 0 pwl(0 {vdd - vdd/3} 1.7n {vdd - vdd/3} 1.73n {vdd})
+vdn_dyn_a dn_dyn_a 0 pwl(0 {vdd} 1.7n {vdd} 1.73n {vdd - vdd/3})
+vd_dyn_b d_dyn_b 0 pwl(0 {vdd} 1.7n {vdd} 1.73n {vdd - vdd/3})
+vdn_dyn_b dn_dyn_b 0 pwl(0 {vdd - vdd/3} 1.7n {vdd - vdd/3} 1.73n {vdd})
+xdff_dyn_a d_dyn_a dn_dyn_a ck_dyn q_dff_dyn_a qn_dff_dyn_a vdd_dyn vss vbn_dyn weft_dff_dyn
+xdff_dyn_b d_dyn_b dn_dyn_b ck_dyn q_dff_dyn_b qn_dff_dyn_b vdd_dyn vss vbn_dyn weft_dff_dyn
 
 .control
 op
@@ -91,5 +106,25 @@ let dff_ms_swing_pct = 100 * (v(q_dff_ms_c)[end] - v(q_dff_ms_d)[end]) / third
 print dff_ms_swing_pct
 let dff_ms_swing_pct = 100 * (v(qn_dff_ms_d)[end] - v(qn_dff_ms_c)[end]) / third
 print dff_ms_swing_pct
+
+* the dynamic flop one cycle after its change, just before CK falls with the slave
+* transparent and just before CK rises with the slave holding
+let third = v(vdd_dyn)[end] / 3
+meas tran q_dyn_a_open find v(q_dff_dyn_a) at=3.99n
+meas tran q_dyn_b_open find v(q_dff_dyn_b) at=3.99n
+meas tran qn_dyn_a_open find v(qn_dff_dyn_a) at=3.99n
+meas tran qn_dyn_b_open find v(qn_dff_dyn_b) at=3.99n
+meas tran q_dyn_a_held find v(q_dff_dyn_a) at=4.49n
+meas tran q_dyn_b_held find v(q_dff_dyn_b) at=4.49n
+meas tran qn_dyn_a_held find v(qn_dff_dyn_a) at=4.49n
+meas tran qn_dyn_b_held find v(qn_dff_dyn_b) at=4.49n
+let dff_dyn_swing_pct = 100 * (q_dyn_a_open - q_dyn_b_open) / third
+print dff_dyn_swing_pct
+let dff_dyn_swing_pct = 100 * (qn_dyn_b_open - qn_dyn_a_open) / third
+print dff_dyn_swing_pct
+let dff_dyn_swing_pct = 100 * (q_dyn_a_held - q_dyn_b_held) / third
+print dff_dyn_swing_pct
+let dff_dyn_swing_pct = 100 * (qn_dyn_b_held - qn_dyn_a_held) / third
+print dff_dyn_swing_pct
 .endc
 .end

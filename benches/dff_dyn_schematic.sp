@@ -30,6 +30,10 @@ cq_n_a q_n_a 0 8f
 cq_b q_b 0 8f
 cq_n_b q_n_b 0 8f
 
+* A held node floats, and without it the first Newton step of an operating point can report
+* a singular matrix before gmin stepping solves it.
+.option noopiter
+
 .control
 tran 5p 13.2n
 linearize v(q_a) v(q_n_a) v(q_b) v(q_n_b) v(pattern) v(vdd)

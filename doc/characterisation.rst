@@ -217,14 +217,17 @@ A flop may instead take one full-swing clock pin, as the dynamic flop weft_dff_d
 (The dynamic flop weft_dff_dyn). That pin is driven alone from 0 V to VDD, and the entry
 then holds rising_edge, setup_rising and hold_rising on it alone. Its phases are made by
 inverters inside the cell, which close the master at about the time they open the slave,
-so each hold search starts at the faster output's clock-to-Q and each setup search at
-minus that. The load resistance of the output swing is taken from the tail of the slice
-that drives Q, which is 100 uA in both flops. A stage that holds leaves its nodes
+so each hold search starts at the faster output's clock-to-Q. The data must still cross
+the master before its loads are cut, which on the extracted flop takes longer than the
+inverters do, so each setup search starts at the clock edge, and both searches take one
+step more away from their start than the latch's. The load resistance of the output
+swing is taken from the tail of the slice that drives Q, which is 100 uA in both flops. A stage that holds leaves its nodes
 floating, and ngspice's first operating point then meets a singular matrix, so the decks of
 a dynamic flop set ``noopiter`` and go straight to gmin stepping, which reaches the same
 point. The entry of a dynamic flop also carries ``weft_min_clock_frequency_mhz``, declared
-by ``define`` in the library header, from LOWEST_CLOCK_MHZ in weft/characterise/flop.py.
-weft_dff_dyn is not in the library yet, so neither Liberty file holds it.
+by ``define`` in the library header, from LOWEST_CLOCK_MHZ in weft/characterise/flop.py,
+which holds the retention measured on the extracted flop (The dynamic flop weft_dff_dyn,
+section Retention and the lowest clock frequency).
 
 Swing and tail current
 ----------------------

@@ -45,9 +45,9 @@ something that is not built yet and stays in signoff/pending until it is.
      - weft_dff_dyn takes one full-swing clock CK and makes CK_N inside, and
        its PMOS switches have at most 200 ohm on. The study charges it with an
        eighth of a weft_m2c and the CV2 of its clock pin.
-     - benches/hold.sp in tests/test_benches.py, on the schematic of weft_dff_dyn
-       with a planted flop whose tail switches are tied on; pending row review:D3
-       until it runs on the extracted flop
+     - the hold bench (benches/hold.sp) in signoff's spec check, on the extracted
+       flop, with the dff_dyn_hold_tail row, and in tests/test_benches.py with a
+       planted flop whose tail switches are tied on
    * - D4. The NWell policy forbids the PMOS in use
      - NWell was allowed only in the converters, yet weft_bias has a PMOS
        mirror and weft_dff_dyn has PMOS switches. The template check would

@@ -46,10 +46,10 @@ Clock phases
      - one inverter (8 and 16 um)
      - the slave's load switches
    * - CKB = CK
-     - two inverters (8 and 16 um)
+     - two inverters (3 and 6 um)
      - the master's load switches, the slave's tail switch and compensation
    * - CKC = !CK
-     - three inverters (2 and 4 um)
+     - three inverters (1 and 2 um)
      - the master's tail switch and compensation
 
 So every stage cuts its loads one inverter delay before it cuts its tail, and turns its
@@ -57,9 +57,15 @@ loads on one delay before its tail. The order matters. A stage whose tail turns 
 lets its low output charge up through the loads that are still on, and the held swing
 shrinks. In exploratory schematic runs that the repository does not keep, an inverter for
 CK_N with CK itself as the other phase lagged by about 100 ps and left the held swing at
-49%. With the loads cut first, the tail goes on
-pulling the low side down for one inverter delay, which adds a few percent to the held
-swing instead.
+49%.
+
+Once the loads are cut, the node above each load and the output settle to one voltage
+through the resistor, and on the low side that lifts the output by the share of the
+charge that the upper node brings with its junctions and wires. The second and third
+inverters are therefore small (3 by 6 um and 1 by 2 um), so that the tail goes on pulling
+the low side down for long enough to make up for it. In exploratory runs of the extracted
+flop, not kept either, a chain of 8 by 16 um and 2 by 4 um inverters left the held
+difference of Q and Q_N at 74% to 80% of VDD/3 at tt after the clock stopped.
 
 Load switches and compensation
 ------------------------------
@@ -71,14 +77,13 @@ bias replica does not contain (WEFT architecture, section Cells). That takes 16 
 L = 0.13 um.
 
 A switch that turns off pushes its channel charge and the charge through its overlap into
-the node T between the switch and the load. In the same exploratory runs this lifted both
-held outputs by about 0.2 V, so the held low level sat near 1.0 V at tt, above the middle of
-the swing.
-Each T node therefore carries an NMOS of 5 um whose source and drain are both T and whose
-gate is the stage's tail phase, which falls as the switch's gate rises. Its overlap takes
-most of the charge back. Its channel never forms, because T stays near VDD. With it, the
-held levels of those runs at 1 GHz came within about 40 mV of the transparent ones, and the
-swings below are from the committed benches.
+the node T between the switch and the load. In the exploratory schematic runs this lifted
+both held outputs by about 0.2 V, so the held low level sat near 1.0 V at tt, above the
+middle of the swing. Each T node therefore carries an NMOS of 4 um whose source and drain
+are both T and whose gate is the stage's tail phase, which falls as the switch's gate
+rises. Its overlap takes most of the charge back. Its channel never forms, because T stays
+near VDD. With it, the held levels of those runs at 1 GHz came within about 40 mV of the
+transparent ones. The swings below are from the committed benches.
 
 .. list-table:: Device sizes, W and L in um
    :header-rows: 1
@@ -100,17 +105,216 @@ swings below are from the committed benches.
      - 16 by 0.13 each
    * - compensation
      - sg13_lv_nmos
-     - 5 by 0.13 each, source and drain on T
+     - 4 by 0.13 each, source and drain on T
+   * - VBN filter, in the clock slice
+     - sg13_lv_nmos
+     - 24 by 1, gate on VBN, source and drain on VSS
    * - loads
      - rppd
      - 4 kohm of four segments, 0.5 um wide
+
+Layout
+------
+
+The flop is composed of three slices, each placed and routed on its own and set side by
+side: a clock slice of 80 sites with the three inverters and a gate of 24 by 1 um on VBN
+in its free tail band, and a master and a slave stage of 120 and 117 sites. The stages
+meet each other and the clock slice on Metal1 feeds at fixed tracks, not on pin pairs: a
+true pin on a left edge can only be left round its complement's bar, and a stage has
+three nets to bring in there, which the maze search could not route together. Only the
+flop's own pins are pin pairs, D and D_N on the master's left edge and Q and Q_N on the
+slave's right edge. CKA crosses the master on its through-track, and CKB leaves the master
+on a feed of its CK_N for the slave's CK. In each stage the load switches' gate pads face
+each other on the axis and the input pair's face the edges (``pair_sides``), and the
+master keeps 2.5 um beside its D pair free of devices (``port_clearance``). The flop is
+317 sites wide (152.16 um, 1150.3 um2), four times weft_dff_ms's area, because each 16 um
+switch is drawn as one finger.
+
+The clock's edges kick VBN through the wires that run beside its track and through the
+tails' own overlap. In exploratory runs of the extracted flop with one weft_bias and no
+filter, which the repository does not keep, VBN moved from 0.49 to 0.59 V around its
+0.54 V and the slave's tail fell to 78 uA, which is why the clock slice carries the gate
+on VBN. With it the same runs kept VBN within 0.52 to 0.56 V. A block shares VBN among many
+cells, so the kick there is smaller, but every weft_dff_dyn adds its own filter to the
+bias's load.
+
+The routing of the stages is the maze search's and the clock slice's and the joins
+between the slices are the CP-SAT model's. Together they took 62 s and 76 s of processor
+time in two runs of this design, over the minute of one core that generate
+aims at (a listed miss).
+
+Figures of the extracted flop
+-----------------------------
+
+The swing and the held tail are from ``signoff run signoff/weft.toml`` on 2026-12-23, on
+the tree committed with this document (build/signoff/weft/spec/dc and spec/hold).
+benches/dc.sp clocks two copies at 1 GHz with 30 ps CK edges and reads Q and Q_N one cycle
+after a change, with the slave transparent just before CK falls and holding just before
+CK rises.
+
+.. list-table:: dff_dyn_swing_pct, % of VDD/3 (limit 85 to 115)
+   :header-rows: 1
+
+   * - corner
+     - Q and Q_N, slave transparent
+     - Q and Q_N, slave holding
+   * - tt
+     - 97.3 and 97.2
+     - 93.4 and 84.2 (Q_N under the row)
+   * - ss
+     - 90.4 and 89.7
+     - 97.9 and 88.3
+
+benches/hold.sp stops CK low and high after a capture, with D against the held value, and
+prints dff_dyn_tail_ua, the current of the holding stage's tail. The two tails share VDD,
+so no supply current separates them, and the extracted cell names no device. Each stage
+therefore has a replica tail in the bench, on the same VBN, whose drain a VCVS holds at the
+voltage of the stage's tail drain (master_S or slave_S). With the tail switch off, the
+replica carries the current that flows through the holding stage. The replica on the
+transparent master is printed once as a check of the method, and it comes to VDD/3 over
+the load within 20%. A planted stand-in with both tail switches tied to VDD draws 57 to
+75 uA in the holding stage (tests/test_benches.py). The planted stage then discharges its
+own nodes, and its current falls to nearly zero within about 2 ns, so the figure is the
+mean over the 500 ps that start 500 ps after the clock stops.
+
+.. list-table:: dff_dyn_tail_ua (limit 1 uA)
+   :header-rows: 1
+
+   * - corner
+     - CK low (slave holds)
+     - CK high (master holds)
+   * - tt
+     - 0.199 uA
+     - 0.047 uA
+   * - ss
+     - 0.237 uA
+     - 0.064 uA
+
+Retention and the lowest clock frequency
+----------------------------------------
+
+benches/dff_dyn_retention_schematic.sp stops CK low (the slave holds Q) or high (the master
+holds M, which the open slave shows at Q), with D either turned against the held value or
+left with it, and measures how long Q and Q_N stay within the swing row. The run is
+limited to 20 us. The hand estimate divides each node's margin by its drift, its leakage
+current over its capacitance, both measured on clamped copies in the same deck. The
+figures are from that bench on the extracted flop, as
+tests/test_dff_dyn_schematic.py::test_lowest_clock_in_the_liberty_is_the_extracted_flops
+runs it, on 2026-12-23.
+
+.. list-table:: Time the extracted flop holds within the swing row
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss
+     - hand estimate, tt and ss
+   * - CK low, D against
+     - 0.63 ns
+     - 1.06 ns
+     - none (not leakage)
+   * - CK low, D with
+     - over 20 us
+     - 2.02 us
+     - 33.0 us and 1.56 us
+   * - CK high, D against
+     - over 20 us
+     - 3.69 us
+     - 20.4 us and 2.41 us
+   * - CK high, D with
+     - over 20 us
+     - 11.4 us
+     - 15.2 us and 1.94 us
+
+Where D stays with the held value, or where the master holds, the leakage estimate is
+within a factor of 1.6 at ss in two cases of three, and the bound of 20 us agrees with it
+at tt. It misses CK high with D left by a factor of 5.9 at ss, short of the measured time,
+which is a listed miss. The case that sets the lowest frequency is not a leakage case. With
+CK low the master follows D, and when D turns against the value the slave holds, the
+master turns on the slave input device under the held high node. That node then shares
+its charge with the slave's floating source node, and the held swing leaves the row after
+0.63 ns at tt and 1.06 ns at ss. A held phase lasts half a clock period, so the lowest
+clock frequency is 1 / (2 x 0.6345 ns) = 788 MHz at tt and 1 / (2 x 1.0553 ns) = 474 MHz at
+ss. The flop is therefore usable only in a narrow band around 1 GHz at tt, where its
+swing rows are met.
+These are the ``weft_min_clock_frequency_mhz`` of the Liberty (LOWEST_CLOCK_MHZ in
+weft/characterise/flop.py), and the test above holds them to the bench within 1%.
+
+signoff's logic check holds each vector for 1.8 ns, longer than the flop holds against a
+turned D, and it finds Q at 1.128 V at tt where the model asks at least 1.14 V, and 1.023 V
+at ss against 1.03 V (a pending row). A remedy would keep the held outputs apart from the input pair while a stage holds,
+or restore the source node, and it is not built.
+
+Timing and current
+------------------
+
+From lib/weft_tt.lib and lib/weft_ss.lib as committed with this document, whose arcs
+signoff simulates again. Clock-to-Q is at a 5 ps clock transition and 8 fF, and setup and
+hold at 20 ps of data and clock.
+
+.. list-table:: weft_dff_dyn beside weft_dff_ms, both extracted
+   :header-rows: 1
+
+   * - figure
+     - weft_dff_dyn tt
+     - weft_dff_dyn ss
+     - weft_dff_ms tt
+     - weft_dff_ms ss
+   * - clock to Q, rise and fall
+     - 82.7 and 201.3 ps
+     - 114.1 and 278.9 ps
+     - 140.7 and 160.5 ps
+     - 147.7 and 191.0 ps
+   * - clock to Q_N, rise and fall
+     - 115.2 and 198.7 ps
+     - 142.1 and 281.6 ps
+     - 119.7 and 155.0 ps
+     - 127.1 and 187.9 ps
+   * - setup, D rising and falling
+     - 18.8 and 66.2 ps
+     - -40.0 and 6.2 ps
+     - 221.0 and 189.5 ps
+     - 253.8 and 223.2 ps
+   * - hold, D rising and falling
+     - 121.8 and 116.5 ps
+     - 184.9 and 181.9 ps
+     - 45.6 and 49.4 ps
+     - 53.8 and 61.6 ps
+   * - D and D_N capacitance
+     - 19.5 and 23.8 fF
+     - 18.8 and 23.2 fF
+     - 12.2 and 9.6 fF
+     - 11.5 and 8.8 fF
+   * - clock pin capacitance
+     - CK 35.8 fF
+     - CK 34.7 fF
+     - CLK 21.3 fF, CLK_N 27.1 fF
+     - CLK 21.1 fF, CLK_N 26.9 fF
+   * - static current
+     - 103 uA
+     - 79 uA
+     - 206 uA
+     - 159 uA
+   * - area
+     - 1150.3 um2
+     - 1150.3 um2
+     - 312.1 um2
+     - 312.1 um2
+
+Clock-to-Q rises faster than in weft_dff_ms, because the slave's loads turn on one delay
+before its tail, and falls slower, because the tail then discharges an output that carries
+the wires of a 57 um stage. The clock pin loads the first inverter, 24 um of gate, and
+35.8 fF over 24 um is 1.5 fF per um. The static current is one tail, as the plan has it,
+against weft_dff_ms's two. D_N loads its driver with 4 fF more than D, because its wire in
+the master runs farther, and Q_N's held level suffers the same way at tt; balancing the
+stage's pairs is left to the balanced layout of the latch and the flops.
 
 Schematic figures
 -----------------
 
 The figures in this section are from ``python3 -m pytest tests/test_dff_dyn_schematic.py``
-on 2026-12-23, on the tree committed with this document. The benches run the schematic with
-weft_bias from its own schematic, at the corners of the locked specification.
+on 2026-12-23, on the tree committed with this document. The benches run the schematic
+with weft_bias from its own schematic, at the corners of the locked specification.
 
 benches/dff_dyn_switch_schematic.sp carries 100 uA through one load switch with its gate
 at 0 V. Its hand check is a second copy at 50 uA and the model's own output conductance,
@@ -136,171 +340,24 @@ about 0.5 V.
      - 197.6 ohm
      - 200 ohm
 
-benches/dff_dyn_schematic.sp clocks eight changes of D through the flop at 1 GHz with
-30 ps CK edges and 8 fF on Q and Q_N, and reads each output's swing one cycle after a change
-as benches/dc.sp reads swing, between its levels in two copies that hold opposite values.
-No sample was wrong at either corner.
+benches/dff_dyn_schematic.sp clocks eight changes of D through the schematic at 1 GHz
+with 30 ps CK edges and 8 fF on Q and Q_N. No sample was wrong at either corner, with
+margins of at least 199.6 mV at tt and 160.5 mV at ss. The schematic has no junction
+areas and no wires, so the node above each load brings less charge to the low side than
+in the extracted flop, and the clock chain sized on the extracted flop overshoots there.
 
-.. list-table:: Swing one cycle after a change at 1 GHz, % of VDD/3
+.. list-table:: Schematic swing one cycle after a change at 1 GHz, % of VDD/3
    :header-rows: 1
 
    * - corner
      - slave transparent
-     - slave holding, D held
-     - slave holding, D changed
-     - smallest margin
+     - slave holding
    * - tt
-     - 100.7 to 101.1
-     - 103.7 to 103.8
-     - 95.7 to 95.9
-     - 165 mV
+     - 101.9 to 102.0
+     - 108.2 to 115.8
    * - ss
-     - 94.5 to 94.8
-     - 105.9
-     - 99.0 to 99.1
-     - 154 mV
+     - 94.3 to 94.4
+     - 114.0 to 118.6
 
-Retention and the lowest clock frequency
-----------------------------------------
-
-benches/dff_dyn_retention_schematic.sp stops CK low (the slave holds Q) or high (the master
-holds M, which the open slave shows at Q), with D either turned against the held value or
-left with it, and measures how long Q and Q_N stay within the swing row of 85% to 115%.
-The run is limited to 20 us. The hand estimate divides each node's margin by its drift,
-its leakage current over its capacitance, both measured on clamped copies in the same deck.
-
-.. list-table:: Time the held state stays within the swing row
-   :header-rows: 1
-
-   * - case
-     - tt
-     - ss
-     - hand estimate, tt and ss
-   * - CK low, D against
-     - 17.6 ns
-     - 14.0 ns
-     - 1.87 us and 166 ns
-   * - CK low, D with
-     - over 20 us
-     - 3.01 us
-     - 67.7 us and 2.47 us
-   * - CK high, D against
-     - over 20 us
-     - 2.10 us
-     - 44.7 us and 3.13 us
-   * - CK high, D with
-     - over 20 us
-     - 8.84 us
-     - 352 us and 8.28 us
-
-Where D stays with the held value, or where the master holds, the hand estimate agrees
-within a factor of 1.5, so those states are limited by leakage. The case that sets the
-lowest frequency is not. With CK low the master follows D, and when D turns against the
-value the slave holds, the master turns on the slave input device under the held high
-node. That node then shares its charge with the slave's floating source node, which takes
-about 1.8 fC off Q while the source node rises by 171 mV. The current is 4.3 uA 0.4 ns after
-the stop and still 25 nA after 16.5 ns, against 0.17 nA of leakage at tt. The leakage
-estimate is 106 times too long at tt and 12 times at ss, so its test is a listed miss.
-
-A held phase lasts half a clock period, so the lowest clock frequency is 1 / (2 x 17.6 ns)
-= 28 MHz at tt and 1 / (2 x 14.0 ns) = 36 MHz at ss, from the schematic. The extracted flop
-has more capacitance on Q and on the source node, and its figure is still to be measured.
-
-The held tail
--------------
-
-benches/hold.sp stops CK low and high after a capture, with D against the held value, and
-prints dff_dyn_tail_ua, the current of the holding stage's tail. The two tails share VDD, so
-no supply current separates them, and the extracted cell names no device. Each stage
-therefore has a replica tail in the bench, on the same VBN, whose drain a VCVS holds at the
-voltage of the stage's tail drain (master_S or slave_S). With the tail switch off, the
-replica carries the current that flows through the holding stage. The replica on the
-transparent master is printed once as a check of the method, and it comes to VDD/3 over the
-load within 20%. A planted stand-in with both tail switches tied to VDD draws 57 to 75 uA in
-the holding stage. The planted stage then discharges its own nodes, and its current falls
-to nearly zero within about 2 ns, so the figure is the mean over the 500 ps that start
-500 ps after the clock stops.
-
-.. list-table:: Held tail current, from tests/test_benches.py on the schematic on 2026-12-23
-   :header-rows: 1
-
-   * - corner
-     - CK low (slave holds)
-     - CK high (master holds)
-     - transparent stage
-   * - tt
-     - 0.0007 uA
-     - 0.0006 uA
-     - 103.5 uA
-   * - ss
-     - 0.0013 uA
-     - 0.0005 uA
-     - 80.0 uA
-
-Characterisation on the schematic
----------------------------------
-
-The characteriser takes a flop with one full-swing clock pin (Characterisation, section
-Flops). It was run on the schematic, as a stand-in for the extracted cell that does not
-exist yet, with ``python3 -m weft.characterise tt ss --config`` on a configuration that
-lists weft_dff_dyn alone, on 2026-12-23. The weft_dff_ms column is lib/weft_tt.lib and
-lib/weft_ss.lib, which come from its extracted netlist. Clock-to-Q is at a 5 ps clock
-transition and 8 fF, and setup and hold at 20 ps of data and clock.
-
-.. list-table:: weft_dff_dyn on its schematic beside weft_dff_ms extracted
-   :header-rows: 1
-
-   * - figure
-     - weft_dff_dyn tt
-     - weft_dff_dyn ss
-     - weft_dff_ms tt
-     - weft_dff_ms ss
-   * - clock to Q, rise and fall
-     - 92.2 and 141.5 ps
-     - 117.1 and 199.9 ps
-     - 140.7 and 160.5 ps
-     - 147.7 and 191.0 ps
-   * - setup, D rising and falling
-     - 0.8 and 0.8 ps
-     - -53.7 and -53.7 ps
-     - 221.0 and 189.5 ps
-     - 253.8 and 223.2 ps
-   * - hold, D rising and falling
-     - 95.4 and 95.4 ps
-     - 142.5 and 142.5 ps
-     - 45.6 and 49.4 ps
-     - 53.8 and 61.6 ps
-   * - clock pin capacitance
-     - CK 47.9 fF
-     - CK 45.5 fF
-     - CLK 21.3 fF, CLK_N 27.1 fF
-     - CLK 21.1 fF, CLK_N 26.9 fF
-   * - static current with the clock stopped
-     - 102 uA
-     - 78.5 uA
-     - 205 uA
-     - 159 uA
-
-The clock pin loads the gates of the first inverter, 24 um in all, so 47.9 fF is 2.0 fF per
-um of gate. Q and Q_N come out equal because the
-schematic is exactly symmetric. The slave holds for 4 to 8 ns before each capture in these
-decks, well inside the retention above. One point disagrees with the rest: hold at 0.3 ns of
-data and clock is -20.2 ps at tt but 263.8 ps at ss, where Q crosses its threshold just at
-the 10% push-out of a clock-to-Q that is negative at that clock transition. It has not been
-looked into.
-
-Layout
-------
-
-weft_dff_dyn is not drawn yet, so it is not in the library's builds, its sign-off or its
-block, and signoff/pending holds it. The cell would be composed of three slices: a clock
-slice with the three inverters and two copies of a stage slice with the latch's port
-contract. The clock slice places and routes in 88 sites. The stage slice places in 89 to
-90 sites, the two load switches with their gate pads facing each other and the other
-devices under them, but its routing does not close. The maze search moves CK, CK_N and D to
-the front of its order in turn and never routes all three, because the true pins of the two
-left-edge pairs can only be left by Metal1 round the complement's bar, and with the load
-switches' wells across the top of the slice those exits compete for the same tracks. Wider
-placements (up to 30 sites more), other device pairings and the CP-SAT model at its limit
-gave no routing either. The 16 um switches are drawn as one finger each, which makes both
-slices wide, and a PMOS footprint with several fingers would shorten them.
+The held swing above 115% and the schematic retention cases, whose held swing starts
+above the row, are strict expected failures of the test file and listed misses.

@@ -105,6 +105,11 @@ def at_corner(name):
     return {"vdd": corner.vdd}, (corner.process, corner.res, corner.temp)
 
 
+def dc_cells():
+    return [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_buf_2", "weft_c2m",
+                                         "weft_latch_ms", "weft_dff_ms", "weft_dff_dyn")]
+
+
 def test_settle_of_a_single_pole_against_its_time_constant(tmp_path):
     # 0.45 VDD through 20 kohm into 5 pF: 100 ns a time constant, and 1% of the step is
     # left ln(100) time constants after the 10 ns ramp, less the half ramp it lags by
@@ -124,9 +129,7 @@ def test_a_bias_that_never_rises_cannot_pass(tmp_path):
 
 
 def test_tail_current_against_the_swing_over_the_load(tmp_path):
-    cells = [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_buf_2", "weft_c2m",
-                                          "weft_latch_ms", "weft_dff_ms")]
-    figures = run_bench(tmp_path, "dc", cells, {"vdd": 1.2})
+    figures = run_bench(tmp_path, "dc", dc_cells(), {"vdd": 1.2})
     for name, printed in (("weft_buf_1", "buf_1_tail_ua"), ("weft_buf_2", "buf_2_tail_ua")):
         current = CELLS[name].tail_current
         load = SWING / current
@@ -150,12 +153,30 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
         assert value == pytest.approx(100, abs=10)
 
 
-# weft_dff_dyn, from its schematic
+# weft_dff_dyn, extracted and from its schematic
+
+HELD_Q_N = pytest.mark.xfail(strict=True, reason=(
+    "At tt the held low level of Q_N rises to 0.857 V while Q's stays at 0.802 V, because "
+    "the node above Q_N's load carries more wire and junction than Q's, so Q_N's held "
+    "swing is 84.2% of VDD/3."))
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=HELD_Q_N), "ss"])
+def test_dynamic_flop_swing_one_cycle_after_a_change(tmp_path, corner):
+    params, models = at_corner(corner)
+    figures = run_bench(tmp_path, "dc", dc_cells(), params, models)
+    # Q and Q_N with the slave transparent, then holding
+    for value in values(figures, "dff_dyn_swing_pct", 4):
+        assert 85 <= value <= 115
+
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_held_tail_is_off_with_the_clock_stopped(tmp_path, corner):
+@pytest.mark.parametrize("source", ["extracted", "schematic"])
+def test_held_tail_is_off_with_the_clock_stopped(tmp_path, corner, source):
     params, models = at_corner(corner)
-    cells = [extracted("weft_bias"), schematic_stand_in(DYNAMIC, tmp_path)]
+    flop = (extracted("weft_dff_dyn") if source == "extracted"
+            else schematic_stand_in(DYNAMIC, tmp_path))
+    cells = [extracted("weft_bias"), flop]
     figures = run_bench(tmp_path, "hold", cells, params, models)
     for value in values(figures, "dff_dyn_tail_ua", 2):
         assert 0 <= value < 1

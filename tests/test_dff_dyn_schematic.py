@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from weft.characterise.corners import read_corners
+from weft.characterise.flop import LOWEST_CLOCK_MHZ
 from weft.characterise.ngspice import ERROR, FAILED, spiceinit
 
 from test_dff_ms_schematic import netlist as flop_netlist
@@ -176,9 +177,22 @@ def test_load_switch_on_resistance(tmp_path, corner):
 # the flop at 1 GHz
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_every_sample_right_and_every_swing_in_the_row(tmp_path, corner):
+def test_every_sample_right(tmp_path, corner):
     samples = read_samples(run(tmp_path, FLOP, corner, netlist(ROOT / "cells", tmp_path)))
     assert samples["wrong_samples"] == 0
+
+
+SCHEMATIC_SWING = pytest.mark.xfail(strict=True, reason=(
+    "The clock chain is sized on the extracted flop, where the junctions and wires of the "
+    "node above each load bring the low side up by more as the held nodes settle. The "
+    "schematic has neither, so the longer wait before the tail turns off overshoots there: "
+    "the held swing reaches 115.8% at tt and 118.6% at ss."))
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=SCHEMATIC_SWING),
+                                    pytest.param("ss", marks=SCHEMATIC_SWING)])
+def test_every_swing_in_the_row(tmp_path, corner):
+    samples = read_samples(run(tmp_path, FLOP, corner, netlist(ROOT / "cells", tmp_path)))
     low, high = SWING_ROW
     for name in SWINGS:
         assert low <= min(samples[name]) and max(samples[name]) <= high, (name, samples[name])
@@ -236,7 +250,23 @@ def retention(tmp_path_factory):
     return figures
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+OVERSHOOT = pytest.mark.xfail(strict=True, reason=(
+    "On the schematic, with the clock chain sized on the extracted flop, the held swing "
+    "settles above the row: with D left with the held value and CK stopped low it leaves "
+    "the row from above 0.58 ns after the stop at tt, and at ss every case with CK stopped "
+    "low is outside the row 0.5 ns after the stop, where the bench starts to look, so its "
+    "measure finds no crossing and the run fails."))
+
+
+CHARGE_SHARING = pytest.mark.xfail(strict=True, reason=(
+    "With CK low and D against the held value the master turns on the slave's input "
+    "device under the held high node, and Q shares its charge with the slave's floating "
+    "source node, so the held state leaves the row long before leakage alone would take "
+    "it out, and the leakage estimate has nothing to say about it."))
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=OVERSHOOT),
+                                    pytest.param("ss", marks=OVERSHOOT)])
 def test_held_state_outlasts_half_a_cycle_at_1_ghz(retention, corner):
     figures = retention(corner)
     for case in HOLDS:
@@ -244,16 +274,16 @@ def test_held_state_outlasts_half_a_cycle_at_1_ghz(retention, corner):
         assert hold > HALF_PERIOD_NS, case
 
 
-CHARGE_SHARING = pytest.mark.xfail(strict=True, reason=(
-    "With CK low and D against the held value the master turns on the slave's input "
-    "device under the held high node, and Q shares its charge with the slave's floating "
-    "source node through a current that falls as 1/t (4.3 uA 0.4 ns after the stop and "
-    "25 nA after 16.5 ns at tt, against 0.17 nA of leakage). The swing leaves the row "
-    "after 17.6 ns at tt and 14.0 ns at ss, and leakage alone gives 1.9 us and 166 ns."))
+def retention_marks(corner, case):
+    if case == "low_against":
+        return CHARGE_SHARING
+    if corner == "ss" or case == "low_with":
+        return OVERSHOOT
+    return ()
 
 
 @pytest.mark.parametrize("corner, case", [
-    pytest.param(corner, case, marks=CHARGE_SHARING if case == "low_against" else ())
+    pytest.param(corner, case, marks=retention_marks(corner, case))
     for corner in ("tt", "ss") for case in HOLDS])
 def test_hold_time_against_the_hand_estimate(retention, corner, case):
     figures = retention(corner)
@@ -338,3 +368,30 @@ def test_garbled_retention_log_fails(old, new, reason):
 def test_an_empty_log_fails():
     with pytest.raises(BenchError, match="0 values of q_open_swing_pct"):
         read_samples("")
+
+
+# the lowest clock frequency of the extracted flop
+
+def extracted_netlist(folder):
+    """The extracted flop and bias cell in one file."""
+    path = Path(folder) / "cells.sp"
+    texts = []
+    for name in ("weft_dff_dyn", "weft_bias"):
+        source = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not source.is_file():
+            pytest.fail(f"{source} is missing; make library writes it")
+        texts.append(source.read_text())
+    path.write_text("".join(texts))
+    return path
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_lowest_clock_in_the_liberty_is_the_extracted_flops(tmp_path, corner):
+    # A held phase lasts half a period, so the lowest frequency is 1 / (2 t) for the
+    # shortest time t that a case holds within the swing row.
+    figures = read_retention(run(tmp_path, RETENTION, corner, extracted_netlist(tmp_path)))
+    held = [figures.get(f"{case}_hold_ns", figures.get(f"{case}_outlasts_ns"))
+            for case in HOLDS]
+    assert min(held) > HALF_PERIOD_NS
+    lowest = 1e3 / (2 * min(held))
+    assert LOWEST_CLOCK_MHZ["weft_dff_dyn"][corner] == pytest.approx(lowest, rel=0.01)

@@ -249,7 +249,7 @@ def test_charge_figure_missing_or_garbled_fails(built, case, words):
 
 @pytest.mark.parametrize("q, q_n", [(0.13, 0.15), (0.15, 0.13), (-0.30, -0.21),
                                     (-0.21, -0.30)])
-def test_searches_start_at_the_faster_clock_to_q(built, q, q_n):
+def test_hold_starts_at_the_faster_clock_to_q_and_setup_at_the_edge(built, q, q_n):
     searches, _ = built.searches(delay_tables(q, q_n))
     for clock_row, transition in enumerate(tables.CONSTRAINT_TRANSITIONS):
         faster = (min(q, q_n) + transition / 1000) * 1e-9
@@ -258,10 +258,11 @@ def test_searches_start_at_the_faster_clock_to_q(built, q, q_n):
                 hold = searches["hold", edge, data_row, clock_row]
                 setup = searches["setup", edge, data_row, clock_row]
                 assert hold.estimate == pytest.approx(faster)
-                assert setup.estimate == pytest.approx(-faster)
+                assert setup.estimate == 0
                 plain = latch.hand_search("plain", tables.CONSTRAINT_TRANSITIONS[data_row]
                                           * 1e-9, transition * 1e-9)
                 assert setup.step == hold.step == plain.step
+                assert setup.reaches == hold.reaches == plain.reaches + 1
 
 
 def test_trial_clocks_rail_to_rail(built):

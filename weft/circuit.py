@@ -103,13 +103,21 @@ class Cell:
     # a flip-flop's Liberty ff group, {"clocked_on": pin, "next_state": pin}
     flop: dict = field(default_factory=dict)
     # {net: (edge, track)} of a Metal1 stub that carries a net to a side edge, where the
-    # cell that a slice is composed into picks it up
+    # cell that a slice is composed into picks it up, or {net: [(edge, track), ...]} for a
+    # net with a stub at each of several places
     edge_feeds: dict = field(default_factory=dict)
     # Metal1 of two footprints is kept a routing channel apart, one wire and its spacing
     # on both sides, so that a wire can run down between any two devices
     channels: bool = False
     # a device with no partner may be placed mirrored, to turn its gate pad to either side
     free_orientation: bool = False
+    # {first device of a pair: "left" or "right"}, the side of the axis it takes; as the
+    # first device is drawn as it is and its partner mirrored, "left" turns their gate pads
+    # towards each other and "right" away from each other
+    pair_sides: dict = field(default_factory=dict)
+    # {edge: um} next to a side edge that no device takes, so that the wires of the edge
+    # ports there can leave them
+    port_clearance: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -120,6 +128,14 @@ class Cell:
             if pin.name == name:
                 return pin
         raise KeyError(f"{self.name} has no pin {name}")
+
+    def feeds(self):
+        """(net, edge, track) of every feed."""
+        found = []
+        for net, places in self.edge_feeds.items():
+            for edge, track in (places if isinstance(places, list) else [places]):
+                found.append((net, edge, track))
+        return found
 
     def nets(self):
         names = []

@@ -23,7 +23,7 @@ weft_dff_dyn).
 """
 
 from weft.cells.buffer import SWING
-from weft.cells.latch import CURRENT, SLICE_FEEDS, SLICE_PORTS, THROUGH_TRACKS, TAIL
+from weft.cells.latch import CURRENT, TAIL
 from weft.circuit import SUPPLY_PINS, Cell, Device, Pin, Slice
 
 MINIMUM_LENGTH = 0.13
@@ -34,54 +34,61 @@ INPUT_PAIR = (6.0, MINIMUM_LENGTH)
 # an sg13_lv_pmos of L = 0.13 um reaches at about 16 um with its gate at 0 V
 LOAD_SWITCH = (16.0, MINIMUM_LENGTH)
 # the NMOS that takes back the charge a load switch pushes into the node above its load
-COMPENSATION = (5.0, MINIMUM_LENGTH)
+COMPENSATION = (4.0, MINIMUM_LENGTH)
+
+# The clock edges kick VBN through the wires beside its track and the tails' own overlap.
+# In runs of the extracted flop with one weft_bias the kicks reached 0.49 to 0.59 V around
+# 0.54 V, and the slave's tail fell to 78 uA, so the clock slice holds a gate on VBN in its
+# free tail band
+FILTER = (24.0, 1.0)
 
 # an rppd that ends on a net other than VDD has an even number of segments
 LOAD_SEGMENTS = 4
 
 # NMOS and PMOS widths in um of each inverter of the clock chain: CKA drives the slave's
 # load switches, CKB the master's load switches, the slave's tail switch and compensation
-# and the last inverter, CKC the master's tail switch and compensation
+# and the last inverter, CKC the master's tail switch and compensation. The second and
+# third are small on purpose: their delay is the time for which a stage's tail goes on
+# pulling its low side down after its loads are cut, which makes up for the charge that
+# the node above the load, with its junctions, brings to the low side as the two settle.
 CLOCK_CHAIN = (("a", "CK", "CKA", (8.0, 16.0)),
-               ("b", "CKA", "CKB", (8.0, 16.0)),
-               ("c", "CKB", "CKC", (2.0, 4.0)))
+               ("b", "CKA", "CKB", (3.0, 6.0)),
+               ("c", "CKB", "CKC", (1.0, 2.0)))
 
-# Metal1 tracks of each band, low enough that the input pair and the compensation
-# devices fit under the load switches
-BAND_TRACKS = {"tail": 3, "switch": 7, "stack": 10, "cross": 7, "load": 9, "upper": 14}
+# Metal1 tracks of each band; the compensation devices sit level with the tail switch,
+# under the load switches
+BAND_TRACKS = {"tail": 3, "switch": 7, "stack": 11, "cross": 7, "load": 9, "upper": 14}
 
-# the clock slice's outputs: CKC and CKB as a pair on the right edge, where the master's
-# CK and CK_N pins sit across the seam, and CKA on a feed at the master's through-track,
-# which carries it over the master to the slave's CK_N pin
-CLOCK_PORTS = {("CKC", "CKB"): ("right", SLICE_PORTS[("CK", "CK_N")][1])}
-CLOCK_FEEDS = {"CKA": ("right", THROUGH_TRACKS[0])}
+# The stages and the clock slice meet on Metal1 feeds at fixed tracks rather than on pin
+# pairs, since a true pin on a left edge can only be left round its complement's bar, and
+# a stage has three nets to bring in there. Only the flop's own pins are pin pairs: D and
+# D_N on the master's left edge and Q and Q_N on the slave's right edge. Every feed meets
+# its partner across the seam on the same track. CKA crosses the master on its
+# through-track, and CKB leaves the master on a feed of its CK_N for the slave's CK.
+CK_TRACK = 8
+CK_N_TRACK = 6
+SLAVE_CK_N_TRACK = 4
+THROUGH = (SLAVE_CK_N_TRACK,)
+Q_TRACKS = (10, 12)
+D_PORT = 13
+Q_PORT = 10
+# room kept free of devices beside the master's D pin pair, for its wires to leave it
+PORT_CLEARANCE = 2.5
 
 MASTER = {"D": "D", "D_N": "D_N", "CK": "CKC", "CK_N": "CKB", "Q": "M", "Q_N": "M_N"}
 SLAVE = {"D": "M", "D_N": "M_N", "CK": "CKB", "CK_N": "CKA", "Q": "Q", "Q_N": "Q_N"}
 CLOCK = {"CK": "CK", "CKA": "CKA", "CKB": "CKB", "CKC": "CKC"}
 
 
-def stage_slice():
-    """One clocked stage as a slice, with the static latch's port contract: D and D_N,
-    CK (the tail phase) and CK_N (the load-switch phase) on the left edge, Q and Q_N on
-    the right, CK_N carried to a feed on the right edge."""
+def stage_devices():
     switch_width, switch_length = CLOCK_SWITCH
     input_width, input_length = INPUT_PAIR
     load_width, load_length = LOAD_SWITCH
     compensation_width, compensation_length = COMPENSATION
     tail_width, tail_length = TAIL
-    pins = [
-        Pin("D", "INPUT"),
-        Pin("D_N", "INPUT"),
-        Pin("CK", "INPUT", swing="cmos"),
-        Pin("CK_N", "INPUT", swing="cmos"),
-        Pin("Q", "OUTPUT"),
-        Pin("Q_N", "OUTPUT"),
-        *SUPPLY_PINS,
-    ]
     # S is the tail's drain, SD the common source of the input pair, T and T_N the nodes
     # between each load switch and its load
-    devices = [
+    return [
         Device("tail", "nmos", {"d": "S", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
                width=tail_width, length=tail_length),
         Device("clock", "nmos", {"d": "SD", "g": "CK", "s": "S", "b": "VSS"}, "switch",
@@ -103,25 +110,52 @@ def stage_slice():
         Device("load", "rppd", {"plus": "T", "minus": "Q"}, "load",
                width=0.5, segments=LOAD_SEGMENTS, resistance=SWING / CURRENT),
     ]
+
+
+def stage_slice(role):
+    """One clocked stage as the master's or the slave's slice. CK is the tail phase and CK_N
+    the load-switch phase."""
+    if role == "master":
+        pins = [Pin("D", "INPUT"), Pin("D_N", "INPUT")]
+        pair = ("D", "D_N")
+        port = ("left", D_PORT)
+        feeds = {"CK": ("left", CK_TRACK), "CK_N": [("left", CK_N_TRACK), ("right", CK_TRACK)],
+                 "Q": ("right", Q_TRACKS[0]), "Q_N": ("right", Q_TRACKS[1])}
+        through = THROUGH
+        clearance = {"left": PORT_CLEARANCE}
+    else:
+        pins = [Pin("Q", "OUTPUT"), Pin("Q_N", "OUTPUT")]
+        pair = ("Q", "Q_N")
+        port = ("right", Q_PORT)
+        feeds = {"D": ("left", Q_TRACKS[0]), "D_N": ("left", Q_TRACKS[1]),
+                 "CK": ("left", CK_TRACK), "CK_N": ("left", SLAVE_CK_N_TRACK)}
+        through = ()
+        clearance = {}
     return Cell(
-        name="weft_dff_dyn_stage",
-        pins=pins,
-        devices=devices,
-        device_pairs=[("in", "in_n"), ("cut_n", "cut"), ("comp_n", "comp")],
+        name=f"weft_dff_dyn_{role}",
+        pins=[*pins, *SUPPLY_PINS],
+        devices=stage_devices(),
+        device_pairs=[("in_n", "in"), ("cut_n", "cut"), ("comp_n", "comp"),
+                      ("load_n", "load")],
+        # the load switches' and the compensation devices' gate pads face each other on
+        # the axis, the input pair's face the edges, and the Q_N side is on the left
+        pair_sides={"in_n": "right", "cut_n": "left", "comp_n": "left", "load_n": "left"},
         centred=False,
-        net_pairs=[("D", "D_N"), ("CK", "CK_N"), ("Q", "Q_N")],
+        net_pairs=[pair],
         tail_current=CURRENT,
         band_tracks=BAND_TRACKS,
-        edge_ports=dict(SLICE_PORTS),
-        through_tracks=THROUGH_TRACKS,
-        edge_feeds=dict(SLICE_FEEDS),
+        edge_ports={pair: port},
+        through_tracks=through,
+        edge_feeds=feeds,
+        port_clearance=clearance,
         channels=True,
         free_orientation=True,
     )
 
 
 def clock_devices():
-    devices = []
+    devices = [Device("filter", "nmos", {"d": "VSS", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
+                      width=FILTER[0], length=FILTER[1])]
     for name, source, target, (nmos_width, pmos_width) in CLOCK_CHAIN:
         devices += [
             Device(f"inv_{name}_n", "nmos", {"d": target, "g": source, "s": "VSS", "b": "VSS"},
@@ -133,32 +167,25 @@ def clock_devices():
 
 
 def clock_slice():
-    """The chain of three inverters that makes CKA, CKB and CKC from CK."""
-    pins = [
-        Pin("CK", "INPUT", swing="cmos"),
-        Pin("CKC", "OUTPUT", swing="cmos"),
-        Pin("CKB", "OUTPUT", swing="cmos"),
-        *SUPPLY_PINS,
-    ]
+    """The chain of three inverters that makes CKA, CKB and CKC from CK, each on a feed at
+    its right edge."""
     return Cell(
         name="weft_dff_dyn_clock",
-        pins=pins,
+        pins=[Pin("CK", "INPUT", swing="cmos"), *SUPPLY_PINS],
         devices=clock_devices(),
         centred=False,
-        net_pairs=[("CKC", "CKB")],
         band_tracks=BAND_TRACKS,
-        edge_ports=dict(CLOCK_PORTS),
-        through_tracks=(),
-        edge_feeds=dict(CLOCK_FEEDS),
+        edge_feeds={"CKC": ("right", CK_TRACK), "CKB": ("right", CK_N_TRACK),
+                    "CKA": ("right", SLAVE_CK_N_TRACK)},
         channels=True,
         free_orientation=True,
     )
 
 
 def dff_dyn():
-    stage = stage_slice()
-    parts = [Slice("clock", clock_slice(), CLOCK), Slice("master", stage, MASTER),
-             Slice("slave", stage, SLAVE)]
+    parts = [Slice("clock", clock_slice(), CLOCK),
+             Slice("master", stage_slice("master"), MASTER),
+             Slice("slave", stage_slice("slave"), SLAVE)]
     pins = [
         Pin("D", "INPUT"),
         Pin("D_N", "INPUT"),

@@ -23,7 +23,10 @@ BIAS_START = 0.55
 # Lowest clock frequency in MHz of each flop that holds its state dynamically, {corner: MHz}
 # from a measurement of how long it keeps a held state. A flop listed with None has not been
 # measured, and its Liberty carries the placeholder with a comment that says so.
-LOWEST_CLOCK_MHZ = {"weft_dff_dyn": None}
+# weft_dff_dyn's is 1 / (2 t) for the shortest time t that the extracted flop holds Q within
+# the swing row with CK stopped low and D turned against it: 0.6345 ns at tt and 1.0553 ns
+# at ss (The dynamic flop weft_dff_dyn, section Retention and the lowest clock frequency)
+LOWEST_CLOCK_MHZ = {"weft_dff_dyn": {"tt": 788.0, "ss": 474.0}}
 
 # The placeholder is the 1 GHz clock of the schematic runs that sized weft_dff_dyn. It says
 # nothing of its retention, and it is high so that no slower clock passes unnoticed.
@@ -153,8 +156,10 @@ class FlopBuild(latch.LatchBuild):
         data must cross the master before it closes, which takes about as long as the slave
         takes to pass it on. A full-swing clock closes the master through the inverters that
         make its phases, at about the time they open the slave, so the hold search starts at
-        the faster output's clock-to-Q at the constraint's clock transition and the setup
-        search at minus that. This delay follows the clock's trip at half its swing, a third
+        the faster output's clock-to-Q at the constraint's clock transition. The data must
+        still cross the master before its loads are cut, which on the extracted flop takes
+        longer than the inverters do, so the setup search starts at the clock edge. Both
+        take one step more than the latch's, since a bracket twice as wide was needed there. This delay follows the clock's trip at half its swing, a third
         of a ramp before the timing point, which is 0.5 ns at the slow clock edge."""
         found, nominal = super().searches(delays)
         full_swing = latch.full_swing(self.cell, self.pairs.enable)
@@ -162,7 +167,8 @@ class FlopBuild(latch.LatchBuild):
             level = int(edge == "rise")
             if full_swing:
                 closing = min(nominal[level, data_row, clock_row].values())
-                search.estimate = closing if kind == "hold" else -closing
+                search.estimate = closing if kind == "hold" else 0.0
+                search.reaches += 1
             elif kind == "setup":
                 search.estimate += max(nominal[level, data_row, 0].values())
         return found, nominal

@@ -118,7 +118,7 @@ def expected_feeds(cell, sites, rules):
     site = nm(template.SITE_WIDTH)
     half = nm(template.M1_WIRE) // 2
     feeds = {}
-    for net, (edge, track) in cell.edge_feeds.items():
+    for net, edge, track in cell.feeds():
         y = nm(template.track_y(track))
         if edge == "left":
             feeds[net] = (margin, y - half, site + half, y + half)

@@ -6,7 +6,8 @@ slices. The composed cell then stands each slice's drawn shapes (devices, routed
 the drawing's fills, each with its net renamed to the composed cell's) at its offset as
 fixed shapes, and the routing model joins the nets that still fall apart into several
 pieces. A slice's pin pair stays a pin pair where it lands on one of the composed cell's,
-true pin on true pin; the others become plain metal, and only the pins keep their reserved
+true pin on true pin, and a single pin stays a pin where its net is one of the composed
+cell's single pins; the others become plain metal, and only the pins keep their reserved
 via pads.
 """
 
@@ -31,6 +32,8 @@ class SliceItem:
     # the composed cell's pin pairs; a slice's pin pair stays a pin pair where it is one of
     # them, true pin on true pin
     pairs: set
+    # the composed cell's single pins; a slice's single pin on one of them stays a pin
+    singles: set = field(default_factory=set)
     drawn: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
 
@@ -40,6 +43,9 @@ class SliceItem:
         for true, complement in self.part.cell.edge_ports:
             if (net(true), net(complement)) in self.pairs:
                 pins |= {true, complement}
+        paired = {name for pair in self.part.cell.net_pairs for name in pair}
+        pins |= {pin.name for pin in self.part.cell.signal_pins()
+                 if pin.name not in paired and net(pin.name) in self.singles}
 
         def moved(box):
             x1, y1, x2, y2 = box
@@ -77,10 +83,12 @@ def compose(cell, rules=None):
 
     site = fp.nm(template.SITE_WIDTH)
     pairs = {tuple(pair) for pair in cell.net_pairs}
+    paired = {name for pair in pairs for name in pair}
+    singles = {pin.name for pin in cell.signal_pins() if pin.name not in paired}
     items = []
     sites = 0
     for part in cell.slices:
-        items.append(SliceItem(part, built[part.cell.name], sites * site, pairs))
+        items.append(SliceItem(part, built[part.cell.name], sites * site, pairs, singles))
         sites += built[part.cell.name].sites
     placement = Placement(cell.name, sites, sites * site // 2, 0, items, "COMPOSED", 0.0)
 

@@ -228,6 +228,11 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
             mate_x = model.NewIntVar(0, span, f"x_{paired[name]}")
             # mirror image about the axis
             model.Add(mate_x == axis2 - x - width)
+            side = cell.pair_sides.get(name)
+            if side == "left":
+                model.Add(2 * x + width <= axis2)
+            elif side == "right":
+                model.Add(2 * x + width >= axis2)
             items.append((mate, True, mate_x))
             x_of[paired[name]] = mate_x
         elif cell.centred:
@@ -250,10 +255,12 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
     # a feed from the Metal2 track next to its edge to the edge's Metal1 margin
     pitch = fp.nm(template.M2_PITCH)
     margin = margins.get("Metal1", 0)
-    for net, (edge, track) in cell.edge_feeds.items():
+    for net, edge, track in cell.feeds():
         if edge not in EDGE_COLUMN:
             raise SolverError(f"{cell.name}: feed {net} has no edge {edge}")
         footprint = fp.feed(net, track, pitch + half_bar * GRID - margin)
+        if isinstance(cell.edge_feeds[net], list):
+            footprint.name = f"{footprint.name} {edge} {track}"
         x = model.NewIntVar(0, span, f"x_{footprint.name}")
         if edge == "left":
             model.Add(x * GRID == margin)
@@ -267,12 +274,17 @@ def place(cell, rules=None, max_sites=None, min_sites=None):
         model.Add(x == track * site - half_bar)
         items.append((footprint, False, x))
 
-    # cell edges
+    # cell edges, and the room a slice leaves beside its edge ports
+    clear = {edge: fp.nm(width) for edge, width in cell.port_clearance.items()}
     for footprint, mirror, x in items:
+        device = footprint.kind in ("nmos", "pmos", "rppd")
         for orientation, when in _orientations(mirror):
             oriented = _oriented(footprint, orientation)
             low = max(margins.get(layer, 0) - x1 for layer, x1, _, _, _, _ in oriented.shapes)
             high = max(x2 + margins.get(layer, 0) for layer, _, _, x2, _, _ in oriented.shapes)
+            if device:
+                low = max(low, clear.get("left", 0))
+                high = max(high, oriented.extent()[2] + clear.get("right", 0))
             model.Add(x * GRID >= low).OnlyEnforceIf(when)
             model.Add(x * GRID + high <= sites * site * GRID).OnlyEnforceIf(when)
 
