@@ -304,10 +304,11 @@ hold at 20 ps of data and clock.
 Clock-to-Q rises faster than in weft_dff_ms, because the slave's loads turn on one delay
 before its tail, and falls slower, because the tail then discharges an output that carries
 the wires of a 57 um stage. The clock pin loads the first inverter, 24 um of gate, and
-35.8 fF over 24 um is 1.5 fF per um. The static current is one tail, as the plan has it,
-against weft_dff_ms's two. D_N loads its driver with 4 fF more than D, because its wire in
-the master runs farther, and Q_N's held level suffers the same way at tt; balancing the
-stage's pairs is left to the balanced layout of the latch and the flops.
+35.8 fF over 24 um is 1.5 fF per um. The static current is one tail, as WEFT architecture
+(section Cells) has it, against weft_dff_ms's two. D_N loads its driver with 4 fF more
+than D, because its wire in the master runs farther, and Q_N's held level suffers the same
+way at tt; balancing the stage's pairs is left to the balanced layout of the latch and the
+flops.
 
 Schematic figures
 -----------------
