@@ -241,9 +241,9 @@ These are the ``weft_min_clock_frequency_mhz`` of the Liberty (LOWEST_CLOCK_MHZ 
 weft/characterise/flop.py), and the test above holds them to the bench within 1%.
 
 signoff's logic check holds each vector for 1.8 ns, longer than the flop holds against a
-turned D, and it finds Q at 1.128 V at tt where the model asks at least 1.14 V, and 1.023 V
-at ss against 1.03 V (a pending row). A remedy would keep the held outputs apart from the input pair while a stage holds,
-or restore the source node, and it is not built.
+turned D, and it finds Q at 1.128 V at tt where the model asks at least 1.14 V, and 1.023
+V at ss against 1.03 V (a pending row). A remedy would keep the held outputs apart from
+the input pair while a stage holds, or restore the source node, and it is not built.
 
 Timing and current
 ------------------
