@@ -18,8 +18,8 @@ the node above its resistor; an NMOS whose source and drain are both that node a
 gate is the stage's tail phase, which falls as the switch's gate rises, takes most of it
 back, so the held levels stay near the transparent ones.
 
-The sizes come from schematic runs of the flop at 1 GHz at tt and ss (The dynamic flop
-weft_dff_dyn).
+The switch sizes come from schematic runs, and the clock chain and the compensation from
+runs of the extracted flop at 1 GHz at tt and ss (The dynamic flop weft_dff_dyn).
 """
 
 from weft.cells.buffer import SWING

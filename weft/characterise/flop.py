@@ -28,8 +28,8 @@ BIAS_START = 0.55
 # at ss (The dynamic flop weft_dff_dyn, section Retention and the lowest clock frequency)
 LOWEST_CLOCK_MHZ = {"weft_dff_dyn": {"tt": 788.0, "ss": 474.0}}
 
-# The placeholder is the 1 GHz clock of the schematic runs that sized weft_dff_dyn. It says
-# nothing of its retention, and it is high so that no slower clock passes unnoticed.
+# The placeholder of a flop not measured yet is a 1 GHz clock. It says nothing of the flop's
+# retention, and it is high so that no slower clock passes unnoticed.
 PLACEHOLDER_LOWEST_CLOCK_MHZ = 1000.0
 
 
@@ -159,8 +159,7 @@ class FlopBuild(latch.LatchBuild):
         the faster output's clock-to-Q at the constraint's clock transition. The data must
         still cross the master before its loads are cut, which on the extracted flop takes
         longer than the inverters do, so the setup search starts at the clock edge. Both
-        take one step more than the latch's, since a bracket twice as wide was needed there. This delay follows the clock's trip at half its swing, a third
-        of a ramp before the timing point, which is 0.5 ns at the slow clock edge."""
+        take one step more than the latch's, since a bracket twice as wide was needed there."""
         found, nominal = super().searches(delays)
         full_swing = latch.full_swing(self.cell, self.pairs.enable)
         for (kind, edge, data_row, clock_row), search in found.items():
