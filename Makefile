@@ -52,10 +52,12 @@ block:
 	@cp $(BLOCK_WORK)/results/$(BLOCK_RUN)/6_final.gds $(BUILD)/block/weft_block.gds
 	@$(PYTHON) -m weft.checks.block_figures $(BLOCK_WORK)/logs/$(BLOCK_RUN)
 
-# every GDS and LEF against the cell template, and each slice against its port contract
+# every GDS and LEF against the cell template, each slice against its port contract, and
+# the VBN strap sites of the wide cells
 template-check:
 	@$(PYTHON) -m weft.checks.template_check
 	@$(PYTHON) -m weft.checks.slice_contract
+	@$(PYTHON) -m weft.checks.strap_sites
 
 # the rule table against the kit's DRC deck
 rule-test:

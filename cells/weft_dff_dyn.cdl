@@ -5,8 +5,8 @@
 MNclock_filter VSS VBN VSS VSS sg13_lv_nmos m=1 w=24u l=1u ng=1
 MNclock_inv_a_n CKA CK VSS VSS sg13_lv_nmos m=1 w=8u l=130n ng=1
 MPclock_inv_a_p CKA CK VDD VDD sg13_lv_pmos m=1 w=16u l=130n ng=1
-MNclock_inv_b_n CKB CKA VSS VSS sg13_lv_nmos m=1 w=3u l=130n ng=1
-MPclock_inv_b_p CKB CKA VDD VDD sg13_lv_pmos m=1 w=6u l=130n ng=1
+MNclock_inv_b_n CKB CKA VSS VSS sg13_lv_nmos m=1 w=2u l=130n ng=1
+MPclock_inv_b_p CKB CKA VDD VDD sg13_lv_pmos m=1 w=8u l=130n ng=1
 MNclock_inv_c_n CKC CKB VSS VSS sg13_lv_nmos m=1 w=1u l=130n ng=1
 MPclock_inv_c_p CKC CKB VDD VDD sg13_lv_pmos m=1 w=2u l=130n ng=1
 * master, transparent while CK is low

@@ -5,11 +5,12 @@ weft_block takes a CMOS input through weft_c2m into an MCML pair and passes it d
 buffers (weft_buf_1 and weft_buf_2 in turn) into weft_latch_ms, whose clock pair comes from
 a second CMOS input through another weft_c2m. Four more buffers carry the latch's output to
 weft_dff_ms, whose clock pair is the same clock driven again by a weft_buf_2, as the study
-drives every MCML flop. The flop's output goes to weft_m2c, which turns it back into a
-CMOS output, all on one weft_bias. The block is placed and routed by
+drives every MCML flop. The flop's output goes into weft_dff_dyn, whose full-swing clock
+CK is the same clock pair turned into CMOS by a weft_m2c, and the dynamic flop's output to
+a second weft_m2c, which turns it back into a CMOS output, all on one weft_bias. The block is placed and routed by
 OpenROAD-flow-scripts from our LEF, Liberty and GDS. It is the block that ``signoff run``
 judges in its routed check, so it holds every row cell of the library: the converters,
-the buffers, the latch, the flop and the bias cell from the netlist, weft_tap from the tap
+the buffers, the latch, the two flops and the bias cell from the netlist, weft_tap from the tap
 script and the three fill cells from the filler step. A new row cell goes into
 flow/weft_block.v when it lands.
 
@@ -17,8 +18,8 @@ flow/weft_block.v when it lands.
 
 The picture is the block's GDS (``make pictures``). The orange columns are the Metal4
 supply straps, the narrow ones beside the tap columns are the VBN straps, and the rows'
-Metal1 rails run across. The bias cell and the flop sit in the top row, and the
-converters, the latch and the buffers fill the three rows below it.
+Metal1 rails run across. weft_dff_dyn fills the second row from the bottom, fixed by the
+tap script, and the placer spreads the other cells over the other three rows.
 
 Flow
 ----
@@ -38,15 +39,19 @@ depends on the cells.
        instance and net is marked do-not-touch, because the flow's buffer removal would
        take a weft_buf for a plain buffer and its dead-logic pass would drop weft_bias
    * - floorplan
-     - four rows of 240 WeftSite sites, with the core origin on the Metal2 grid and one
-       row height up, as the floorplan requires
+     - four rows of 360 WeftSite sites, wide enough for weft_dff_dyn (316 sites) between
+       the columns that its strap sites stand in for, with the core origin on the Metal2
+       grid and one row height up, as the floorplan requires
    * - tracks
      - flow/tracks.tcl, with Metal2 and Metal4 at an x pitch of 0.48 um and Metal1,
        Metal3 and Metal5 at a y pitch of 0.42 um from the core origin
    * - taps
      - flow/tapcell.tcl puts weft_tap at both ends of every row and every 120 sites
        (57.6 um), in columns over the rows, with a weft_fill_2 beside each tap as the VBN
-       strap site; the pitch leaves room for weft_bias (105 sites) between two columns
+       strap site; the pitch leaves room for weft_bias (105 sites) between two columns.
+       A cell wider than that (flow/wide_cells.tcl, weft_dff_dyn) is placed here, fixed,
+       in a row of its own with its own VBN strap sites on two columns, and those columns
+       are left out of its row
    * - supplies
      - flow/pdn.tcl and flow/vbn_straps.tcl, below
    * - placement
@@ -75,7 +80,11 @@ strap's Metal2 pad.
 VBN runs along each row on the cells' own Metal1 track. A 0.40 um Metal4 strap stands at
 each VBN strap site, at both core edges and at 57.6 um, and a stack of one-cut vias
 (Via1_XY_s, Via2_YX_s, Via3_XY) joins it to every row's VBN track inside the
-weft_fill_2, where nothing else is drawn. The rows' VBN tracks therefore make one net,
+weft_fill_2, where nothing else is drawn, or, in the row of weft_dff_dyn, on the flop's own
+VBN track at its strap site, which weft.checks.strap_sites holds clear (The dynamic flop
+weft_dff_dyn, section Layout). In this block the straps stand at x = 12.0, 69.6, 127.2 and
+180.0 um, 57.6 um apart but for the last, 52.8 um, and the flop's sites lie under the
+middle two. The rows' VBN tracks therefore make one net,
 in the layout as in the database, driven by the one weft_bias.
 
 Figures
@@ -83,8 +92,9 @@ Figures
 
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
-(weft.checks.rail_current). These are from ``make block`` on the cells of the commit that
-added weft_dff_ms, on two cores, with a characterisation run beside it.
+(weft.checks.rail_current). These are from ``make block`` on 2026-12-23 on the cells of the
+commit that put weft_dff_dyn into the block, on two cores, with two retention benches
+running beside it.
 
 .. list-table::
    :header-rows: 1
@@ -92,23 +102,26 @@ added weft_dff_ms, on two cores, with a characterisation run beside it.
    * - figure
      - value
    * - run time
-     - 34 s
+     - 47 s
    * - routing violations
      - 0
    * - wire length
-     - 455 um
+     - 668 um
    * - utilisation
-     - 54.4%
+     - 60.9%
    * - instances
-     - 15 logic, converter, latch, flop and bias cells, 12 taps, and 125 fill cells (12
+     - 17 logic, converter, latch, flop and bias cells, 14 taps, and 161 fill cells (14
        of them VBN strap sites)
    * - worst rail current
-     - 0.344 mA per um, VSS at y = 22.68 um beside the strap at x = 102.24 um
+     - 0.439 mA per um, VDD at y = 30.24 um beside the strap at x = 51.84 um
    * - via cuts at every junction
      - 3 on each level
 
-signoff's routed check passes on this block, with 246 devices matched in LVS (``make check``
-on the commit that added weft_dff_ms).
+signoff's routed check passes on this block, with 296 devices matched in LVS and no DRC
+violation (``signoff run signoff/weft.toml --only
+drc,abutment,lvs,pex,lef,original,routed,spec,logic`` on the same build). The first
+route of it failed LVS: its netlist named the dynamic flop's clock ck beside the port CK,
+and SPICE, which LVS compares, reads the two as one net, so the wire is now ck_cmos.
 
 Rail current
 ------------
@@ -120,9 +133,9 @@ cell's centre, and splits it between the two neighbouring straps of the rail's n
 the lever rule. The largest current sits right beside a strap, and it is divided by the
 rail width and held to the kit's 1 mA per um of Metal1.
 
-By hand, for the worst point of the run above: the VSS rail at y = 22.68 um serves rows 1
-and 2, and its straps stand at x = 102.24 um and 116.64 um (14.4 um apart). The worst end
-is the strap at 102.24 um, fed from its right. Two cells with a current have their centres
+By hand, for the worst point of the run above: the VDD rail at y = 30.24 um serves rows 2
+and 3, and its straps stand at x = 37.44 um and 51.84 um (14.4 um apart). The worst end is
+the strap at 51.84 um, fed from its left. Three cells with a current have their centres
 between the two straps, and the rest is fill.
 
 .. list-table::
@@ -131,18 +144,23 @@ between the two straps, and the rest is fill.
    * - cell
      - centre (um)
      - current (uA)
-     - share to x = 102.24 um
+     - share to x = 51.84 um
      - current (uA)
-   * - drive, weft_buf_2
-     - 102.96
+   * - stage7, weft_buf_2
+     - 40.08
      - 202.7
+     - 2.64 / 14.4
+     - 37.2
+   * - stage6, weft_buf_1
+     - 51.12
+     - 100.8
      - 13.68 / 14.4
-     - 192.6
-   * - leave, weft_m2c
-     - 114.48
-     - 91.1
-     - 2.16 / 14.4
-     - 13.7
+     - 95.7
+   * - capture, weft_dff_ms
+     - 46.56
+     - 205.8
+     - 9.12 / 14.4
+     - 130.3
 
-The sum is 206.3 uA, or 0.344 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 263.2 uA, or 0.439 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

@@ -46,7 +46,7 @@ Clock phases
      - one inverter (8 and 16 um)
      - the slave's load switches
    * - CKB = CK
-     - two inverters (3 and 6 um)
+     - two inverters (2 and 8 um)
      - the master's load switches, the slave's tail switch and compensation
    * - CKC = !CK
      - three inverters (1 and 2 um)
@@ -62,10 +62,31 @@ CK_N with CK itself as the other phase lagged by about 100 ps and left the held 
 Once the loads are cut, the node above each load and the output settle to one voltage
 through the resistor, and on the low side that lifts the output by the share of the
 charge that the upper node brings with its junctions and wires. The second and third
-inverters are therefore small (3 by 6 um and 1 by 2 um), so that the tail goes on pulling
-the low side down for long enough to make up for it. In exploratory runs of the extracted
-flop, not kept either, a chain of 8 by 16 um and 2 by 4 um inverters left the held
-difference of Q and Q_N at 74% to 80% of VDD/3 at tt after the clock stopped.
+inverters therefore pull down weakly (2 um and 1 um of NMOS), so that the tail goes on
+pulling the low side down for long enough to make up for it. The second sets the slave's
+held levels and the third the master's. The second pulls up strongly (8 um of PMOS), so
+that as the slave opens its tail turns on soon after its loads. In exploratory runs of the
+extracted flop, not kept either, a chain of 8 by 16 um and 2 by 4 um inverters left the
+held difference of Q and Q_N at 74% to 80% of VDD/3 at tt after the clock stopped.
+
+The chain was first drawn with a second inverter of 3 by 6 um, and benches/dc.sp then
+found Q_N's held swing at 84.2% of VDD/3 at tt, under the row, where Q's was 93.4%: the
+node above Q_N's load carries more wire and junction than Q's. Runs of that extracted flop
+on 2026-12-23, with the inverters' widths scaled in its netlist and not kept, put the held
+swings at 99.2% and 89.6% at tt and 104.7% and 94.8% at ss with the second inverter at
+three quarters of its width, and 105.3% and 95.5% at tt and 111.4% and 101.4% at ss at
+0.6. The flop drawn next with 2 by 4 um met the row in benches/dc.sp, but its slave, as it
+opened at ss while holding the same value, let its swing fall to 23% of VDD/3 while its
+loads were on and its tail not yet, and was back at 84.5%, under the row, only 0.5 ns after
+the edge, where the retention bench starts to look. In runs of that flop with its
+netlist's PMOS of the second inverter widened, 8 um left 39% and 88.5% there (3 by 6 um
+had left 29% and 86.9%), with the held swings of benches/dc.sp at 102.9% and 93.2% at tt
+and 109.2% and 99.3% at ss, so the flop is drawn with 2 by 8 um. A third inverter of 0.5
+by 1 um raised the transparent swing at ss by about two points in the same runs, but in
+the characterisation of the 2 by 4 um flop at ss the hold search with a 1.5 ns clock edge
+then found no limit, because the master, whose tail stays on longer after its loads are
+cut, ended a trial with its outputs 50 mV apart, both near the low level. The third
+inverter therefore stays at 1 by 2 um. The figures below are of the flop as drawn now.
 
 Load switches and compensation
 ------------------------------
@@ -117,7 +138,7 @@ Layout
 ------
 
 The flop is composed of three slices, each placed and routed on its own and set side by
-side: a clock slice of 80 sites with the three inverters and a gate of 24 by 1 um on VBN
+side: a clock slice of 79 sites with the three inverters and a gate of 24 by 1 um on VBN
 in its free tail band, and a master and a slave stage of 120 and 117 sites. The stages
 meet each other and the clock slice on Metal1 feeds at fixed tracks, not on pin pairs: a
 true pin on a left edge can only be left round its complement's bar, and a stage has
@@ -127,8 +148,21 @@ slave's right edge. CKA crosses the master on its through-track, and CKB leaves 
 on a feed of its CK_N for the slave's CK. In each stage the load switches' gate pads face
 each other on the axis and the input pair's face the edges (``pair_sides``), and the
 master keeps 2.5 um beside its D pair free of devices (``port_clearance``). The flop is
-317 sites wide (152.16 um, 1150.3 um2), four times weft_dff_ms's area, because each 16 um
-switch is drawn as one finger.
+316 sites wide (151.68 um, 1146.7 um2), almost four times weft_dff_ms's area, because each
+16 um switch is drawn as one finger.
+
+That is wider than the 114 sites between two tap columns of a block, so the flop carries
+two VBN strap sites of its own, 100 and 220 sites from its left edge, one tap pitch apart
+(``STRAP_SITES``, and flow/wide_cells.tcl for the flow). Each lies in a stage, where the
+stage's Metal2 does not cross the VBN track. A block places the flop with its strap sites
+on two tap columns and lands those columns' VBN straps on its track there (The library's
+routed block). ``python3 -m weft.checks.strap_sites`` holds the built GDS clear of Metal2
+within M2.b of the strap's via stack, of other Metal1 within M1.b of its Metal1 pad, and of
+Metal3 and Metal4, and tests/test_strap_sites.py runs it on the flop and on small cells
+with a shape just inside and just outside each spacing. In the library's routed block the
+flop takes its CK from a weft_m2c on the block's clock pair and drives a second weft_m2c,
+and signoff's routed check passes on that block, DRC and LVS with it (The library's routed
+block).
 
 The clock's edges kick VBN through the wires that run beside its track and through the
 tails' own overlap. In exploratory runs of the extracted flop with one weft_bias and no
@@ -139,15 +173,17 @@ cells, so the kick there is smaller, but every weft_dff_dyn adds its own filter 
 bias's load.
 
 The routing of the stages is the maze search's and the clock slice's and the joins
-between the slices are the CP-SAT model's. Together they took 62 s and 76 s of processor
-time in two runs of this design, over the minute of one core that generate
-aims at (a listed miss).
+between the slices are the CP-SAT model's. Together they took 112.0 s of processor time
+in the run of ``python3 -m weft.generate weft_dff_dyn`` on 2026-12-23 that drew the flop
+as committed (the clock slice's routing model 64.7 s, finding no routing at 78 sites, and
+the joins 39.1 s), over the minute of one core that generate aims at (a listed miss).
 
 Figures of the extracted flop
 -----------------------------
 
-The swing and the held tail are from ``signoff run signoff/weft.toml`` on 2026-12-23, on
-the tree committed with this document (build/signoff/weft/spec/dc and spec/hold).
+The swing and the held tail are from ``signoff run signoff/weft.toml --only
+drc,abutment,lvs,pex,lef,original,routed,spec,logic`` on 2026-12-23, on the tree committed
+with this document (its spec/dc and spec/hold folders).
 benches/dc.sp clocks two copies at 1 GHz with 30 ps CK edges and reads Q and Q_N one cycle
 after a change, with the slave transparent just before CK falls and holding just before
 CK rises.
@@ -159,11 +195,14 @@ CK rises.
      - Q and Q_N, slave transparent
      - Q and Q_N, slave holding
    * - tt
-     - 97.3 and 97.2
-     - 93.4 and 84.2 (Q_N under the row)
+     - 97.4 and 97.4
+     - 102.3 and 92.6
    * - ss
-     - 90.4 and 89.7
-     - 97.9 and 88.3
+     - 91.0 and 90.5
+     - 108.6 and 98.6
+
+The first drawing, with a second clock inverter of 3 by 6 um, held Q_N at 84.2% at tt,
+under the row (section Clock phases).
 
 benches/hold.sp stops CK low and high after a capture, with D against the held value, and
 prints dff_dyn_tail_ua, the current of the holding stage's tail. The two tails share VDD,
@@ -184,10 +223,10 @@ mean over the 500 ps that start 500 ps after the clock stops.
      - CK low (slave holds)
      - CK high (master holds)
    * - tt
-     - 0.199 uA
-     - 0.047 uA
+     - 0.225 uA
+     - 0.045 uA
    * - ss
-     - 0.237 uA
+     - 0.249 uA
      - 0.064 uA
 
 Retention and the lowest clock frequency
@@ -210,40 +249,52 @@ runs it, on 2026-12-23.
      - ss
      - hand estimate, tt and ss
    * - CK low, D against
-     - 0.63 ns
-     - 1.06 ns
+     - 3.40 ns
+     - 11.70 ns
      - none (not leakage)
    * - CK low, D with
      - over 20 us
-     - 2.02 us
-     - 33.0 us and 1.56 us
+     - 3.29 us
+     - 63.5 us and 2.80 us
    * - CK high, D against
      - over 20 us
-     - 3.69 us
-     - 20.4 us and 2.41 us
+     - 2.85 us
+     - 15.2 us and 1.79 us
    * - CK high, D with
      - over 20 us
-     - 11.4 us
-     - 15.2 us and 1.94 us
+     - 9.98 us
+     - 11.1 us and 1.47 us
 
 Where D stays with the held value, or where the master holds, the leakage estimate is
-within a factor of 1.6 at ss in two cases of three, and the bound of 20 us agrees with it
-at tt. It misses CK high with D left by a factor of 5.9 at ss, short of the measured time,
-which is a listed miss. The case that sets the lowest frequency is not a leakage case. With
-CK low the master follows D, and when D turns against the value the slave holds, the
-master turns on the slave input device under the held high node. That node then shares
-its charge with the slave's floating source node, and the held swing leaves the row after
-0.63 ns at tt and 1.06 ns at ss. A held phase lasts half a clock period, so the lowest
-clock frequency is 1 / (2 x 0.6345 ns) = 788 MHz at tt and 1 / (2 x 1.0553 ns) = 474 MHz at
-ss. The flop is therefore usable only in a narrow band around 1 GHz at tt, where its
-swing rows are met.
+within a factor of 1.6 at ss in two cases of three (0.85 and 0.63 of the measured time),
+and at tt each estimate is at least half the 20 us that the cases outlast. It misses CK
+high with D left by a factor of 6.8 at ss, short of the measured time, which is a listed
+miss. The case that sets the lowest frequency is not a leakage case. With CK low the
+master follows D, and when D turns against the value the slave holds, the master turns on
+the slave input device under the held high node. That node then shares its charge with the
+slave's floating source node, and the held swing leaves the row after 3.40 ns at tt and
+11.70 ns at ss. A held phase lasts half a clock period, so the lowest clock frequency is
+1 / (2 x 3.397 ns) = 147.2 MHz at tt and 1 / (2 x 11.698 ns) = 42.7 MHz at ss.
 These are the ``weft_min_clock_frequency_mhz`` of the Liberty (LOWEST_CLOCK_MHZ in
 weft/characterise/flop.py), and the test above holds them to the bench within 1%.
 
-signoff's logic check holds each vector for 1.8 ns, longer than the flop holds against a
-turned D, and it finds Q at 1.128 V at tt where the model asks at least 1.14 V, and 1.023
-V at ss against 1.03 V (a pending row). A remedy would keep the held outputs apart from
-the input pair while a stage holds, or restore the source node, and it is not built.
+The first drawing of the flop, with a second clock inverter of 3 by 6 um, held against a
+turned D for only 0.63 ns at tt and 1.06 ns at ss, 788 MHz and 474 MHz, in the same bench
+on 2026-12-23. The weaker pull-down of 2 um keeps the slave's tail on longer as it closes,
+so its held low level starts lower, and the charge that the high node then shares takes
+longer to close the difference down to 85% of VDD/3. The sharing itself is as large as it
+was.
+
+signoff's logic check holds each vector for 1.8 ns and reads each output against a level,
+not the swing: a 1 at least 1.14 V at tt and 1.03 V at ss. The held high node loses the
+charge it shares from the moment D turns, whatever the low level, and the check finds Q at
+1.119 V at tt and 1.014 V at ss (the same run as the swing above; a pending row). In runs
+of the 2 by 4 um drawing with the check's own deck and with cross-coupled PMOS keepers of
+2 to 8 um added to its extracted netlist on Q and Q_N, which the repository does not keep,
+the keepers held the high level, but the highest low level at ss rose past the check's
+0.774 V, to 0.793 V with 2 um keepers.
+A remedy would keep the held outputs apart from the input pair while a stage holds, and it
+is not built.
 
 Timing and current
 ------------------
@@ -261,23 +312,23 @@ hold at 20 ps of data and clock.
      - weft_dff_ms tt
      - weft_dff_ms ss
    * - clock to Q, rise and fall
-     - 82.7 and 201.3 ps
-     - 114.1 and 278.9 ps
+     - 84.7 and 188.4 ps
+     - 116.4 and 255.4 ps
      - 140.7 and 160.5 ps
      - 147.7 and 191.0 ps
    * - clock to Q_N, rise and fall
-     - 115.2 and 198.7 ps
-     - 142.1 and 281.6 ps
+     - 125.0 and 184.9 ps
+     - 152.5 and 257.3 ps
      - 119.7 and 155.0 ps
      - 127.1 and 187.9 ps
    * - setup, D rising and falling
-     - 18.8 and 66.2 ps
-     - -40.0 and 6.2 ps
+     - 26.2 and 80.0 ps
+     - -22.5 and 31.2 ps
      - 221.0 and 189.5 ps
      - 253.8 and 223.2 ps
    * - hold, D rising and falling
-     - 121.8 and 116.5 ps
-     - 184.9 and 181.9 ps
+     - 109.2 and 104.7 ps
+     - 163.3 and 159.8 ps
      - 45.6 and 49.4 ps
      - 53.8 and 61.6 ps
    * - D and D_N capacitance
@@ -286,8 +337,8 @@ hold at 20 ps of data and clock.
      - 12.2 and 9.6 fF
      - 11.5 and 8.8 fF
    * - clock pin capacitance
-     - CK 35.8 fF
-     - CK 34.7 fF
+     - CK 35.6 fF
+     - CK 34.1 fF
      - CLK 21.3 fF, CLK_N 27.1 fF
      - CLK 21.1 fF, CLK_N 26.9 fF
    * - static current
@@ -296,15 +347,15 @@ hold at 20 ps of data and clock.
      - 206 uA
      - 159 uA
    * - area
-     - 1150.3 um2
-     - 1150.3 um2
+     - 1146.7 um2
+     - 1146.7 um2
      - 312.1 um2
      - 312.1 um2
 
 Clock-to-Q rises faster than in weft_dff_ms, because the slave's loads turn on one delay
 before its tail, and falls slower, because the tail then discharges an output that carries
 the wires of a 57 um stage. The clock pin loads the first inverter, 24 um of gate, and
-35.8 fF over 24 um is 1.5 fF per um. The static current is one tail, as WEFT architecture
+35.6 fF over 24 um is 1.5 fF per um. The static current is one tail, as WEFT architecture
 (section Cells) has it, against weft_dff_ms's two. D_N loads its driver with 4 fF more
 than D, because its wire in the master runs farther, and Q_N's held level suffers the same
 way at tt; balancing the stage's pairs is left to the balanced layout of the latch and the
@@ -313,9 +364,12 @@ flops.
 Schematic figures
 -----------------
 
-The figures in this section are from ``python3 -m pytest tests/test_dff_dyn_schematic.py``
-on 2026-12-23, on the tree committed with this document. The benches run the schematic
-with weft_bias from its own schematic, at the corners of the locked specification.
+The swings and margins in this section are from benches/dff_dyn_schematic.sp run as
+tests/test_dff_dyn_schematic.py runs it (its ``run`` and ``read_samples``) on 2026-12-23, on
+the tree committed with this document. The switch figures are from
+``python3 -m pytest tests/test_dff_dyn_schematic.py`` on the first drawing of the same day,
+whose load switches are the ones drawn now. The benches run the schematic with weft_bias
+from its own schematic, at the corners of the locked specification.
 
 benches/dff_dyn_switch_schematic.sp carries 100 uA through one load switch with its gate
 at 0 V. Its hand check is a second copy at 50 uA and the model's own output conductance,
@@ -343,7 +397,7 @@ about 0.5 V.
 
 benches/dff_dyn_schematic.sp clocks eight changes of D through the schematic at 1 GHz
 with 30 ps CK edges and 8 fF on Q and Q_N. No sample was wrong at either corner, with
-margins of at least 199.6 mV at tt and 160.5 mV at ss. The schematic has no junction
+margins of at least 199.3 mV at tt and 164.3 mV at ss. The schematic has no junction
 areas and no wires, so the node above each load brings less charge to the low side than
 in the extracted flop, and the clock chain sized on the extracted flop overshoots there.
 
@@ -354,11 +408,12 @@ in the extracted flop, and the clock chain sized on the extracted flop overshoot
      - slave transparent
      - slave holding
    * - tt
-     - 101.9 to 102.0
-     - 108.2 to 115.8
+     - 102.3 to 102.4
+     - 117.9 to 125.2
    * - ss
-     - 94.3 to 94.4
-     - 114.0 to 118.6
+     - 95.2 to 95.5
+     - 128.0 to 129.5
 
-The held swing above 115% and the schematic retention cases, whose held swing starts
-above the row, are strict expected failures of the test file and listed misses.
+The held swing above 115% and the schematic retention bench, which finds both cases with
+CK stopped low above the row where it starts to look and so fails at both corners, are
+strict expected failures of the test file and listed misses.

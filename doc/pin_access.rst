@@ -264,9 +264,56 @@ the current build/gds and lef/weft.lef by
      - Q_N
      - complement
      - 4
+   * - weft_dff_ms
+     - D
+     - true
+     - 2
+   * - weft_dff_ms
+     - D_N
+     - complement
+     - 4
+   * - weft_dff_ms
+     - CLK
+     - true
+     - 2
+   * - weft_dff_ms
+     - CLK_N
+     - complement
+     - 4
+   * - weft_dff_ms
+     - Q
+     - true
+     - 2
+   * - weft_dff_ms
+     - Q_N
+     - complement
+     - 4
+   * - weft_dff_dyn
+     - D
+     - true
+     - 2
+   * - weft_dff_dyn
+     - D_N
+     - complement
+     - 4
+   * - weft_dff_dyn
+     - CK
+     - single
+     - 2
+   * - weft_dff_dyn
+     - Q
+     - true
+     - 2
+   * - weft_dff_dyn
+     - Q_N
+     - complement
+     - 4
 
 Every signal pin has at least two points, so the library meets the limit. Each true pin
 has exactly two, the crossings of its bar, and each complement has all four of its tracks.
+CK of weft_dff_dyn, the clock slice's single pin, had one point in the drawing of the flop
+before its second clock inverter was made smaller, and has two in the drawing committed
+now.
 The report names weft_buf_1 A as the worst pin, because it is the first of the pins with
 the least count.
 

@@ -9,10 +9,11 @@ export SYNTH_NETLIST_FILES = $(WEFT_ROOT)/flow/weft_block.v
 export VERILOG_FILES = $(WEFT_ROOT)/flow/weft_block.v
 export SDC_FILE = $(WEFT_ROOT)/flow/weft_block.sdc
 
-# Four rows of 240 sites; the core origin is on the Metal2 grid and one row height up,
-# which the floorplan requires and which is also on the Metal1 grid
-export DIE_AREA = 0 0 134.4 45.36
-export CORE_AREA = 9.6 7.56 124.8 37.8
+# Four rows of 360 sites, wide enough for weft_dff_dyn (316 sites) between the columns
+# that its strap sites stand in for; the core origin is on the Metal2 grid and one row
+# height up, which the floorplan requires and which is also on the Metal1 grid
+export DIE_AREA = 0 0 192.0 45.36
+export CORE_AREA = 9.6 7.56 182.4 37.8
 export PLACE_DENSITY = 0.60
 
 export OR_SEED = 1

@@ -1,7 +1,8 @@
 # VBN straps of a WEFT block: one Metal4 strap at each VBN strap site that
 # tapcell.tcl left beside the tap columns, with a via stack onto every row's VBN
-# track, so that the rows' VBN tracks make one net. The straps keep clear of the
-# supply straps that pdn.tcl made.
+# track, so that the rows' VBN tracks make one net. In the row of a wide cell the via
+# stack lands on the cell's own strap site. The straps keep clear of the supply straps
+# that pdn.tcl made.
 set vbn_width 0.40
 
 set block [ord::get_db_block]
@@ -54,6 +55,30 @@ foreach inst [$block getInsts] {
   }
   dict lappend columns $xc $yc
 }
+# and each strap site of a wide cell (flow/wide_cells.tcl) on its own VBN track, which
+# tapcell.tcl put on a tap column that it left out of the cell's row
+source [file join $::env(WEFT_ROOT) flow wide_cells.tcl]
+set site_width [[[lindex [$block getRows] 0] getSite] getWidth]
+foreach inst [$block getInsts] {
+  set name [[$inst getMaster] getName]
+  if {![dict exists $weft_wide_cells $name]} {
+    continue
+  }
+  set box [$inst getBBox]
+  if {[$inst getOrient] eq "R0"} {
+    set yc [expr {[$box yMin] / double($dbu) + 0.84}]
+  } else {
+    set yc [expr {[$box yMax] / double($dbu) - 0.84}]
+  }
+  foreach offset [dict get $weft_wide_cells $name] {
+    set xc [expr {([$box xMin] + $offset * $site_width) / double($dbu)}]
+    if {![dict exists $columns $xc]} {
+      error "vbn_straps: the strap site of [$inst getName] at x = $xc um is on no tap column"
+    }
+    dict lappend columns $xc $yc
+  }
+}
+
 if {[dict size $columns] < 2} {
   error "vbn_straps: [dict size $columns] VBN strap sites, at least the two core edges are needed"
 }

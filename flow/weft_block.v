@@ -1,18 +1,21 @@
 // The library's routed block: CMOS inputs turned into MCML pairs, a buffer chain into a
-// latch, out of it into a flop clocked from a weft_buf_2 driver, all on one bias, and the
-// pair turned back into a CMOS output, using every row cell. VDD, VSS and VBN are joined by
-// the flow's global connections, as the Liberty gives them as supply pins.
+// latch, out of it into a flop clocked from a weft_buf_2 driver, then into the dynamic
+// flop clocked from a weft_m2c driver, all on one bias, and the pair turned back into a
+// CMOS output, using every row cell. VDD, VSS and VBN are joined by the flow's global
+// connections, as the Liberty gives them as supply pins.
 module weft_block (A, CK, Y);
   input A;
   input CK;
   output Y;
 
-  wire [10:0] p;
-  wire [10:0] n;
+  wire [11:0] p;
+  wire [11:0] n;
   wire clock;
   wire clock_n;
   wire clk;
   wire clk_n;
+  // not ck: SPICE, which LVS compares, reads ck and the port CK as one net
+  wire ck_cmos;
 
   weft_bias bias ();
 
@@ -35,5 +38,8 @@ module weft_block (A, CK, Y);
   weft_dff_ms capture (.D(p[9]), .D_N(n[9]), .CLK(clk), .CLK_N(clk_n),
                        .Q(p[10]), .Q_N(n[10]));
 
-  weft_m2c   leave  (.A(p[10]), .A_N(n[10]), .Y(Y));
+  weft_m2c     swing  (.A(clock), .A_N(clock_n), .Y(ck_cmos));
+  weft_dff_dyn retime (.D(p[10]), .D_N(n[10]), .CK(ck_cmos), .Q(p[11]), .Q_N(n[11]));
+
+  weft_m2c   leave  (.A(p[11]), .A_N(n[11]), .Y(Y));
 endmodule

@@ -155,13 +155,7 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
 
 # weft_dff_dyn, extracted and from its schematic
 
-HELD_Q_N = pytest.mark.xfail(strict=True, reason=(
-    "At tt the held low level of Q_N rises to 0.857 V while Q's stays at 0.802 V, because "
-    "the node above Q_N's load carries more wire and junction than Q's, so Q_N's held "
-    "swing is 84.2% of VDD/3."))
-
-
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=HELD_Q_N), "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_dynamic_flop_swing_one_cycle_after_a_change(tmp_path, corner):
     params, models = at_corner(corner)
     figures = run_bench(tmp_path, "dc", dc_cells(), params, models)

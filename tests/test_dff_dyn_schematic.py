@@ -186,7 +186,7 @@ SCHEMATIC_SWING = pytest.mark.xfail(strict=True, reason=(
     "The clock chain is sized on the extracted flop, where the junctions and wires of the "
     "node above each load bring the low side up by more as the held nodes settle. The "
     "schematic has neither, so the longer wait before the tail turns off overshoots there: "
-    "the held swing reaches 115.8% at tt and 118.6% at ss."))
+    "the held swing reaches 125.2% at tt and 129.5% at ss."))
 
 
 @pytest.mark.parametrize("corner", [pytest.param("tt", marks=SCHEMATIC_SWING),
@@ -252,17 +252,12 @@ def retention(tmp_path_factory):
 
 OVERSHOOT = pytest.mark.xfail(strict=True, reason=(
     "On the schematic, with the clock chain sized on the extracted flop, the held swing "
-    "settles above the row: with D left with the held value and CK stopped low it leaves "
-    "the row from above 0.58 ns after the stop at tt, and at ss every case with CK stopped "
-    "low is outside the row 0.5 ns after the stop, where the bench starts to look, so its "
-    "measure finds no crossing and the run fails."))
-
-
-CHARGE_SHARING = pytest.mark.xfail(strict=True, reason=(
-    "With CK low and D against the held value the master turns on the slave's input "
-    "device under the held high node, and Q shares its charge with the slave's floating "
-    "source node, so the held state leaves the row long before leakage alone would take "
-    "it out, and the leakage estimate has nothing to say about it."))
+    "settles above the row: at tt and at ss both cases with CK stopped low are outside the "
+    "row from above 0.5 ns after the stop, where the bench starts to look, so its measure "
+    "finds no crossing and the run of that corner fails, with no case measured. With D "
+    "turned against the held value the master would also turn on the slave's input device "
+    "under the held high node, whose charge sharing with the slave's floating source node "
+    "the leakage estimate has nothing to say about."))
 
 
 @pytest.mark.parametrize("corner", [pytest.param("tt", marks=OVERSHOOT),
@@ -274,16 +269,8 @@ def test_held_state_outlasts_half_a_cycle_at_1_ghz(retention, corner):
         assert hold > HALF_PERIOD_NS, case
 
 
-def retention_marks(corner, case):
-    if case == "low_against":
-        return CHARGE_SHARING
-    if corner == "ss" or case == "low_with":
-        return OVERSHOOT
-    return ()
-
-
 @pytest.mark.parametrize("corner, case", [
-    pytest.param(corner, case, marks=retention_marks(corner, case))
+    pytest.param(corner, case, marks=OVERSHOOT)
     for corner in ("tt", "ss") for case in HOLDS])
 def test_hold_time_against_the_hand_estimate(retention, corner, case):
     figures = retention(corner)

@@ -219,14 +219,7 @@ def test_every_cell_with_a_signal_pin_is_listed():
     assert sorted({row.cell for row in check_library(GDS_DIR, LEF)}) == sorted(SIGNAL_CELLS)
 
 
-FEW_CK_POINTS = pytest.mark.xfail(strict=True, reason=(
-    "CK of weft_dff_dyn, the clock slice's single pin, has one access point against the "
-    "limit of two, since the slice's own wires take the Metal2 tracks round it"))
-
-
-@pytest.mark.parametrize("cell", [pytest.param(cell, marks=FEW_CK_POINTS)
-                                  if cell == "weft_dff_dyn" else cell
-                                  for cell in SIGNAL_CELLS])
+@pytest.mark.parametrize("cell", SIGNAL_CELLS)
 def test_library_meets_the_limit(cell):
     if not GDS_DIR.is_dir():
         pytest.fail(f"{GDS_DIR} is missing; make library writes it")

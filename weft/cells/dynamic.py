@@ -48,11 +48,23 @@ LOAD_SEGMENTS = 4
 # NMOS and PMOS widths in um of each inverter of the clock chain: CKA drives the slave's
 # load switches, CKB the master's load switches, the slave's tail switch and compensation
 # and the last inverter, CKC the master's tail switch and compensation. The second and
-# third are small on purpose: their delay is the time for which a stage's tail goes on
-# pulling its low side down after its loads are cut, which makes up for the charge that
-# the node above the load, with its junctions, brings to the low side as the two settle.
+# third pull down weakly on purpose: as a stage closes, their falling edge is the time for
+# which its tail goes on pulling its low side down after its loads are cut, which makes up
+# for the charge that the node above the load, with its junctions, brings to the low side
+# as the two settle. The second sets the slave's held levels and the third the master's.
+# The second pulls up strongly, so that the slave's tail turns on soon after its loads as
+# it opens, while the low side still lies near its level.
+#
+# In runs of the extracted flop at 1 GHz, a second inverter of 3 by 6 um left Q_N's held
+# swing at 84.2% of VDD/3 at tt, under the row. 2 by 4 um brought it into the row, but at ss
+# the opening slave's swing then fell to 23% of VDD/3 while its loads were on and its tail
+# not yet, and came back to 84.5% only 0.5 ns after the edge; 2 by 8 um keeps the held
+# swing and leaves 39% and 88.5%. A third inverter of 0.5 by 1 um lifted the transparent
+# swing at ss a little, but the hold search at ss with a clock edge of 1.5 ns then found no
+# limit: in the trial looked at, the master's outputs ended 50 mV apart, both near the low
+# level (The dynamic flop weft_dff_dyn).
 CLOCK_CHAIN = (("a", "CK", "CKA", (8.0, 16.0)),
-               ("b", "CKA", "CKB", (3.0, 6.0)),
+               ("b", "CKA", "CKB", (2.0, 8.0)),
                ("c", "CKB", "CKC", (1.0, 2.0)))
 
 # Metal1 tracks of each band; the compensation devices sit level with the tail switch,
@@ -74,6 +86,13 @@ D_PORT = 13
 Q_PORT = 10
 # room kept free of devices beside the master's D pin pair, for its wires to leave it
 PORT_CLEARANCE = 2.5
+
+# VBN strap sites of the flop in the block, as site offsets from its left edge, one tap
+# pitch (120 sites) apart: the flop is wider than the room between two tap columns, so the
+# block's VBN straps land on its own VBN track there (flow/wide_cells.tcl). Each lies in a
+# stage, whose Metal2 seldom crosses the VBN track; weft.checks.strap_sites holds the built
+# GDS clear around them.
+STRAP_SITES = (100, 220)
 
 MASTER = {"D": "D", "D_N": "D_N", "CK": "CKC", "CK_N": "CKB", "Q": "M", "Q_N": "M_N"}
 SLAVE = {"D": "M", "D_N": "M_N", "CK": "CKB", "CK_N": "CKA", "Q": "Q", "Q_N": "Q_N"}

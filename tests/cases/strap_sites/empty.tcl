@@ -1,0 +1,2 @@
+set weft_wide_cells {
+}

@@ -1,0 +1,3 @@
+set weft_wide_cells {
+  weft_dff_dyn {100 two}
+}

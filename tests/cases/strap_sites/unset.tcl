@@ -1,0 +1,4 @@
+# no list here
+set other {
+  weft_dff_dyn {100 220}
+}
