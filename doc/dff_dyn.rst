@@ -65,9 +65,9 @@ charge that the upper node brings with its junctions and wires. The second and t
 inverters therefore pull down weakly (2 um and 1 um of NMOS), so that the tail goes on
 pulling the low side down for long enough to make up for it. The second sets the slave's
 held levels and the third the master's. The second pulls up strongly (8 um of PMOS), so
-that as the slave opens its tail turns on soon after its loads. In exploratory runs of the
-extracted flop, not kept either, a chain of 8 by 16 um and 2 by 4 um inverters left the
-held difference of Q and Q_N at 74% to 80% of VDD/3 at tt after the clock stopped.
+that as the slave opens its tail turns on soon after its loads. In exploratory runs of an
+earlier extracted flop, not kept either, a chain of 8 by 16 um and 2 by 4 um inverters left
+the held difference of Q and Q_N at 74% to 80% of VDD/3 at tt after the clock stopped.
 
 The chain was first drawn with a second inverter of 3 by 6 um, and benches/dc.sp then
 found Q_N's held swing at 84.2% of VDD/3 at tt, under the row, where Q's was 93.4%: the

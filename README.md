@@ -11,7 +11,7 @@ make library
 make check
 ```
 
-`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF view and the extracted netlists that the checks read, characterises the logic cells at tt and ss in ngspice into Liberty, writes the Verilog models from the typical Liberty, and places and routes the library's block (doc/block.rst) with OpenROAD-flow-scripts. It prints the solver time of every cell against the aim of a minute a cell on one core, the characterisation time of each corner, and the block's run time, routing violations, wire length and utilisation. `make check` runs the template check, the rule test (the rule table against the kit's DRC deck, doc/rule_test.rst), the rail-current estimate of the block, the tests and then `signoff run signoff/weft.toml`, and prints how each planted fault was caught. Each command prints the time of every step.
+`make library` installs the Python packages the library is built with (`pip install -e '.[test]'`), then builds every cell with its LEF view and the extracted netlists that the checks read, characterises the logic cells at tt and ss in ngspice into Liberty, writes the Verilog models from the typical Liberty, and places and routes the library's block (doc/block.rst) with OpenROAD-flow-scripts. It prints the solver time of every cell against the aim of a minute a cell on one core, the characterisation time of each corner, and the block's run time, routing violations, wire length and utilisation. `make check` runs the template check (with the VBN strap sites of the cells wider than a block's tap pitch), the rule test (the rule table against the kit's DRC deck, doc/rule_test.rst), the rail-current estimate of the block, the tests and then `signoff run signoff/weft.toml`, and prints how each planted fault was caught. Each command prints the time of every step.
 
 The project needs these tools:
 
