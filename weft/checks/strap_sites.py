@@ -95,9 +95,6 @@ def site_problems(path, name, offsets, rules=None):
         spacing1 = round(rules["M1.b"] * 1000)
         spacing2 = round(rules["M2.b"] * 1000)
         spacing_upper = round(rules[UPPER_SPACING_RULE] * 1000)
-    except RuleError as error:
-        raise StrapSiteError(str(error)) from None
-    try:
         boundary = _region(layout, top, rules.layer("prBoundary"))
     except RuleError as error:
         raise StrapSiteError(str(error)) from None
@@ -107,6 +104,8 @@ def site_problems(path, name, offsets, rules=None):
     site = round(template.SITE_WIDTH * 1000)
     yc = round(template.vbn_y() * 1000)
     rail = kdb.Box(0, yc - round(template.VBN_WIDTH * 500), width, yc + round(template.VBN_WIDTH * 500))
+    # Metal1 of another net: whatever touches the VBN track is VBN
+    others = metal1.not_interacting(kdb.Region(rail))
     problems = []
     for offset in offsets:
         xc = offset * site
@@ -117,8 +116,6 @@ def site_problems(path, name, offsets, rules=None):
         pad = _window(xc, yc, METAL1_PAD, 0)
         if not (kdb.Region(pad & rail) - metal1).is_empty():
             problems.append(f"{where}: the VBN track does not run under the Metal1 pad")
-        # Metal1 of another net beside the pad: whatever touches the VBN track is VBN
-        others = metal1.not_interacting(kdb.Region(rail))
         near = others & kdb.Region(_window(xc, yc, METAL1_PAD, spacing1))
         if not near.is_empty():
             problems.append(f"{where}: Metal1 within M1.b of the Metal1 pad at {near.bbox()}")
@@ -127,11 +124,11 @@ def site_problems(path, name, offsets, rules=None):
             if not near.is_empty():
                 problems.append(f"{where}: Metal2 within M2.b of the via stack at {near.bbox()}")
                 break
+        keep = kdb.Region(kdb.Box(xc - STRAP_HALF - spacing_upper, top.bbox().bottom,
+                                  xc + STRAP_HALF + spacing_upper, top.bbox().top))
+        for pad3 in METAL3_PADS:
+            keep += kdb.Region(_window(xc, yc, pad3, spacing_upper))
         for layer, region in upper.items():
-            keep = kdb.Region(kdb.Box(xc - STRAP_HALF - spacing_upper, top.bbox().bottom,
-                                      xc + STRAP_HALF + spacing_upper, top.bbox().top))
-            for pad3 in METAL3_PADS:
-                keep += kdb.Region(_window(xc, yc, pad3, spacing_upper))
             near = region & keep
             if not near.is_empty():
                 problems.append(f"{where}: {layer} under the strap or beside the via stack")
