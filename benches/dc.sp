@@ -45,20 +45,28 @@ xdff_ms_d low high low high q_dff_ms_d qn_dff_ms_d vdd vss vbn weft_dff_ms
 .ic v(q_dff_ms_a)={vdd} v(qn_dff_ms_a)={vdd - vdd/3} v(q_dff_ms_b)={vdd - vdd/3} v(qn_dff_ms_b)={vdd}
 .ic v(q_dff_ms_c)={vdd} v(qn_dff_ms_c)={vdd - vdd/3} v(q_dff_ms_d)={vdd - vdd/3} v(qn_dff_ms_d)={vdd}
 
-* weft_dff_dyn at 1 GHz, on a supply and a bias cell of its own, so that its clock edges
-* reach neither VBN nor VDD of the cells above. D rises at 1.7 ns in the first copy and
-* falls in the second, and the rising edge of CK at 2.5 ns takes it in, so that Q is high in
-* the first copy and low in the second from then on.
+* weft_dff_dyn at 1 GHz, clocked as in the library's block, on a supply and a bias cell of
+* its own, so that its clock edges reach neither VBN nor VDD of the cells above. An MCML clock
+* pair with 30 ps edges drives a weft_buf_2, whose outputs drive a weft_m2c for each copy, and
+* each weft_m2c drives its copy's CK. D rises at 1.7 ns in the first copy and falls in the
+* second, and the CK edge that follows 2.5 ns takes it in, so that Q is high in the first copy
+* and low in the second from then on. Q and Q_N drive a weft_buf_1.
 vdd_dyn vdd_dyn 0 {vdd}
 vbias_dyn vdd_bias_dyn 0 {vdd}
 xbias_dyn vdd_bias_dyn vss vbn_dyn weft_bias
-vck_dyn ck_dyn 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
+vclock_dyn clock_dyn 0 pulse({vdd - vdd/3} {vdd} 0.5n 30p 30p 470p 1n)
+vclock_n_dyn clock_n_dyn 0 pulse({vdd} {vdd - vdd/3} 0.5n 30p 30p 470p 1n)
+xdrive_dyn clock_dyn clock_n_dyn clk_dyn clk_n_dyn vdd_dyn vss vbn_dyn weft_buf_2
+xswing_dyn_a clk_dyn clk_n_dyn ck_dyn_a vdd_dyn vss vbn_dyn weft_m2c
+xswing_dyn_b clk_dyn clk_n_dyn ck_dyn_b vdd_dyn vss vbn_dyn weft_m2c
 vd_dyn_a d_dyn_a 0 pwl(0 {vdd - vdd/3} 1.7n {vdd - vdd/3} 1.73n {vdd})
 vdn_dyn_a dn_dyn_a 0 pwl(0 {vdd} 1.7n {vdd} 1.73n {vdd - vdd/3})
 vd_dyn_b d_dyn_b 0 pwl(0 {vdd} 1.7n {vdd} 1.73n {vdd - vdd/3})
 vdn_dyn_b dn_dyn_b 0 pwl(0 {vdd - vdd/3} 1.7n {vdd - vdd/3} 1.73n {vdd})
-xdff_dyn_a d_dyn_a dn_dyn_a ck_dyn q_dff_dyn_a qn_dff_dyn_a vdd_dyn vss vbn_dyn weft_dff_dyn
-xdff_dyn_b d_dyn_b dn_dyn_b ck_dyn q_dff_dyn_b qn_dff_dyn_b vdd_dyn vss vbn_dyn weft_dff_dyn
+xdff_dyn_a d_dyn_a dn_dyn_a ck_dyn_a q_dff_dyn_a qn_dff_dyn_a vdd_dyn vss vbn_dyn weft_dff_dyn
+xdff_dyn_b d_dyn_b dn_dyn_b ck_dyn_b q_dff_dyn_b qn_dff_dyn_b vdd_dyn vss vbn_dyn weft_dff_dyn
+xnext_dyn_a q_dff_dyn_a qn_dff_dyn_a y_next_dyn_a yn_next_dyn_a vdd_dyn vss vbn_dyn weft_buf_1
+xnext_dyn_b q_dff_dyn_b qn_dff_dyn_b y_next_dyn_b yn_next_dyn_b vdd_dyn vss vbn_dyn weft_buf_1
 
 .control
 op
@@ -87,7 +95,7 @@ let buf_2_tail_ua = -1e6 * i(v2b)
 print buf_2_tail_ua
 
 * the swing of the latch and the flop, read at the end of the transient
-tran 10p 5n
+tran 10p 6n
 let end = length(time) - 1
 let third = v(vdd)[end] / 3
 let latch_swing_pct = 100 * (v(q_latch_a)[end] - v(q_latch_b)[end]) / third
@@ -107,17 +115,24 @@ print dff_ms_swing_pct
 let dff_ms_swing_pct = 100 * (v(qn_dff_ms_d)[end] - v(qn_dff_ms_c)[end]) / third
 print dff_ms_swing_pct
 
-* the dynamic flop one cycle after its change, just before CK falls with the slave
-* transparent and just before CK rises with the slave holding
+* the dynamic flop one cycle after its change, 10 ps before CK falls at its pin with the
+* slave transparent and 10 ps before CK rises with the slave holding. CK reaches the pins
+* later than the source's edges at 4 ns and 4.5 ns by the delay of the driver and the
+* converter, so the times are read off the first copy's CK.
 let third = v(vdd_dyn)[end] / 3
-meas tran q_dyn_a_open find v(q_dff_dyn_a) at=3.99n
-meas tran q_dyn_b_open find v(q_dff_dyn_b) at=3.99n
-meas tran qn_dyn_a_open find v(qn_dff_dyn_a) at=3.99n
-meas tran qn_dyn_b_open find v(qn_dff_dyn_b) at=3.99n
-meas tran q_dyn_a_held find v(q_dff_dyn_a) at=4.49n
-meas tran q_dyn_b_held find v(q_dff_dyn_b) at=4.49n
-meas tran qn_dyn_a_held find v(qn_dff_dyn_a) at=4.49n
-meas tran qn_dyn_b_held find v(qn_dff_dyn_b) at=4.49n
+let half = v(vdd_dyn)[end] / 2
+meas tran ck_fall when v(ck_dyn_a)=$&half fall=1 from=3.6n
+meas tran ck_rise when v(ck_dyn_a)=$&half rise=1 from=$&ck_fall
+let t_open = ck_fall - 10p
+let t_held = ck_rise - 10p
+meas tran q_dyn_a_open find v(q_dff_dyn_a) at=$&t_open
+meas tran q_dyn_b_open find v(q_dff_dyn_b) at=$&t_open
+meas tran qn_dyn_a_open find v(qn_dff_dyn_a) at=$&t_open
+meas tran qn_dyn_b_open find v(qn_dff_dyn_b) at=$&t_open
+meas tran q_dyn_a_held find v(q_dff_dyn_a) at=$&t_held
+meas tran q_dyn_b_held find v(q_dff_dyn_b) at=$&t_held
+meas tran qn_dyn_a_held find v(qn_dff_dyn_a) at=$&t_held
+meas tran qn_dyn_b_held find v(qn_dff_dyn_b) at=$&t_held
 let dff_dyn_swing_pct = 100 * (q_dyn_a_open - q_dyn_b_open) / third
 print dff_dyn_swing_pct
 let dff_dyn_swing_pct = 100 * (qn_dyn_b_open - qn_dyn_a_open) / third

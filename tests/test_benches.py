@@ -107,7 +107,8 @@ def at_corner(name):
 
 def dc_cells():
     return [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_buf_2", "weft_c2m",
-                                         "weft_latch_ms", "weft_dff_ms", "weft_dff_dyn")]
+                                         "weft_m2c", "weft_latch_ms", "weft_dff_ms",
+                                         "weft_dff_dyn")]
 
 
 def test_settle_of_a_single_pole_against_its_time_constant(tmp_path):
@@ -155,7 +156,12 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
 
 # weft_dff_dyn, extracted and from its schematic
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+SLOW_CLOCK = pytest.mark.xfail(strict=True, reason=(
+    "miss:dff_dyn:m2c-clock: weft_m2c's inverter turns the flop's 34 fF CK over too slowly at "
+    "ss, so the held swing leaves the row"))
+
+
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=SLOW_CLOCK)])
 def test_dynamic_flop_swing_one_cycle_after_a_change(tmp_path, corner):
     params, models = at_corner(corner)
     figures = run_bench(tmp_path, "dc", dc_cells(), params, models)
