@@ -6,6 +6,6 @@ MNin single A tail VSS sg13_lv_nmos m=1 w=2u l=130n ng=1
 MNin_n mirror A_N tail VSS sg13_lv_nmos m=1 w=2u l=130n ng=1
 MPmirror_out single mirror VDD VDD sg13_lv_pmos m=1 w=3u l=130n ng=1
 MPmirror mirror mirror VDD VDD sg13_lv_pmos m=1 w=3u l=130n ng=1
-MNinv_n Y single VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
-MPinv_p Y single VDD VDD sg13_lv_pmos m=1 w=1.7u l=130n ng=1
+MNinv_n Y single VSS VSS sg13_lv_nmos m=1 w=2u l=130n ng=1
+MPinv_p Y single VDD VDD sg13_lv_pmos m=1 w=6.8u l=130n ng=1
 .ENDS

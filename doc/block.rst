@@ -92,9 +92,9 @@ Figures
 
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
-(weft.checks.rail_current). These are from ``make block`` on 2026-12-23 on the cells of the
-commit that put weft_dff_dyn into the block, on two cores, with two retention benches
-running beside it.
+(weft.checks.rail_current). These are from the ``make block`` of ``make library`` on
+2026-12-24, on the cells of the commit that drew weft_m2c's output inverter four times
+wider (41 sites, where it had been 31), on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -102,24 +102,23 @@ running beside it.
    * - figure
      - value
    * - run time
-     - 47 s
+     - 61 s
    * - routing violations
      - 0
    * - wire length
-     - 668 um
+     - 644 um
    * - utilisation
-     - 60.9%
+     - 62.3%
    * - instances
-     - 17 logic, converter, latch, flop and bias cells, 14 taps, and 161 fill cells (14
+     - 17 logic, converter, latch, flop and bias cells, 14 taps, and 157 fill cells (14
        of them VBN strap sites)
    * - worst rail current
-     - 0.439 mA per um, VDD at y = 30.24 um beside the strap at x = 51.84 um
+     - 0.514 mA per um, VDD at y = 30.24 um beside the strap at x = 80.64 um
    * - via cuts at every junction
      - 3 on each level
 
 signoff's routed check passes on this block, with 296 devices matched in LVS and no DRC
-violation (``signoff run signoff/weft.toml --only
-drc,abutment,lvs,pex,lef,original,routed,spec,logic`` on the same build). The first
+violation (``signoff run signoff/weft.toml`` on 2026-12-24, on the same build). The first
 route of it failed LVS: its netlist named the dynamic flop's clock ck beside the port CK,
 and SPICE, which LVS compares, reads the two as one net, so the wire is now ck_cmos.
 
@@ -134,8 +133,8 @@ the lever rule. The largest current sits right beside a strap, and it is divided
 rail width and held to the kit's 1 mA per um of Metal1.
 
 By hand, for the worst point of the run above: the VDD rail at y = 30.24 um serves rows 2
-and 3, and its straps stand at x = 37.44 um and 51.84 um (14.4 um apart). The worst end is
-the strap at 51.84 um, fed from its left. Three cells with a current have their centres
+and 3, and its straps stand at x = 80.64 um and 95.04 um (14.4 um apart). The worst end is
+the strap at 80.64 um, fed from its right. Three cells with a current have their centres
 between the two straps, and the rest is fill.
 
 .. list-table::
@@ -144,23 +143,23 @@ between the two straps, and the rest is fill.
    * - cell
      - centre (um)
      - current (uA)
-     - share to x = 51.84 um
+     - share to x = 80.64 um
      - current (uA)
-   * - stage7, weft_buf_2
-     - 40.08
+   * - stage5, weft_buf_2
+     - 81.84
      - 202.7
-     - 2.64 / 14.4
-     - 37.2
-   * - stage6, weft_buf_1
-     - 51.12
+     - 13.20 / 14.4
+     - 185.8
+   * - hold, weft_latch_ms
+     - 82.32
+     - 102.9
+     - 12.72 / 14.4
+     - 90.9
+   * - stage4, weft_buf_1
+     - 90.48
      - 100.8
-     - 13.68 / 14.4
-     - 95.7
-   * - capture, weft_dff_ms
-     - 46.56
-     - 205.8
-     - 9.12 / 14.4
-     - 130.3
+     - 4.56 / 14.4
+     - 31.9
 
-The sum is 263.2 uA, or 0.439 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 308.6 uA, or 0.514 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

@@ -227,7 +227,10 @@ a dynamic flop set ``noopiter`` and go straight to gmin stepping, which reaches 
 point. The entry of a dynamic flop also carries ``weft_min_clock_frequency_mhz``, declared
 by ``define`` in the library header, from LOWEST_CLOCK_MHZ in weft/characterise/flop.py,
 which holds the retention measured on the extracted flop (The dynamic flop weft_dff_dyn,
-section Retention and the lowest clock frequency).
+section Retention and the lowest clock frequency). Its clock pin carries a max_transition
+of its own from SLOWEST_CLOCK_EDGE_NS in the same file, the slowest clock edge at which the
+flop still meets its swing row (The dynamic flop weft_dff_dyn, section Clock edge), where
+every other input pin keeps the last transition of the tables.
 
 Swing and tail current
 ----------------------

@@ -1,7 +1,8 @@
 Design review
 =============
 
-This page lists the findings D1 to D10 against the design of the library.
+This page lists the findings against the design of the library, D1 to D10 from
+the first review, the cases of two later reviews and those found in the library's block.
 For each finding we give the case that fails, its severity, the fix the design
 now takes and the test or pending row that covers it. A pending row names
 something that is not built yet and stays in signoff/pending until it is.
@@ -230,3 +231,25 @@ now.
        doc/solver_spacing.rst lists where each entry binds.
      - the solver_spacing fault, which signoff replays in every run, and its
        test in tests/test_faults.py
+
+Cases found in the library's block
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 30 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1. weft_m2c clocked weft_dff_dyn too slowly at ss
+     - With its inverter of 0.5 by 1.7 um, weft_m2c turned the flop's 34 fF CK so
+       slowly that the held swing reached 124.7% of VDD/3 and Y's duty cycle 59.5%.
+     - serious
+     - The inverter is 2 by 6.8 um, and CK carries a max_transition at which the
+       flop still meets its swing row (The dynamic flop weft_dff_dyn, section Clock
+       edge).
+     - benches/dc.sp and benches/m2c.sp in signoff's spec check, and
+       tests/test_benches.py and tests/test_dyn_characterise.py

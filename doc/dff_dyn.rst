@@ -181,12 +181,11 @@ the joins 39.1 s), over the minute of one core that generate aims at (a listed m
 Figures of the extracted flop
 -----------------------------
 
-The swing and the held tail are from ``signoff run signoff/weft.toml --only
-drc,abutment,lvs,pex,lef,original,routed,spec,logic`` on 2026-12-23, on the tree committed
-with this document (its spec/dc and spec/hold folders).
-benches/dc.sp clocks two copies at 1 GHz with 30 ps CK edges and reads Q and Q_N one cycle
-after a change, with the slave transparent just before CK falls and holding just before
-CK rises.
+The swing and the held tail are from ``signoff run signoff/weft.toml`` on 2026-12-24, on
+the tree committed with this document (its spec/dc and spec/hold folders). benches/dc.sp
+clocks two copies at 1 GHz, each with its CK from a weft_m2c on a weft_buf_2, as in the
+library's block, and reads Q and Q_N one cycle after a change, with the slave transparent
+10 ps before CK falls and holding 10 ps before CK rises at the flop's pin.
 
 .. list-table:: dff_dyn_swing_pct, % of VDD/3 (limit 85 to 115)
    :header-rows: 1
@@ -195,14 +194,15 @@ CK rises.
      - Q and Q_N, slave transparent
      - Q and Q_N, slave holding
    * - tt
-     - 97.4 and 97.4
-     - 102.3 and 92.6
+     - 97.6 and 97.3
+     - 104.1 and 95.0
    * - ss
-     - 91.0 and 90.5
-     - 108.6 and 98.6
+     - 90.6 and 89.9
+     - 111.7 and 102.5
 
 The first drawing, with a second clock inverter of 3 by 6 um, held Q_N at 84.2% at tt,
-under the row (section Clock phases).
+under the row (section Clock phases). Clocked from an ideal 30 ps edge, the flop as drawn
+now holds 101.9% and 92.9% at tt and 107.5% and 98.1% at ss (section Clock edge).
 
 benches/hold.sp stops CK low and high after a capture, with D against the held value, and
 prints dff_dyn_tail_ua, the current of the holding stage's tail. The two tails share VDD,
@@ -228,6 +228,67 @@ mean over the 500 ps that start 500 ps after the clock stops.
    * - ss
      - 0.249 uA
      - 0.064 uA
+
+Clock edge
+----------
+
+CKA, CKB and CKC follow CK one inverter apart, and a slow edge on CK slows the phases too.
+The slave's tail then goes on pulling its low side down for longer after its loads are cut
+(section Clock phases), and the held swing grows with CK's edge. The
+Liberty gives CK a max_transition of 0.09 ns at tt and 0.07 ns at ss (``SLOWEST_CLOCK_EDGE_NS``
+in weft/characterise/flop.py), where every other input keeps the last transition of the
+tables, 0.75 ns. In the library's thresholds (73.33% to 93.33% of the swing) a transition
+of 0.07 ns is a straight ramp of 350 ps over CK's whole swing.
+
+tests/cases/benches/dff_dyn_clock_ramp.sp is the dynamic part of benches/dc.sp with CK a
+straight ramp from an ideal source, and ``test_dynamic_flop_swing_with_its_slowest_clock_edge``
+in tests/test_benches.py runs it at each corner with the ramp of that max_transition. Runs
+of the same bench on the extracted flop on 2026-12-24, with the ramp set by hand and not
+kept, printed these figures, in % of VDD/3.
+
+.. list-table:: dff_dyn_swing_pct with CK a straight ramp (limit 85 to 115)
+   :header-rows: 1
+
+   * - corner
+     - ramp (transition)
+     - Q and Q_N, slave transparent
+     - Q and Q_N, slave holding
+   * - tt
+     - 30 ps (0.006 ns)
+     - 97.4 and 97.4
+     - 101.9 and 92.9
+   * - tt
+     - 450 ps (0.09 ns)
+     - 97.3 and 96.8
+     - 107.7 and 98.7
+   * - ss
+     - 30 ps (0.006 ns)
+     - 90.7 and 90.1
+     - 107.5 and 98.1
+   * - ss
+     - 350 ps (0.07 ns)
+     - 88.9 and 88.2
+     - 112.6 and 103.4
+   * - ss
+     - 400 ps (0.08 ns)
+     - 88.7 and 88.0
+     - 114.1 and 104.9
+   * - ss
+     - 450 ps (0.09 ns)
+     - 88.4 and 87.7
+     - 115.5 and 106.3
+
+At ss the held Q leaves the row between 0.08 and 0.09 ns, and the max_transition keeps a
+step below that. At tt no ramp that fits in the half period of 1 GHz (500 ps) leaves the
+row, and the max_transition is the last step of 0.01 ns under it.
+
+weft_m2c turns CK in the library's block (The library's routed block). With its first
+output inverter of 0.5 by 1.7 um, its Y edge into CK at ss held Q at 124.7% and Q_N at
+115.0% of VDD/3 in benches/dc.sp, and Y's duty cycle into CK came to 68.0%. The converter
+is now drawn with 2 by 6.8 um (The level converters weft_m2c and weft_c2m, section MCML to
+CMOS), and tests/test_dyn_characterise.py reads from the committed Liberty that its Y, fed
+by weft_buf_2 and loaded by CK's capacitance, turns within CK's max_transition at both
+corners.
 
 Retention and the lowest clock frequency
 ----------------------------------------

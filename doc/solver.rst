@@ -109,7 +109,10 @@ flop weft_dff_ms, section Layout). The router files the fixed shapes in buckets 
 only at those near each grid object. On the same busy machine that took the flop's routing
 from 32.3 s to 14.7 s, and every other cell's GDS came out byte for byte the same.
 weft_m2c and weft_c2m are the slowest, since each also spends a first pass at every width
-that did not route.
+that did not route. weft_m2c has since been drawn with an output inverter four times as
+wide (The level converters weft_m2c and weft_c2m, section MCML to CMOS). In ``make
+library`` on 2026-12-24 it came out 41 sites wide at the first width it tried, placed
+OPTIMAL in 0.1 s and routed FEASIBLE in 27.8 s.
 
 Before the repair, weft_c2m (then 19 sites) was the slowest: its first pass ended at a
 cost of 4937 and the second improved that to 4433. With the second pass at 10 units,

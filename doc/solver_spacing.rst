@@ -132,7 +132,9 @@ In weft_buf_1 no entry of the kit's rules binds any more, so no fault of this ki
 caught there. A distance of 0 means that the two shapes touch or overlap, which the deck
 may not flag as a spacing, since it merges them; weft_buf_2's 0.04 um is a spacing the deck
 must flag. A pad brought closer than M1.b breaks no kit rule, since the pad is not drawn,
-and shows in the pin-access report instead.
+and shows in the pin-access report instead. These placements were of weft_m2c with its
+first output inverter (0.5 by 1.7 um). Its inverter has since been drawn four times as wide
+and the cell is 41 sites wide, and the sweep has not been run on it again.
 
 Without pSD.b, weft_buf_2's two tails swap places, which the objective values the same,
 and the routing on that placement drew Metal1 width and space errors. That run was made

@@ -13,6 +13,7 @@ import pytest
 from weft.cells import CELLS
 from weft.cells.buffer import SWING
 from weft.cells.latch import CURRENT
+from weft.characterise import decks, flop, liberty
 from weft.characterise.corners import read_corners
 from weft.characterise.ngspice import ERROR, FAILED
 from weft.checks.schematic import parse, simulated
@@ -58,11 +59,12 @@ def values(figures, name, count):
 
 
 def run_bench(tmp_path, bench, cells, params, corner=("tt", "typ", 25), may_fail=()):
-    """Runs a bench deck with the kit's models, the given cell netlists and parameters;
-    returns every figure it printed, by name, in order. The measures that may fail are the
-    bench's may_fail in signoff/weft.toml."""
+    """Runs a bench deck, by its name in benches or by its path, with the kit's models, the
+    given cell netlists and parameters; returns every figure it printed, by name, in order.
+    The measures that may fail are the bench's may_fail in signoff/weft.toml."""
     process, resistors, temperature = corner
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    path = bench if isinstance(bench, Path) else ROOT / "benches" / f"{bench}.sp"
+    deck = path.read_text().split("\n", 1)
     lines = [deck[0],
              f".lib cornerMOSlv.lib mos_{process}",
              f".lib cornerRES.lib res_{resistors}",
@@ -156,16 +158,31 @@ def test_tail_current_against_the_swing_over_the_load(tmp_path):
 
 # weft_dff_dyn, extracted and from its schematic
 
-SLOW_CLOCK = pytest.mark.xfail(strict=True, reason=(
-    "miss:dff_dyn:m2c-clock: weft_m2c's inverter turns the flop's 34 fF CK over too slowly at "
-    "ss, so the held swing leaves the row"))
-
-
-@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=SLOW_CLOCK)])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_dynamic_flop_swing_one_cycle_after_a_change(tmp_path, corner):
     params, models = at_corner(corner)
     figures = run_bench(tmp_path, "dc", dc_cells(), params, models)
     # Q and Q_N with the slave transparent, then holding
+    for value in values(figures, "dff_dyn_swing_pct", 4):
+        assert 85 <= value <= 115
+
+
+def slowest_clock_edge(corner):
+    """The max_transition of weft_dff_dyn's CK in ns, in the committed Liberty of a corner."""
+    library = liberty.read_text((ROOT / "lib" / f"weft_{corner}.lib").read_text())
+    pin = library.one("cell", "weft_dff_dyn").one("pin", "CK")
+    return float(pin.attributes["max_transition"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_dynamic_flop_swing_with_its_slowest_clock_edge(tmp_path, corner):
+    params, models = at_corner(corner)
+    edge = slowest_clock_edge(corner)
+    assert edge == flop.SLOWEST_CLOCK_EDGE_NS["weft_dff_dyn"][corner]
+    # a straight ramp over CK's whole swing, as the characteriser drives it
+    params["ramp"] = f"{decks.ramp_time(edge * 1e-9):.6g}"
+    cells = [extracted(name) for name in ("weft_bias", "weft_buf_1", "weft_dff_dyn")]
+    figures = run_bench(tmp_path, CASES / "dff_dyn_clock_ramp.sp", cells, params, models)
     for value in values(figures, "dff_dyn_swing_pct", 4):
         assert 85 <= value <= 115
 

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block" / "weft_block.odb"
 LIBRARIES = [ROOT / "lib" / "weft_tt.lib", ROOT / "lib" / "weft_ss.lib"]
 
-# the cells between the VDD straps at 37.44 and 51.84 um on the rail at y = 30.24 um,
+# the cells between the VDD straps at 80.64 and 95.04 um on the rail at y = 30.24 um,
 # with their centres as doc/block.rst gives them
-HAND_CELLS = {"stage7": 40.08, "stage6": 51.12, "capture": 46.56}
+HAND_CELLS = {"stage5": 81.84, "hold": 82.32, "stage4": 90.48}
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +28,14 @@ def test_worst_rail_matches_the_hand_sum(block):
         assert centres[name] == pytest.approx(centre, abs=1e-3), \
             f"{name} has moved; redo the hand calculation in doc/block.rst"
 
-    # each cell's share to the strap at 51.84 um, by the lever rule
-    hand = (0.2027 * 2.64 + 0.1008 * 13.68 + 0.2058 * 9.12) / 14.4
+    # each cell's share to the strap at 80.64 um, by the lever rule
+    hand = (0.2027 * 13.20 + 0.1029 * 12.72 + 0.1008 * 4.56) / 14.4
 
     currents = rail_current.cell_currents(LIBRARIES)
     results = rail_current.evaluate(block, currents, str(BLOCK))
     worst = max(results, key=lambda result: result.density)
-    assert (worst.net, worst.y, worst.x, worst.side) == ("VDD", pytest.approx(30.24), pytest.approx(51.84), "left")
+    assert (worst.net, worst.y, worst.x, worst.side) == (
+        "VDD", pytest.approx(30.24), pytest.approx(80.64), "right")
     assert worst.current == pytest.approx(hand, rel=0.002)
     assert worst.density == pytest.approx(hand / 0.6, rel=0.002)
 

@@ -190,6 +190,115 @@ def test_every_listed_flop_is_a_library_flop():
         assert get(name).flop, name
 
 
+# the slowest clock edge
+
+def test_unlisted_flop_keeps_the_tables_transition():
+    assert flop.slowest_clock_edge("weft_dff_ms", "tt", {"weft_dff_dyn": {"tt": 0.09}}) is None
+
+
+def test_listed_flop_takes_its_corner():
+    figures = {"dyn": {"tt": 0.09, "ss": 0.07}}
+    assert flop.slowest_clock_edge("dyn", "tt", figures) == 0.09
+    assert flop.slowest_clock_edge("dyn", "ss", figures) == 0.07
+
+
+def test_slowest_edge_at_the_tables_last_transition_passes():
+    last = tables.TRANSITIONS[-1]
+    assert flop.slowest_clock_edge("dyn", "tt", {"dyn": {"tt": last}}) == last
+
+
+@pytest.mark.parametrize("value", [0, -0.07, tables.TRANSITIONS[-1] + 0.005, math.inf,
+                                   math.nan, "0.07", True, None])
+def test_slowest_edge_that_is_no_transition_fails(value):
+    with pytest.raises(decks.DeckError, match="slowest clock edge at tt is"):
+        flop.slowest_clock_edge("dyn", "tt", {"dyn": {"tt": value}})
+
+
+@pytest.mark.parametrize("figures", [{"dyn": {"ss": 0.07}}, {"dyn": 0.07}, {"dyn": None}])
+def test_slowest_edge_missing_at_the_corner_fails(figures):
+    with pytest.raises(decks.DeckError, match="at tt is None"):
+        flop.slowest_clock_edge("dyn", "tt", figures)
+
+
+def test_garbled_slowest_edge_fails_before_any_run(tmp_path, monkeypatch, dynamic):
+    monkeypatch.setitem(flop.SLOWEST_CLOCK_EDGE_NS, "dyn", {"tt": "slow"})
+    cell = dyn_cell()
+    with pytest.raises(decks.DeckError, match="'slow', not a transition in ns"):
+        flop.FlopBuild(corner_build(tmp_path, cell), cell)
+
+
+def test_every_flop_with_a_slowest_edge_is_a_library_flop():
+    for name in flop.SLOWEST_CLOCK_EDGE_NS:
+        assert get(name).flop, name
+
+
+def test_max_transition_of_one_pin():
+    entry = liberty.Entry("dyn", 1.0, [], inputs={"D": (6.0, 6.0), "CK": (30.0, 31.0)},
+                          max_transitions={"CK": 0.07})
+    cell = liberty.read_text(liberty.library_text(read_corners()["ss"], [entry], 0.56)).one(
+        "cell", "dyn")
+    assert cell.one("pin", "CK").attributes["max_transition"] == "0.07"
+    assert float(cell.one("pin", "D").attributes["max_transition"]) == tables.TRANSITIONS[-1]
+
+
+def test_max_transition_of_no_input_fails():
+    entry = liberty.Entry("dyn", 1.0, [], inputs={"D": (6.0, 6.0)}, max_transitions={"CK": 0.07})
+    with pytest.raises(liberty.LibertyError, match="max_transition of CK, which is no input"):
+        liberty.library_text(read_corners()["tt"], [entry], 0.54)
+
+
+def lookup(group, transition, load):
+    """A delay table at one input transition and load, interpolated in both; refuses a point
+    outside the table."""
+    rows = liberty.values_of(group)
+    if not (tables.TRANSITIONS[0] <= transition <= tables.TRANSITIONS[-1]
+            and tables.LOADS[0] <= load <= tables.LOADS[-1]):
+        raise ValueError(f"transition {transition} ns, load {load} fF is outside the table")
+
+    def along(index, value):
+        upper = next(at for at in range(1, len(index)) if value <= index[at])
+        share = (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+        return upper, share
+
+    row, row_share = along(tables.TRANSITIONS, transition)
+    column, column_share = along(tables.LOADS, load)
+
+    def at(line):
+        return line[column - 1] + column_share * (line[column] - line[column - 1])
+
+    return at(rows[row - 1]) + row_share * (at(rows[row]) - at(rows[row - 1]))
+
+
+def test_lookup_between_and_at_the_indices():
+    group = liberty.Group("rise_transition", [], {"values": [
+        ", ".join(f"{row * 10 + column:g}" for column in range(len(tables.LOADS)))
+        for row in range(len(tables.TRANSITIONS))]})
+    assert lookup(group, tables.TRANSITIONS[0], tables.LOADS[0]) == 0
+    assert lookup(group, tables.TRANSITIONS[-1], tables.LOADS[-1]) == pytest.approx(54)
+    middle_load = (tables.LOADS[1] + tables.LOADS[2]) / 2
+    middle_transition = (tables.TRANSITIONS[2] + tables.TRANSITIONS[3]) / 2
+    assert lookup(group, middle_transition, middle_load) == pytest.approx(26.5)
+    for transition, load in ((tables.TRANSITIONS[-1] + 0.001, 8.0), (0.05, tables.LOADS[-1] + 1)):
+        with pytest.raises(ValueError, match="outside the table"):
+            lookup(group, transition, load)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_m2c_turns_the_flops_clock_within_its_slowest_edge(corner):
+    # the block's chain: weft_buf_2 on the clock pair drives weft_m2c, whose Y drives CK
+    library = liberty.read_text((ROOT / "lib" / f"weft_{corner}.lib").read_text())
+    # from A and from A_N, at the slower edge
+    buffer = library.one("cell", "weft_buf_2").one("pin", "Y").all("timing")
+    converter = library.one("cell", "weft_m2c")
+    clock = library.one("cell", "weft_dff_dyn").one("pin", "CK")
+    load = float(converter.one("pin", "A").attributes["capacitance"])
+    into = max(lookup(timing.one(f"{edge}_transition"), tables.TRANSITIONS[0], load)
+               for timing in buffer for edge in ("rise", "fall"))
+    out = max(lookup(timing.one(f"{edge}_transition"), into, float(clock.attributes["capacitance"]))
+              for timing in converter.one("pin", "Y").all("timing") for edge in ("rise", "fall"))
+    assert len(buffer) == 2 and out <= float(clock.attributes["max_transition"]), (into, out)
+
+
 # decks
 
 def test_capture_deck_drives_the_clock_from_rail_to_rail(built):

@@ -21,8 +21,8 @@ module weft_m2c (
     assign Y = A;
 
     specify
-        (A => Y) = (0.1739, 0.0946);
-        (A_N => Y) = (0.1739, 0.0946);
+        (A => Y) = (0.1839, 0.0971);
+        (A_N => Y) = (0.1839, 0.0971);
     endspecify
 endmodule
 `endcelldefine

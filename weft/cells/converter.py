@@ -19,9 +19,12 @@ MIRROR_WIDTH = 3.0
 
 # The trip point (0.65 V at tt) lies 70 mV above the inner node at the crossing point.
 # The mirror turns off slowly, so the inner node falls later than it rises, and an
-# inverter that trips right at the crossing level gave a duty cycle of 39% at 1 GHz.
-# NMOS and PMOS widths in um
-OUTPUT_INVERTER = (0.5, 1.7)
+# inverter that trips right at the crossing level gave a duty cycle of 39% at 1 GHz. The
+# PMOS is 3.4 times the NMOS for that trip point, and the pair is drawn four times the
+# smallest one, so that Y keeps its duty cycle into 50 fF (its max_capacitance) and turns
+# weft_dff_dyn's CK within the flop's slowest clock edge at ss (The level converters
+# weft_m2c and weft_c2m, section MCML to CMOS). NMOS and PMOS widths in um
+OUTPUT_INVERTER = (2.0, 6.8)
 
 # NMOS and PMOS widths in um; trips at VDD / 2, the middle of a CMOS input
 INPUT_INVERTER = (1.0, 1.5)

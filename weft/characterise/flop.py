@@ -9,7 +9,7 @@ before the clock edge, and a hold trial turns it over early and back after the e
 
 A flop may instead have one full-swing clock pin, as the dynamic flop weft_dff_dyn has, which
 is driven alone from rail to rail. A dynamic flop's entry also carries its lowest clock
-frequency.
+frequency and the slowest clock edge it takes.
 """
 
 import math
@@ -31,6 +31,15 @@ LOWEST_CLOCK_MHZ = {"weft_dff_dyn": {"tt": 147.2, "ss": 42.7}}
 # The placeholder of a flop not measured yet is a 1 GHz clock. It says nothing of the flop's
 # retention, and it is high so that no slower clock passes unnoticed.
 PLACEHOLDER_LOWEST_CLOCK_MHZ = 1000.0
+
+# Slowest clock edge in ns, {corner: ns}, as the library's transition of a straight ramp over
+# the clock's whole swing, at which a flop still meets its swing row at 1 GHz. It is the
+# max_transition of the clock pin, where every other input keeps the table's last transition.
+# weft_dff_dyn's phases come from its clock one inverter apart, so a slow edge lets them
+# overlap: at ss the held swing reaches 112.6% of VDD/3 with 0.07 ns (a 350 ps ramp) and
+# leaves the row between 0.08 ns and 0.09 ns (The dynamic flop weft_dff_dyn, section Clock
+# edge)
+SLOWEST_CLOCK_EDGE_NS = {"weft_dff_dyn": {"tt": 0.09, "ss": 0.07}}
 
 
 def output_current(cell):
@@ -66,6 +75,23 @@ def lowest_clock(cell_name, corner_name, figures=None):
     return float(value), True
 
 
+def slowest_clock_edge(cell_name, corner_name, figures=None):
+    """The clock pin's max_transition in ns of a flop at a corner from SLOWEST_CLOCK_EDGE_NS,
+    None for a flop not listed; raises DeckError for a figure that is missing, no time, or
+    past the table's last transition."""
+    figures = SLOWEST_CLOCK_EDGE_NS if figures is None else figures
+    if cell_name not in figures:
+        return None
+    by_corner = figures[cell_name]
+    value = by_corner.get(corner_name) if isinstance(by_corner, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not 0 < value <= tables.TRANSITIONS[-1]):
+        raise decks.DeckError(f"{cell_name}: the slowest clock edge at {corner_name} is "
+                              f"{value!r}, not a transition in ns up to "
+                              f"{tables.TRANSITIONS[-1]:g}")
+    return float(value)
+
+
 class FlopBuild(latch.LatchBuild):
     """The runs, searches and Liberty entry of one flop at one corner."""
 
@@ -77,6 +103,7 @@ class FlopBuild(latch.LatchBuild):
         # weft_dff_ms's tail current is both latches', and a dynamic flop's is one stage's
         self.resistance = self.corner.vdd * decks.SWING_SHARE / output_current(cell)
         self.lowest_clock = lowest_clock(cell.name, self.corner.name)
+        self.slowest_clock_edge = slowest_clock_edge(cell.name, self.corner.name)
 
         # a dynamic flop's held nodes float
         self.bench.floating = self.lowest_clock is not None
@@ -219,7 +246,10 @@ class FlopBuild(latch.LatchBuild):
         return sources, end, end / 50, lines, figures, judge
 
     def entry(self, area, readers, figures):
-        """The latch's entry with the lowest clock frequency of a dynamic flop."""
+        """The latch's entry with the lowest clock frequency of a dynamic flop and the slowest
+        edge its clock takes."""
         found = super().entry(area, readers, figures)
         found.lowest_clock = self.lowest_clock
+        if self.slowest_clock_edge is not None:
+            found.max_transitions = {self.cell.flop["clocked_on"]: self.slowest_clock_edge}
         return found

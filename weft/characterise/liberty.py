@@ -24,7 +24,8 @@ class Entry:
     """What the Liberty says of one cell. Pins are (name, direction); capacitances in fF,
     power in uW, keyed by the when string of an input state. A latch is (enable, data) and a
     flop (clocked_on, next_state), and the clock pins and constraints go with either. A
-    dynamic flop's lowest clock is (MHz, whether it was measured)."""
+    dynamic flop's lowest clock is (MHz, whether it was measured). max_transitions holds the
+    inputs whose max_transition in ns is not the table's last transition."""
 
     name: str
     area: float
@@ -39,6 +40,7 @@ class Entry:
     clocks: tuple = ()
     constraints: list = field(default_factory=list)
     lowest_clock: tuple = None
+    max_transitions: dict = field(default_factory=dict)
 
 
 def supplies(cell):
@@ -81,6 +83,10 @@ def cell_lines(entry):
                   f"      value : {number(power)};", "    }"]
     for name, direction in entry.supplies:
         lines += supply_lines(name, direction)
+    unknown = set(entry.max_transitions) - set(entry.inputs)
+    if unknown:
+        raise LibertyError(f"{entry.name}: max_transition of {', '.join(sorted(unknown))}, "
+                           "which is no input")
     for name, (rise, fall) in entry.inputs.items():
         lines += [f"    pin ({name}) {{", "      direction : input;"]
         if name in entry.clocks:
@@ -90,7 +96,8 @@ def cell_lines(entry):
                   f"      capacitance : {number(max(rise, fall))};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(tables.TRANSITIONS[-1])};"]
+                  "      max_transition : "
+                  f"{number(entry.max_transitions.get(name, tables.TRANSITIONS[-1]))};"]
         for check in (check for check in entry.constraints if check.pin == name):
             lines += ["      timing () {",
                       f'        related_pin : "{check.related}";',
