@@ -287,7 +287,11 @@ def test_lookup_between_and_at_the_indices():
 def test_m2c_turns_the_flops_clock_within_its_slowest_edge(corner):
     # the block's chain: weft_buf_2 on the clock pair drives weft_m2c, whose Y drives CK
     library = liberty.read_text((ROOT / "lib" / f"weft_{corner}.lib").read_text())
-    # from A and from A_N, at the slower edge
+    # from A and from A_N, at the slower edge. The buffer's output slew is read between shares
+    # of VDD, which stands for an MCML edge three times as slow as the converter's input index
+    # means (the listed miss miss:liberty:slew-scale), so the converter's input edge is taken
+    # slower than it is. Y and CK are both full-swing, so Y's slew and CK's max_transition
+    # are on one scale.
     buffer = library.one("cell", "weft_buf_2").one("pin", "Y").all("timing")
     converter = library.one("cell", "weft_m2c")
     clock = library.one("cell", "weft_dff_dyn").one("pin", "CK")
