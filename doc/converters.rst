@@ -116,11 +116,12 @@ crossing level, which catches SINGLE earlier on its slow falling edge. That take
 3.4 times as wide as the NMOS.
 
 The inverter is drawn four times as wide as that ratio needs at its smallest (0.5 / 1.7 um),
-because Y must drive weft_dff_dyn's CK (34 fF), whose phases overlap when its edge is slow
-(The dynamic flop weft_dff_dyn, section Clock edge), and any load up to its max_capacitance.
-A wider inverter loads SINGLE more, whose own edge then sets that of Y, so it gains little.
-The figures below are from exploratory runs of the extracted cell on 2026-12-24, not kept,
-with A and A_N from weft_buf_2 on a 1 GHz MCML clock pair with 30 ps edges, as the m2c bench drives it.
+because Y must drive weft_dff_dyn's CK (34 fF), whose held swing grows when its edge is
+slow (The dynamic flop weft_dff_dyn, section Clock edge), and any load up to its
+max_capacitance. A still wider inverter loads SINGLE more, whose own edge then sets that of
+Y, so it gains little. The figures below are from exploratory runs of the extracted cell on
+2026-12-24, not kept, with A and A_N from weft_buf_2 on a 1 GHz MCML clock pair with 30 ps
+edges, as the m2c bench drives it.
 
 .. list-table:: Edges of Y, 20% to 80% of VDD, and delay from the crossing of A and A_N to Y at VDD/2
    :header-rows: 1
