@@ -69,4 +69,11 @@ XRpair_tail11 pair_tail10 pair_tail11 VSS rppd w=500n l=2.295u
 XRpair_tail12 pair_tail11 VSS VSS rppd w=500n l=2.295u
 MNfilter1 VSS VBN VSS VSS sg13_lv_nmos m=1 w=4u l=500n ng=1
 MNfilter2 VSS VBN VSS VSS sg13_lv_nmos m=1 w=4u l=500n ng=1
+* the compensation: a gate on VBN whose channel reaches VSS through the zero resistor
+XRzero1 COMP zero1 VSS rppd w=500n l=2.295u
+XRzero2 zero1 zero2 VSS rppd w=500n l=2.295u
+XRzero3 zero2 zero3 VSS rppd w=500n l=2.295u
+XRzero4 zero3 VSS VSS rppd w=500n l=2.295u
+MNcompensation1 COMP VBN COMP VSS sg13_lv_nmos m=1 w=12u l=500n ng=1
+MNcompensation2 COMP VBN COMP VSS sg13_lv_nmos m=1 w=12u l=500n ng=1
 .ENDS

@@ -48,7 +48,7 @@ depends on the cells.
    * - taps
      - flow/tapcell.tcl puts weft_tap at both ends of every row and every 120 sites
        (57.6 um), in columns over the rows, with a weft_fill_2 beside each tap as the VBN
-       strap site; the pitch leaves room for weft_bias (105 sites) between two columns.
+       strap site; the pitch leaves room for weft_bias (112 sites) between two columns.
        A cell wider than that (flow/wide_cells.tcl, weft_dff_dyn) is placed here, fixed,
        in a row of its own with its own VBN strap sites on two columns, and those columns
        are left out of its row
@@ -92,9 +92,9 @@ Figures
 
 ``make block`` prints the flow's run time and the figures of its metric files
 (weft.checks.block_figures), and ``make check`` runs the rail-current estimate
-(weft.checks.rail_current). These are from the ``make block`` of ``make library`` on
-2026-12-24, on the cells of the commit that drew weft_m2c's output inverter four times
-wider (41 sites, where it had been 31), on two cores.
+(weft.checks.rail_current). These are from a ``make block`` on 2026-12-24, run after
+``make views`` had copied in the LEF of the commit that gave weft_bias its compensation
+(112 sites, where it had been 105), on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -102,22 +102,22 @@ wider (41 sites, where it had been 31), on two cores.
    * - figure
      - value
    * - run time
-     - 61 s
+     - 72 s
    * - routing violations
      - 0
    * - wire length
-     - 644 um
+     - 781 um
    * - utilisation
-     - 62.3%
+     - 62.8%
    * - instances
-     - 17 logic, converter, latch, flop and bias cells, 14 taps, and 157 fill cells (14
+     - 17 logic, converter, latch, flop and bias cells, 14 taps, and 155 fill cells (14
        of them VBN strap sites)
    * - worst rail current
-     - 0.514 mA per um, VDD at y = 30.24 um beside the strap at x = 80.64 um
+     - 0.506 mA per um, VDD at y = 30.24 um beside the strap at x = 23.04 um
    * - via cuts at every junction
      - 3 on each level
 
-signoff's routed check passes on this block, with 296 devices matched in LVS and no DRC
+signoff's routed check passes on this block, with 302 devices matched in LVS and no DRC
 violation (``signoff run signoff/weft.toml`` on 2026-12-24, on the same build). The first
 route of it failed LVS: its netlist named the dynamic flop's clock ck beside the port CK,
 and SPICE, which LVS compares, reads the two as one net, so the wire is now ck_cmos.
@@ -133,9 +133,9 @@ the lever rule. The largest current sits right beside a strap, and it is divided
 rail width and held to the kit's 1 mA per um of Metal1.
 
 By hand, for the worst point of the run above: the VDD rail at y = 30.24 um serves rows 2
-and 3, and its straps stand at x = 80.64 um and 95.04 um (14.4 um apart). The worst end is
-the strap at 80.64 um, fed from its right. Three cells with a current have their centres
-between the two straps, and the rest is fill.
+and 3, and its first strap stands at x = 23.04 um, so every cell whose centre lies left
+of that strap sends its whole current to it from the left. Two cells with a current lie
+there, and the rest is fill and taps.
 
 .. list-table::
    :header-rows: 1
@@ -143,23 +143,12 @@ between the two straps, and the rest is fill.
    * - cell
      - centre (um)
      - current (uA)
-     - share to x = 80.64 um
-     - current (uA)
-   * - stage5, weft_buf_2
-     - 81.84
-     - 202.7
-     - 13.20 / 14.4
-     - 185.8
-   * - hold, weft_latch_ms
-     - 82.32
-     - 102.9
-     - 12.72 / 14.4
-     - 90.9
-   * - stage4, weft_buf_1
-     - 90.48
+   * - stage6, weft_buf_1
+     - 17.04
      - 100.8
-     - 4.56 / 14.4
-     - 31.9
+   * - stage7, weft_buf_2
+     - 22.32
+     - 202.7
 
-The sum is 308.6 uA, or 0.514 mA per um of the 0.60 um rail, which is the estimate's
+The sum is 303.5 uA, or 0.506 mA per um of the 0.60 um rail, which is the estimate's
 figure. tests/test_block.py holds the same sum against the built block.

@@ -2,7 +2,7 @@ Design review
 =============
 
 This page lists the findings against the design of the library, D1 to D10 from
-the first review, the cases of two later reviews and those found in the library's block.
+the first review, the cases of two later reviews and those found in use.
 For each finding we give the case that fails, its severity, the fix the design
 now takes and the test or pending row that covers it. A pending row names
 something that is not built yet and stays in signoff/pending until it is.
@@ -232,8 +232,8 @@ now.
      - the solver_spacing fault, which signoff replays in every run, and its
        test in tests/test_faults.py
 
-Cases found in the library's block
-----------------------------------
+Cases found in use
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,8 @@ Cases found in the library's block
        edge).
      - benches/dc.sp and benches/m2c.sp in signoff's spec check, and
        tests/test_benches.py and tests/test_dyn_characterise.py
+   * - B-2. VBN rang after a supply step
+     - A 10% VDD step in 100 ps overshot VBN 17% at tt, 10 fF.
+     - serious
+     - A gate and resistor in series on VBN (The bias cell weft_bias, Circuit).
+     - benches/bias.sp, the no_compensation fault

@@ -3,7 +3,7 @@
 # weft_tap stands at both ends of every row and every WEFT_TAP_PITCH sites between,
 # so that the columns line up over the rows. Beside each column a weft_fill_2 keeps the
 # VBN track clear, where pdn.tcl lands the VBN strap's via stack. The pitch must leave
-# room for weft_bias (105 sites) between two columns.
+# room for weft_bias (112 sites) between two columns.
 #
 # A cell wider than that room (flow/wide_cells.tcl) carries VBN strap sites of its own,
 # one pitch apart. Each such instance is placed here, fixed, in a row of its own from the

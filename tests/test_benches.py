@@ -115,20 +115,61 @@ def dc_cells():
 
 def test_settle_of_a_single_pole_against_its_time_constant(tmp_path):
     # 0.45 VDD through 20 kohm into 5 pF: 100 ns a time constant, and 1% of the step is
-    # left ln(100) time constants after the 10 ns ramp, less the half ramp it lags by
+    # left ln(100) time constants after the 10 ns ramp, less the half ramp it lags by;
+    # VBN rises into its band from below and never overshoots either supply step
     figures = run_bench(tmp_path, "bias", [CASES / "slow_bias.sp"], {"vdd": 1.2, "cload": "5p"},
                         may_fail=("t_high",))
     hand = 10 + 100 * 4.605 - 5
-    assert figures["settle_ns"][0] == pytest.approx(hand, rel=0.05)
-    assert figures["overshoot_pct"][0] == pytest.approx(0, abs=0.5)
+    assert values(figures, "settle_ns", 1)[0] == pytest.approx(hand, rel=0.05)
+    assert values(figures, "overshoot_pct", 2) == [pytest.approx(0, abs=0.5)] * 2
+
+
+def second_order(damping, natural_hz, ramp_s, level):
+    """The response of a unit-gain second-order low pass with the given damping ratio and
+    natural frequency to a ramp from 0 to level over ramp_s, as a function of time."""
+    sigma = damping * 2 * math.pi * natural_hz
+    ringing = 2 * math.pi * natural_hz * math.sqrt(1 - damping ** 2)
+    square = sigma ** 2 + ringing ** 2
+
+    def decay(t):
+        # the integral of exp(-sigma t) (cos + sigma / ringing sin)(ringing t)
+        e, c, s = math.exp(-sigma * t), math.cos(ringing * t), math.sin(ringing * t)
+        return (e * (-sigma * c + ringing * s) + sigma / ringing * e * (-sigma * s - ringing * c)) / square
+
+    def step_integral(t):
+        return 0.0 if t <= 0 else t - (decay(t) - decay(0))
+
+    return lambda t: level * (step_integral(t) - step_integral(t - ramp_s)) / ramp_s
+
+
+def test_settle_and_overshoot_of_a_ringing_bias_against_the_second_order_response(tmp_path):
+    # ringing_bias.sp: 0.45 VDD through 10 MHz at a damping ratio of 0.59, so each supply
+    # step overshoots by exp(-pi 0.59 / sqrt(1 - 0.59^2)) = 10.07%, just past the
+    # bias_overshoot row's 10%, and VBN leaves its 1% band last from above, 104 ns after
+    # VDD starts to ramp
+    damping = 0.59
+    figures = run_bench(tmp_path, "bias", [CASES / "ringing_bias.sp"],
+                        {"vdd": 1.2, "cload": "10f"})
+    response = second_order(damping, 10e6, 10e-9, 0.45 * 1.2)
+    level = 0.45 * 1.2
+    outside = [step * 1e-11 for step in range(0, 1_000_000)
+               if abs(response(step * 1e-11) - level) >= 0.01 * level]
+    last = outside[-1]
+    assert response(last) > level
+    assert values(figures, "settle_ns", 1)[0] == pytest.approx(last * 1e9, rel=0.01)
+    hand = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    up, down = values(figures, "overshoot_pct", 2)
+    assert up == pytest.approx(hand, abs=0.05)
+    assert down == pytest.approx(hand, abs=0.05)
+    assert up > 10 and down > 10
 
 
 def test_a_bias_that_never_rises_cannot_pass(tmp_path):
-    # a bias that never rises crosses neither edge of its band
+    # a bias that never rises crosses neither edge of its band, and follows no supply step
     figures = run_bench(tmp_path, "bias", [CASES / "dead_bias.sp"], {"vdd": 1.2, "cload": "10f"},
                         may_fail=("t_low", "t_high"))
-    assert figures["settle_ns"][0] >= 1e6
-    assert figures["overshoot_pct"][0] >= 1e6
+    assert values(figures, "settle_ns", 1)[0] >= 1e6
+    assert values(figures, "overshoot_pct", 2) == [1e6, 1e6]
 
 
 def test_tail_current_against_the_swing_over_the_load(tmp_path):

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block" / "weft_block.odb"
 LIBRARIES = [ROOT / "lib" / "weft_tt.lib", ROOT / "lib" / "weft_ss.lib"]
 
-# the cells between the VDD straps at 80.64 and 95.04 um on the rail at y = 30.24 um,
-# with their centres as doc/block.rst gives them
-HAND_CELLS = {"stage5": 81.84, "hold": 82.32, "stage4": 90.48}
+# the cells left of the first VDD strap, at 23.04 um, on the rail at y = 30.24 um, with
+# their centres as doc/block.rst gives them
+HAND_CELLS = {"stage6": 17.04, "stage7": 22.32}
 
 
 @pytest.fixture(scope="module")
@@ -28,14 +28,14 @@ def test_worst_rail_matches_the_hand_sum(block):
         assert centres[name] == pytest.approx(centre, abs=1e-3), \
             f"{name} has moved; redo the hand calculation in doc/block.rst"
 
-    # each cell's share to the strap at 80.64 um, by the lever rule
-    hand = (0.2027 * 13.20 + 0.1029 * 12.72 + 0.1008 * 4.56) / 14.4
+    # the first strap takes the whole current of every cell left of it
+    hand = 0.1008 + 0.2027
 
     currents = rail_current.cell_currents(LIBRARIES)
     results = rail_current.evaluate(block, currents, str(BLOCK))
     worst = max(results, key=lambda result: result.density)
     assert (worst.net, worst.y, worst.x, worst.side) == (
-        "VDD", pytest.approx(30.24), pytest.approx(80.64), "right")
+        "VDD", pytest.approx(30.24), pytest.approx(23.04), "left")
     assert worst.current == pytest.approx(hand, rel=0.002)
     assert worst.density == pytest.approx(hand / 0.6, rel=0.002)
 

@@ -22,8 +22,8 @@ module weft_c2m (
     assign Y_N = ~A;
 
     specify
-        (A => Y) = (0.0313, 0.0980);
-        (A => Y_N) = (0.0538, 0.0232);
+        (A => Y) = (0.0313, 0.0977);
+        (A => Y_N) = (0.0539, 0.0232);
     endspecify
 endmodule
 `endcelldefine

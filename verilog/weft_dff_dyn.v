@@ -31,8 +31,8 @@ module weft_dff_dyn (
     assign Q_N = ~IQ;
 
     specify
-        (posedge CK => (Q : D)) = (0.0790, 0.1815);
-        (posedge CK => (Q_N : D)) = (0.1191, 0.1781);
+        (posedge CK => (Q : D)) = (0.0787, 0.1799);
+        (posedge CK => (Q_N : D)) = (0.1187, 0.1769);
     endspecify
 endmodule
 `endcelldefine

@@ -33,10 +33,10 @@ module weft_dff_ms (
     assign Q_N = ~IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.1434, 0.1516);
-        (negedge CLK_N => (Q : D)) = (0.1434, 0.1516);
-        (posedge CLK => (Q_N : D)) = (0.1232, 0.1474);
-        (negedge CLK_N => (Q_N : D)) = (0.1232, 0.1474);
+        (posedge CLK => (Q : D)) = (0.1432, 0.1507);
+        (negedge CLK_N => (Q : D)) = (0.1432, 0.1507);
+        (posedge CLK => (Q_N : D)) = (0.1235, 0.1478);
+        (negedge CLK_N => (Q_N : D)) = (0.1235, 0.1478);
     endspecify
 endmodule
 `endcelldefine

@@ -34,14 +34,14 @@ module weft_latch_ms (
     assign Q_N = ~IQ;
 
     specify
-        (D => Q) = (0.1135, 0.0812);
-        (D_N => Q) = (0.1135, 0.0812);
-        (posedge CK => (Q : D)) = (0.1312, 0.1408);
-        (negedge CK_N => (Q : D)) = (0.1312, 0.1408);
-        (D => Q_N) = (0.1117, 0.0877);
-        (D_N => Q_N) = (0.1117, 0.0877);
-        (posedge CK => (Q_N : D)) = (0.1213, 0.1408);
-        (negedge CK_N => (Q_N : D)) = (0.1213, 0.1408);
+        (D => Q) = (0.1134, 0.0812);
+        (D_N => Q) = (0.1134, 0.0812);
+        (posedge CK => (Q : D)) = (0.1312, 0.1409);
+        (negedge CK_N => (Q : D)) = (0.1312, 0.1409);
+        (D => Q_N) = (0.1117, 0.0878);
+        (D_N => Q_N) = (0.1117, 0.0878);
+        (posedge CK => (Q_N : D)) = (0.1212, 0.1412);
+        (negedge CK_N => (Q_N : D)) = (0.1212, 0.1412);
     endspecify
 endmodule
 `endcelldefine

@@ -21,8 +21,8 @@ module weft_m2c (
     assign Y = A;
 
     specify
-        (A => Y) = (0.1839, 0.0971);
-        (A_N => Y) = (0.1839, 0.0971);
+        (A => Y) = (0.1844, 0.0974);
+        (A_N => Y) = (0.1844, 0.0974);
     endspecify
 endmodule
 `endcelldefine

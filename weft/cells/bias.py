@@ -5,6 +5,12 @@ NMOS pair with a PMOS mirror load, so that the replica's output sits at the tap 
 1 : 2 divider of VDD, VDD - VDD / 3. The tail current of every gate on VBN is then the
 swing over the load resistance, whatever the corner. The pair's tail is a resistor, so
 the amplifier has no state without current and needs no start-up circuit.
+
+VBN is the loop's dominant pole. With little load on VBN, the poles at the replica's
+output and at the mirror's gate lie near the loop's unity gain. A gate in series with a
+resistor from VBN to VSS lowers the dominant pole, and the resistor's zero gives back phase
+near the unity gain; the filter gate, straight on VBN, makes the loop gain fall again
+beyond the zero, before those poles.
 """
 
 from weft.cells.buffer import DRIVES, LOAD_SEGMENTS, PAIR_LENGTH, SWING, TAIL_LENGTH
@@ -18,6 +24,10 @@ REPLICA_TAIL_WIDTH = 1.2
 AMPLIFIER_WIDTH = 2.0
 AMPLIFIER_LENGTH = 0.5
 FILTER_WIDTH = 4.0
+# the compensation: 5.3 kohm of rppd (four segments) in series with a 12 um by 0.5 um
+# gate of two fingers, from VBN to VSS
+ZERO_SEGMENTS = 4
+COMPENSATION_WIDTH = 12.0
 
 
 def bias():
@@ -55,9 +65,13 @@ def bias():
         Device("mirror_out", "pmos", {"d": "VBN", "g": "MIR", "s": "VDD", "b": "VDD"}, "upper",
                width=AMPLIFIER_WIDTH, length=AMPLIFIER_LENGTH),
         resistor("pair_tail", "AS", "VSS", unit),
-        # VBN's own capacitance, so that the loop stays stable with no gate on VBN
+        # VBN's own capacitance, and the compensation from VBN to VSS: the gate's channel
+        # reaches VSS through the zero resistor
         Device("filter", "nmos", {"d": "VSS", "g": "VBN", "s": "VSS", "b": "VSS"}, "tail",
                width=FILTER_WIDTH, length=AMPLIFIER_LENGTH, fingers=2),
+        resistor("zero", "COMP", "VSS", ZERO_SEGMENTS),
+        Device("compensation", "nmos", {"d": "COMP", "g": "VBN", "s": "COMP", "b": "VSS"},
+               "tail", width=COMPENSATION_WIDTH, length=AMPLIFIER_LENGTH, fingers=2),
     ]
     return Cell(
         name="weft_bias",
