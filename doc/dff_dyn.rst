@@ -300,7 +300,9 @@ limited to 20 us. The hand estimate divides each node's margin by its drift, its
 current over its capacitance, both measured on clamped copies in the same deck. The
 figures are from that bench on the extracted flop, as
 tests/test_dff_dyn_schematic.py::test_lowest_clock_in_the_liberty_is_the_extracted_flops
-runs it, on 2026-12-23.
+runs it: the first row from the .ci/run of 2026-12-24 on the weft_bias drawn with its
+compensation (The bias cell weft_bias), the other rows on 2026-12-23 on the weft_bias drawn
+before it, which were not run again.
 
 .. list-table:: Time the extracted flop holds within the swing row
    :header-rows: 1
@@ -310,8 +312,8 @@ runs it, on 2026-12-23.
      - ss
      - hand estimate, tt and ss
    * - CK low, D against
-     - 3.40 ns
-     - 11.70 ns
+     - 3.69 ns
+     - 13.43 ns
      - none (not leakage)
    * - CK low, D with
      - over 20 us
@@ -333,9 +335,9 @@ high with D left by a factor of 6.8 at ss, short of the measured time, which is 
 miss. The case that sets the lowest frequency is not a leakage case. With CK low the
 master follows D, and when D turns against the value the slave holds, the master turns on
 the slave input device under the held high node. That node then shares its charge with the
-slave's floating source node, and the held swing leaves the row after 3.40 ns at tt and
-11.70 ns at ss. A held phase lasts half a clock period, so the lowest clock frequency is
-1 / (2 x 3.397 ns) = 147.2 MHz at tt and 1 / (2 x 11.698 ns) = 42.7 MHz at ss.
+slave's floating source node, and the held swing leaves the row after 3.69 ns at tt and
+13.43 ns at ss. A held phase lasts half a clock period, so the lowest clock frequency is
+1 / (2 x 3.688 ns) = 135.6 MHz at tt and 1 / (2 x 13.425 ns) = 37.2 MHz at ss.
 These are the ``weft_min_clock_frequency_mhz`` of the Liberty (LOWEST_CLOCK_MHZ in
 weft/characterise/flop.py), and the test above holds them to the bench within 1%.
 
@@ -349,7 +351,8 @@ was.
 signoff's logic check holds each vector for 1.8 ns and reads each output against a level,
 not the swing: a 1 at least 1.14 V at tt and 1.03 V at ss. The held high node loses the
 charge it shares from the moment D turns, whatever the low level, and the check finds Q at
-1.119 V at tt and 1.014 V at ss (the same run as the swing above; a pending row). In runs
+1.120 V at tt and 1.015 V at ss (``signoff run signoff/weft.toml`` on 2026-12-24; a pending
+row). In runs
 of the 2 by 4 um drawing with the check's own deck and with cross-coupled PMOS keepers of
 2 to 8 um added to its extracted netlist on Q and Q_N, which the repository does not keep,
 the keepers held the high level, but the highest low level at ss rose past the check's

@@ -24,9 +24,9 @@ BIAS_START = 0.55
 # from a measurement of how long it keeps a held state. A flop listed with None has not been
 # measured, and its Liberty carries the placeholder with a comment that says so.
 # weft_dff_dyn's is 1 / (2 t) for the shortest time t that the extracted flop holds Q within
-# the swing row with CK stopped low and D turned against it: 3.397 ns at tt and 11.698 ns
+# the swing row with CK stopped low and D turned against it: 3.688 ns at tt and 13.425 ns
 # at ss (The dynamic flop weft_dff_dyn, section Retention and the lowest clock frequency)
-LOWEST_CLOCK_MHZ = {"weft_dff_dyn": {"tt": 147.2, "ss": 42.7}}
+LOWEST_CLOCK_MHZ = {"weft_dff_dyn": {"tt": 135.6, "ss": 37.2}}
 
 # The placeholder of a flop not measured yet is a 1 GHz clock. It says nothing of the flop's
 # retention, and it is high so that no slower clock passes unnoticed.
