@@ -7,7 +7,11 @@ a second CMOS input through another weft_c2m. Four more buffers carry the latch'
 weft_dff_ms, whose clock pair is the same clock driven again by a weft_buf_2, as the study
 drives every MCML flop. The flop's output goes into weft_dff_dyn, whose full-swing clock
 CK is the same clock pair turned into CMOS by a weft_m2c, and the dynamic flop's output to
-a second weft_m2c, which turns it back into a CMOS output, all on one weft_bias. The block is placed and routed by
+a second weft_m2c, which turns it back into a CMOS output, all on one weft_bias. weft_m2c
+delays the dynamic flop's CK by about as long as weft_dff_ms takes from its clock to Q, so
+the path from weft_dff_ms to weft_dff_dyn misses hold in the shipped Liberty: the block is
+built to be placed and routed, it is not a timed design, and its clocking is no example of
+how to clock these flops. The block is placed and routed by
 OpenROAD-flow-scripts from our LEF, Liberty and GDS. It is the block that ``signoff run``
 judges in its routed check, so it holds every row cell of the library: the converters,
 the buffers, the latch, the two flops and the bias cell from the netlist, weft_tap from the tap

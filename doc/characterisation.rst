@@ -76,18 +76,28 @@ weft_bias its area, static power and VBN output.
 Thresholds
 ----------
 
-Liberty allows one set of thresholds a library. Every WEFT pin is timed at 83.33% of VDD,
-which is the middle of the VDD/3 swing, with slews between 73.33% and 93.33%, its 20% and
-80% points (design review, D8). The swing rows ask for at least 85% of VDD/3, so every
-output crosses both slew thresholds.
+Liberty allows one set of thresholds a library, and signoff reads them on two scales. An
+output is timed at 83.33% of VDD, which is the middle of the VDD/3 swing, with slews
+between 73.33% and 93.33% of VDD, its 20% and 80% points (design review, D8). The swing
+rows ask for at least 85% of VDD/3, so every output crosses both slew thresholds. An input
+is timed at 83.33% of its own swing on a straight ramp, with its slew read between 73.33%
+and 93.33% of that swing, over a fifth of the ramp. For an MCML pin that timing point is
+V0 + 0.8333 (V1 - V0), 1.133 V at tt and 1.02 V at ss, a third of the swing above the
+middle, where a pair driven together turns. The characteriser takes both scales as signoff
+does, since that is what arcs compares.
 
-signoff takes the thresholds of an input that has drive levels as shares of that input's
-own swing, and those of an output as shares of VDD. The characteriser does the same, since
-that is what arcs compares, but it leaves the input and output slews of one table on
-scales a factor of three apart. Read through a chain of weft_buf_1 at 8 fF, the slew grows
-at every stage and leaves the table after about three stages, while the delay stays near
-45 ps. This is the listed miss miss:liberty:slew-scale, held by the strict xfail in
-tests/test_liberty_chain.py.
+The tables therefore give a cell's delay behind a straight-ramp input, not behind the
+edge of a WEFT cell. A delay read from a table at a WEFT driver's output slew is not the
+delay that the cell shows behind that driver, even for a single arc: the driver's slew is
+read over three fifths of its swing and the table's input slew over one fifth, and the
+driver's edge is not a straight ramp. The clock-to-Q tables of the committed Liberty show
+the input's timing point most plainly: those of weft_latch_ms and weft_dff_ms turn
+negative from 0.3 ns of input transition on at tt and ss, and those of weft_dff_dyn,
+whose full-swing CK is timed at 83.33% of VDD like weft_c2m's A, from 0.12 ns at tt and
+0.3 ns at ss. Read through a chain of weft_buf_1 at 8 fF, the slew grows at every stage
+and leaves the table after about three stages, while the delay stays near 45 ps. The
+listed miss miss:liberty:slew-scale covers single arcs and chains alike; the strict xfail
+in tests/test_liberty_chain.py holds the chain.
 
 Latches
 -------

@@ -105,7 +105,8 @@ something that is not built yet and stays in signoff/pending until it is.
        of weft_m2c is measured about 22 ps from where a 50% rule puts it
        (the allowance is 2 ps), and at 50% no MCML output crosses at all.
      - serious
-     - Every pin is timed at 83.33% of VDD with slews from 73.33% to 93.33%.
+     - Every output is timed at 83.33% of VDD with slews from 73.33% to
+       93.33% of VDD, and every input at the same shares of its own swing.
        The swing rows ask for at least 85% of VDD / 3 so that every output has
        a slew.
      - signoff's liberty and arcs checks pass on the buffers and on weft_m2c
@@ -113,7 +114,8 @@ something that is not built yet and stays in signoff/pending until it is.
        at 83.33% of VDD gives weft_c2m negative delays from about 50 ps of
        input slew up. The bound on the error where kit cells meet the
        converters is not stated yet, so the row review:D8 stays pending, and
-       the slews of MCML pins are on two scales (listed miss
+       the tables give delays behind a straight-ramp input, not behind a WEFT
+       cell's edge, for single arcs and chains alike (listed miss
        miss:liberty:slew-scale)
    * - D9. CI cannot finish in 60 minutes
      - The stage budgets added up to exactly 60 minutes. About 2,500

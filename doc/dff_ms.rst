@@ -111,8 +111,9 @@ them, and the kit flop's from the kit's own Liberty at the same corners
 the library's smallest input slew (5 ps) and 8 fF. The kit's tables start at 18.6 ps, so
 its figure at 5 ps is extrapolated linearly from its first two slews. Setup and hold are
 taken at 20 ps on data and clock, which for the kit lies between its points at 18.6 and
-516 ps. Each library times its cell at its own thresholds, 83.33% of VDD for WEFT and half
-of VDD for the kit. Setup and hold of D rising come first and of D falling second.
+516 ps. Each library times its cell at its own thresholds: a WEFT output at 83.33% of VDD
+and a WEFT input at 83.33% of its own swing (Characterisation, section Thresholds), the
+kit's pins at half of VDD. Setup and hold of D rising come first and of D falling second.
 
 .. list-table::
    :header-rows: 1

@@ -143,7 +143,8 @@ def cell_lines(entry):
 
 
 def library_text(corner, entries, bias_volts):
-    """The Liberty of one corner; thresholds are those of every WEFT pin."""
+    """The Liberty of one corner; its one threshold set is read at an output as shares of VDD
+    and at an input as shares of that input's own swing."""
     thresholds = []
     for kind, pct in (("input_threshold", decks.DELAY_PCT), ("output_threshold", decks.DELAY_PCT),
                       ("slew_lower_threshold", decks.LOWER_PCT),
